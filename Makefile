@@ -1,0 +1,30 @@
+CONFIG := signoff/lna.toml
+BENCHES := sparam noise p1db function mirror mirror_ramp
+CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+PYTHON ?= python3
+
+.PHONY: sim check test signoff corners
+
+# every bench at typical, one table
+sim:
+	@mkdir -p build
+	@for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/sim_$$bench.log 2>&1 || { tail -20 build/sim_$$bench.log; exit 1; }; \
+	done
+	@$(PYTHON) -m measure.table $(foreach bench,$(BENCHES),build/signoff/lna.sim.$(bench)/spec/table.md)
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# every bench at every corner, one bench at a time, logs kept in build/corners
+corners:
+	@mkdir -p build/corners
+	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 > build/corners/$$bench.$$corner.log 2>&1; \
+		grep '^row ' build/corners/$$bench.$$corner.log || echo "$$bench $$corner: no rows, see build/corners/$$bench.$$corner.log"; \
+	done; done

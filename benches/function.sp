@@ -1,0 +1,65 @@
+LNA whole-circuit transient from supply ramp through both mode changes
+.include circuits/lna_core.sp
+.include circuits/bias_mirror.sp
+.include circuits/coil.sp
+.include circuits/coupled_coils.sp
+.include circuits/lna.sp
+
+* SUPPLY RAMP, THEN REFERENCES
+vcc vcc 0 pwl(0 0 20n {vdd})
+iref1 0 iref1_src pwl(0 0 20n 0 40n 0.5m)
+rref1 0 iref1_src 100k
+cref1 0 iref1_src 1p
+vsense1 iref1_src iref1 0
+iref2 0 iref2_src pwl(0 0 20n 0 40n 0.5m)
+rref2 0 iref2_src 100k
+cref2 0 iref2_src 1p
+vsense2 iref2_src iref2 0
+
+* MODE: HIGH GAIN, LOW GAIN FROM 100 NS, HIGH GAIN AGAIN FROM 160 NS
+vmode mode_src 0 pwl(0 0 100n 0 101n 1.2 160n 1.2 161n 0)
+rmode mode_src low_gain 1k
+
+* -40 DBM TONE FROM 40 NS
+vin rfemf 0 dc 0 sin(0 6.325m 28e9 40n)
+rsource rfemf rfin 50
+rload rfout 0 50
+
+xdut rfin rfout vcc 0 iref1 iref2 low_gain lna
+
+.control
+set num_threads=1
+tran 1p 220n 0 1p
+let supply_v = v(vcc)
+let supply_i = -i(vcc)
+let iref_i = i(vsense1)+i(vsense2)
+let vce_q1 = v(xdut.xcore.c1)-v(xdut.e1)
+let vce_q2 = v(xdut.n1)-v(xdut.xcore.c1)
+let vce_q3 = v(vcc)-v(xdut.xcore.c1)
+let vce_q4 = v(xdut.xcore.c4)-v(xdut.e4)
+let vce_q5 = v(xdut.c5)-v(xdut.xcore.c4)
+let vce_qc = v(xdut.xcore.b3)-v(xdut.xcore.park)
+let vce_qp = v(xdut.xcore.park)-0
+let vce_qk = v(xdut.xcore.bp)-0
+let vce_qm = v(xdut.xcore.bk)-0
+let vce_qd1 = v(iref1)-v(xdut.xcore.xm1.ref)
+let vce_qr1 = v(xdut.xcore.xm1.ref)-0
+let vce_qh1 = v(vcc)-v(xdut.xcore.line1)
+let vce_qd2 = v(iref2)-v(xdut.xcore.xm2.ref)
+let vce_qr2 = v(xdut.xcore.xm2.ref)-0
+let vce_qh2 = v(vcc)-v(xdut.xcore.line2)
+write function.raw v(rfemf) v(rfout) supply_v supply_i iref_i vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_qc vce_qp vce_qk vce_qm vce_qd1 vce_qr1 vce_qh1 vce_qd2 vce_qr2 vce_qh2
+
+* Q1 and Q4 bias and Q3's park depth in the last high-gain window
+meas tran q1_ie avg l.xdut.xle1.lcoil#branch from=200n to=220n
+meas tran q4_ie avg l.xdut.xle2.lcoil#branch from=200n to=220n
+meas tran q2_base avg v(xdut.xcore.b2) from=200n to=220n
+meas tran q3_base avg v(xdut.xcore.b3) from=200n to=220n
+let q3_park_v = q2_base - q3_base
+echo "q3_park_v = $&q3_park_v"
+let q1_ie_ma = 1000*q1_ie
+let q4_ie_ma = 1000*q4_ie
+echo "q1_ie_ma = $&q1_ie_ma"
+echo "q4_ie_ma = $&q4_ie_ma"
+.endc
+.end

@@ -1,0 +1,36 @@
+LNA S-parameters in both modes
+.include circuits/lna_core.sp
+.include circuits/bias_mirror.sp
+.include circuits/coil.sp
+.include circuits/coupled_coils.sp
+.include circuits/lna.sp
+
+.param mode=0
+
+* SUPPLY AND REFERENCES
+vcc vcc 0 {vdd}
+iref1 0 iref1 0.5m
+rref1 0 iref1 100k
+cref1 0 iref1 1p
+iref2 0 iref2 0.5m
+rref2 0 iref2 100k
+cref2 0 iref2 1p
+vmode mode_src 0 {mode}
+rmode mode_src low_gain 1k
+
+* PORTS
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+xdut rfin rfout vcc 0 iref1 iref2 low_gain lna
+
+.control
+set num_threads=1
+sp lin 691 1e9 70e9
+write sparam_hg.raw S_1_1 S_2_1 S_1_2 S_2_2
+alterparam mode=1.2
+reset
+sp lin 691 1e9 70e9
+write sparam_lg.raw S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

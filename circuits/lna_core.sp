@@ -1,0 +1,84 @@
+* Drawn core of the two-range 28 GHz LNA
+.subckt lna_core vcc gnd in e1 n1 n2 vcoil e4 c5 out iref1 iref2 low_gain
+
+* STAGE 1
+xcin in b1 cap_cmim w=16.33u l=16.33u           ; 400 fF, series tuning of Q1's input with Lb
+xq1a c1 b1 e1 gnd npn13G2 Nx=6                  ; 3 mA each, 0.5 mA per emitter, a third of peak-fT density for noise
+xq1b c1 b1 e1 gnd npn13G2 Nx=6
+xrb1a line1 bias1 gnd rppd w=0.5u l=1.69u       ; 1 kohm, isolates the line from the decoupling node
+xcb1 bias1 gnd cap_cmim w=11.55u l=11.55u       ; 0.2 pF, small so the line precharges within the supply ramp
+xrb1b bias1 b1 gnd rppd w=0.5u l=3.66u          ; 2 kohm ballast, 0.07 dB of noise
+cw_b1 b1 gnd 10f                                ; wire estimate
+
+* CASCODE LINE VB1
+xrvb1 vcc vb1 gnd rppd w=4u l=2.04u             ; 150 ohm, 55 mV drop with the park current in high gain
+xcvb1 vb1 gnd cap_cmim w=36.51u l=36.51u        ; 2 pF beside Q2 and Q3
+
+* CASCODE AND STEERING PAIR
+* Base feeds scale inversely with emitter area, so both base drops match in low gain.
+xrp2 vb1 b2 gnd rppd w=0.5u l=6.46u             ; 3.5 kohm
+xcb2 b2 gnd cap_cmim w=25.82u l=25.82u          ; 1 pF, keeps Q2's base grounded to 60 GHz
+xrp3 vb1 b3 gnd rppd w=0.5u l=1.65u             ; 1 kohm, 0.3 V park drop at 0.35 mA
+xcb3 b3 gnd cap_cmim w=36.51u l=36.51u          ; 2 pF, 1 ns mode change
+xq2a n1 b2 c1 gnd npn13G2 Nx=2                  ; area A, 1.5 mA per emitter in high gain
+xq2b n1 b2 c1 gnd npn13G2 Nx=2
+xq3a vcc b3 c1 gnd npn13G2 Nx=2                 ; area 3.5 A in seven units for a 13.1 dB step
+xq3b vcc b3 c1 gnd npn13G2 Nx=2
+xq3c vcc b3 c1 gnd npn13G2 Nx=2
+xq3d vcc b3 c1 gnd npn13G2 Nx=2
+xq3e vcc b3 c1 gnd npn13G2 Nx=2
+xq3f vcc b3 c1 gnd npn13G2 Nx=2
+xq3g vcc b3 c1 gnd npn13G2 Nx=2
+cw_c1 c1 gnd 10f                                ; wire estimate
+
+* MODE SWITCH
+* Qp parks Q3's base in high gain and Qc holds Qp's collector low, so neither
+* sees more than 1.5 V when Qp is off at the fast corners. In low gain the
+* pin current, mirrored by Qm and Qk, pulls Qp's base down. Qk is driven by a
+* set current rather than hard, because a deeply saturated npn13G2 stops the
+* transient at its first time point. Qc and Qp run without self-heating,
+* whose thermal node stalls the solver in an idle device; they dissipate
+* under 0.2 mW.
+xrcs1 vcc vcasc gnd rppd w=0.5u l=10.12u        ; 5.4 kohm, cascode line at 0.85 vcc
+xrcs2 vcasc gnd gnd rppd w=0.5u l=57.42u        ; 30 kohm
+xccs vcasc gnd cap_cmim w=18.26u l=18.26u       ; 0.5 pF
+xqc b3 vcasc park gnd npn13G2 Nx=1 selft=0
+xqp park bp gnd gnd npn13G2 Nx=1 selft=0        ; park current from mirror 1
+xrbp line1 bp gnd rppd w=0.5u l=111.27u         ; 58 kohm, sets the park current against mirror 1
+cw_bp bp gnd 3f                                 ; wire estimate
+xrin low_gain bk gnd rppd w=0.5u l=76.7u        ; 40 kohm, 10 uA from a 1.2 V pin, 27 uA at vcc
+xqm bk bk gnd gnd npn13G2 Nx=1
+xqk bp bk gnd gnd npn13G2 Nx=1                  ; sinks 10 uA, 0.6 V below the line at Qp's base
+
+* INTERSTAGE
+xrcoil vcc vcoil gnd rppd w=10u l=1.65u         ; 50 ohm, drops the coil tap 0.3 V to keep Q2 under 1.5 V in overdrive
+xccoil vcoil gnd cap_cmim w=51.64u l=51.64u     ; 4 pF, RF ground of both coils
+xctr1 n1 gnd cap_cmim w=10.33u l=10.33u         ; 160 fF trim, even mode near 26 GHz
+xctr2 n2 gnd cap_cmim w=10.33u l=10.33u         ; 160 fF trim
+xcc n1 n2 cap_cmim w=5.77u l=5.77u              ; 50 fF bridge, zero near 38.5 GHz with L and k
+xrsh1 n1 vcoil gnd rppd w=2u l=2.42u            ; 350 ohm, loaded Q and n1 swing
+xrsh2 n2 vcoil gnd rppd w=1u l=2.04u            ; 600 ohm, loaded Q
+xct n2 b4 cap_cmim w=3.65u l=3.65u              ; 20 fF tap, Q4 sees about 8 dB less swing
+cw_n1 n1 gnd 10f                                ; wire estimate
+cw_n2 n2 gnd 10f                                ; wire estimate
+
+* STAGE 2
+xq4 c4 b4 e4 gnd npn13G2 Nx=10                  ; 5 mA, 0.5 mA per emitter
+xrb4a line2 bias2 gnd rppd w=0.5u l=1.69u       ; 1 kohm
+xcb4 bias2 gnd cap_cmim w=11.55u l=11.55u       ; 0.2 pF
+xrb4b bias2 b4 gnd rppd w=0.5u l=4.84u          ; 2.6 kohm ballast on the device side of Ct
+cw_b4 b4 gnd 5f                                 ; wire estimate
+
+* CASCODE LINE VB2 AND OUTPUT
+xrvb2 vcc vb2 gnd rppd w=0.5u l=1.65u           ; 1 kohm, small drop keeps Q5's Vce low
+xcvb2 vb2 gnd cap_cmim w=36.51u l=36.51u        ; 2 pF beside Q5
+xq5 c5 vb2 c4 gnd npn13G2 Nx=5                  ; 1 mA per emitter, near peak fT
+xrdamp c5 vcc gnd rppd w=2u l=0.96u             ; 160 ohm, with the match sets 80 ohm at the collector
+xcout c5 out cap_cmim w=7.16u l=7.16u           ; 77 fF, series arm of the output match
+cw_c5 c5 gnd 10f                                ; wire estimate
+
+* BIAS
+xm1 vcc gnd iref1 line1 line1 bias_mirror
+xm2 vcc gnd iref2 line2 line2 bias_mirror
+xcdec vcc gnd cap_cmim w=51.64u l=51.64u        ; 4 pF supply decoupling
+.ends lna_core
