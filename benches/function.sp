@@ -29,6 +29,10 @@ xdut rfin rfout vcc 0 iref1 iref2 low_gain lna
 
 .control
 set num_threads=1
+save v(rfemf) v(rfout) v(vcc) v(iref1) v(iref2) v(xdut.e1) v(xdut.n1) v(xdut.e4) v(xdut.c5)
++ v(xdut.xcore.c1) v(xdut.xcore.c4) v(xdut.xcore.b3) v(xdut.xcore.park) v(xdut.xcore.bp) v(xdut.xcore.bk)
++ v(xdut.xcore.xm1.ref) v(xdut.xcore.line1) v(xdut.xcore.xm2.ref) v(xdut.xcore.line2)
++ v(xdut.xcore.b2) vcc#branch vsense1#branch vsense2#branch l.xdut.xle1.lcoil#branch l.xdut.xle2.lcoil#branch
 tran 1p 220n 0 1p
 let supply_v = v(vcc)
 let supply_i = -i(vcc)

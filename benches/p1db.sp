@@ -27,6 +27,9 @@ xdut rfin rfout vcc 0 iref1 iref2 low_gain lna
 
 .control
 set num_threads=1
+save v(rfemf) v(rfout) v(vcc) v(iref1) v(iref2) v(xdut.e1) v(xdut.n1) v(xdut.e4) v(xdut.c5)
++ v(xdut.xcore.c1) v(xdut.xcore.c4) v(xdut.xcore.b3) v(xdut.xcore.park) v(xdut.xcore.bp) v(xdut.xcore.bk)
++ v(xdut.xcore.xm1.ref) v(xdut.xcore.line1) v(xdut.xcore.xm2.ref) v(xdut.xcore.line2)
 let index = 0
 
 * The high-gain sweep runs up to the low-gain sweep's strongest input,

@@ -1,9 +1,9 @@
 * Two-range 28 GHz LNA, core with its lumped coils
 .subckt lna rfin rfout vcc gnd iref1 iref2 low_gain
-xlb rfin in coil l=300p                         ; base coil, tunes out Q1's input with Cin
+xlb rfin in coil l=280p                         ; base coil, tunes out Q1's input with Cin
 xle1 e1 gnd coil l=40p                          ; 50 ohm real input
 xpair vcoil n1 n2 coupled_coils l=140p k=0.36
 xle2 e4 gnd coil l=20p                          ; stage 2 degeneration
-xlout c5 vcc coil l=500p                        ; shunt arm of the output match
-xcore vcc gnd in e1 n1 n2 vcoil e4 c5 rfout iref1 iref2 low_gain lna_core
+xlout c5 vout coil l=420p                       ; shunt arm of the output match
+xcore vcc gnd in e1 n1 n2 vcoil e4 c5 vout rfout iref1 iref2 low_gain lna_core
 .ends lna

@@ -1,5 +1,5 @@
 * Drawn core of the two-range 28 GHz LNA
-.subckt lna_core vcc gnd in e1 n1 n2 vcoil e4 c5 out iref1 iref2 low_gain
+.subckt lna_core vcc gnd in e1 n1 n2 vcoil e4 c5 vout out iref1 iref2 low_gain
 
 * STAGE 1
 xcin in b1 cap_cmim w=16.33u l=16.33u           ; 400 fF, series tuning of Q1's input with Lb
@@ -36,14 +36,12 @@ cw_c1 c1 gnd 10f                                ; wire estimate
 * sees more than 1.5 V when Qp is off at the fast corners. In low gain the
 * pin current, mirrored by Qm and Qk, pulls Qp's base down. Qk is driven by a
 * set current rather than hard, because a deeply saturated npn13G2 stops the
-* transient at its first time point. Qc and Qp run without self-heating,
-* whose thermal node stalls the solver in an idle device; they dissipate
-* under 0.2 mW.
+* transient at its first time point.
 xrcs1 vcc vcasc gnd rppd w=0.5u l=10.12u        ; 5.4 kohm, cascode line at 0.85 vcc
 xrcs2 vcasc gnd gnd rppd w=0.5u l=57.42u        ; 30 kohm
 xccs vcasc gnd cap_cmim w=18.26u l=18.26u       ; 0.5 pF
-xqc b3 vcasc park gnd npn13G2 Nx=1 selft=0
-xqp park bp gnd gnd npn13G2 Nx=1 selft=0        ; park current from mirror 1
+xqc b3 vcasc park gnd npn13G2 Nx=1
+xqp park bp gnd gnd npn13G2 Nx=1                ; park current from mirror 1
 xrbp line1 bp gnd rppd w=0.5u l=111.27u         ; 58 kohm, sets the park current against mirror 1
 cw_bp bp gnd 3f                                 ; wire estimate
 xrin low_gain bk gnd rppd w=0.5u l=76.7u        ; 40 kohm, 10 uA from a 1.2 V pin, 27 uA at vcc
@@ -53,12 +51,12 @@ xqk bp bk gnd gnd npn13G2 Nx=1                  ; sinks 10 uA, 0.6 V below the l
 * INTERSTAGE
 xrcoil vcc vcoil gnd rppd w=10u l=1.65u         ; 50 ohm, drops the coil tap 0.3 V to keep Q2 under 1.5 V in overdrive
 xccoil vcoil gnd cap_cmim w=51.64u l=51.64u     ; 4 pF, RF ground of both coils
-xctr1 n1 gnd cap_cmim w=10.33u l=10.33u         ; 160 fF trim, even mode near 26 GHz
+xctr1 n1 gnd cap_cmim w=10.00u l=10.00u         ; 150 fF trim, even mode near 26 GHz
 xctr2 n2 gnd cap_cmim w=10.33u l=10.33u         ; 160 fF trim
 xcc n1 n2 cap_cmim w=5.77u l=5.77u              ; 50 fF bridge, zero near 38.5 GHz with L and k
 xrsh1 n1 vcoil gnd rppd w=2u l=2.42u            ; 350 ohm, loaded Q and n1 swing
-xrsh2 n2 vcoil gnd rppd w=1u l=2.04u            ; 600 ohm, loaded Q
-xct n2 b4 cap_cmim w=3.65u l=3.65u              ; 20 fF tap, Q4 sees about 8 dB less swing
+xrsh2 n2 vcoil gnd rppd w=1u l=2.58u            ; 740 ohm, loaded Q
+xct n2 b4 cap_cmim w=4.97u l=4.97u              ; 37 fF tap, Q4's base sees about 10 dB less swing than n2
 cw_n1 n1 gnd 10f                                ; wire estimate
 cw_n2 n2 gnd 10f                                ; wire estimate
 
@@ -73,8 +71,10 @@ cw_b4 b4 gnd 5f                                 ; wire estimate
 xrvb2 vcc vb2 gnd rppd w=0.5u l=1.65u           ; 1 kohm, small drop keeps Q5's Vce low
 xcvb2 vb2 gnd cap_cmim w=36.51u l=36.51u        ; 2 pF beside Q5
 xq5 c5 vb2 c4 gnd npn13G2 Nx=5                  ; 1 mA per emitter, near peak fT
-xrdamp c5 vcc gnd rppd w=2u l=0.96u             ; 160 ohm, with the match sets 80 ohm at the collector
-xcout c5 out cap_cmim w=7.16u l=7.16u           ; 77 fF, series arm of the output match
+xrout vcc vout gnd rppd w=10u l=1.05u           ; 30 ohm, drops the output tap 0.15 V to keep Q5 under 1.5 V in overdrive
+xcvout vout gnd cap_cmim w=36.51u l=36.51u      ; 2 pF, RF ground of Lout and the damping resistor
+xrdamp c5 vout gnd rppd w=2u l=1.35u            ; 210 ohm, with the match sets about 90 ohm at the collector
+xcout c5 out cap_cmim w=6.93u l=6.93u           ; 72 fF, series arm of the output match
 cw_c5 c5 gnd 10f                                ; wire estimate
 
 * BIAS
