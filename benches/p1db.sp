@@ -30,57 +30,41 @@ set num_threads=1
 save v(rfemf) v(rfout) v(vcc) v(iref1) v(iref2) v(xdut.e1) v(xdut.n1) v(xdut.e4) v(xdut.c5)
 + v(xdut.xcore.c1) v(xdut.xcore.c4) v(xdut.xcore.b3) v(xdut.xcore.park) v(xdut.xcore.bp) v(xdut.xcore.bk)
 + v(xdut.xcore.xm1.ref) v(xdut.xcore.line1) v(xdut.xcore.xm2.ref) v(xdut.xcore.line2)
-let index = 0
 
-* The high-gain sweep runs up to the low-gain sweep's strongest input,
-* because a receiver can meet that level before it changes mode.
-foreach level -30 -20 -17 -15 -13 -11 -9
-  let amplitude = sqrt(0.4*10^($level/10))
-  alterparam mode=1.2
-  alterparam amp=$&amplitude
-  reset
-  tran 1p 8n 0 1p
-  let vce_q1 = v(xdut.xcore.c1)-v(xdut.e1)
-  let vce_q2 = v(xdut.n1)-v(xdut.xcore.c1)
-  let vce_q3 = v(vcc)-v(xdut.xcore.c1)
-  let vce_q4 = v(xdut.xcore.c4)-v(xdut.e4)
-  let vce_q5 = v(xdut.c5)-v(xdut.xcore.c4)
-  let vce_qc = v(xdut.xcore.b3)-v(xdut.xcore.park)
-  let vce_qp = v(xdut.xcore.park)
-  let vce_qk = v(xdut.xcore.bp)
-  let vce_qd1 = v(iref1)-v(xdut.xcore.xm1.ref)
-  let vce_qr1 = v(xdut.xcore.xm1.ref)
-  let vce_qh1 = v(vcc)-v(xdut.xcore.line1)
-  let vce_qd2 = v(iref2)-v(xdut.xcore.xm2.ref)
-  let vce_qr2 = v(xdut.xcore.xm2.ref)
-  let vce_qh2 = v(vcc)-v(xdut.xcore.line2)
-  write p1db_lg_{$&index}.raw v(rfemf) v(rfout) vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_qc vce_qp vce_qk vce_qd1 vce_qr1 vce_qh1 vce_qd2 vce_qr2 vce_qh2
-  let index = index + 1
-end
-
-let index = 0
-foreach level -40 -30 -24 -20 -17 -14 -11 -9
-  let amplitude = sqrt(0.4*10^($level/10))
-  alterparam mode=0
-  alterparam amp=$&amplitude
-  reset
-  tran 1p 8n 0 1p
-  let vce_q1 = v(xdut.xcore.c1)-v(xdut.e1)
-  let vce_q2 = v(xdut.n1)-v(xdut.xcore.c1)
-  let vce_q3 = v(vcc)-v(xdut.xcore.c1)
-  let vce_q4 = v(xdut.xcore.c4)-v(xdut.e4)
-  let vce_q5 = v(xdut.c5)-v(xdut.xcore.c4)
-  let vce_qc = v(xdut.xcore.b3)-v(xdut.xcore.park)
-  let vce_qp = v(xdut.xcore.park)
-  let vce_qk = v(xdut.xcore.bp)
-  let vce_qd1 = v(iref1)-v(xdut.xcore.xm1.ref)
-  let vce_qr1 = v(xdut.xcore.xm1.ref)
-  let vce_qh1 = v(vcc)-v(xdut.xcore.line1)
-  let vce_qd2 = v(iref2)-v(xdut.xcore.xm2.ref)
-  let vce_qr2 = v(xdut.xcore.xm2.ref)
-  let vce_qh2 = v(vcc)-v(xdut.xcore.line2)
-  write p1db_hg_{$&index}.raw v(rfemf) v(rfout) vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_qc vce_qp vce_qk vce_qd1 vce_qr1 vce_qh1 vce_qd2 vce_qr2 vce_qh2
-  let index = index + 1
+* Both modes step through the same inputs. The high-gain sweep runs up to
+* the low-gain sweep's strongest input, because a receiver can meet that
+* level before it changes mode.
+foreach mode 1.2 0
+  if $mode = 0
+    set name = hg
+  else
+    set name = lg
+  end
+  let index = 0
+  foreach level -40 -30 -24 -20 -17 -14 -11 -9
+    let amplitude = sqrt(0.4*10^($level/10))
+    alterparam mode=$mode
+    alterparam amp=$&amplitude
+    reset
+    tran 1p 8n 0 1p
+    let vce_q1 = v(xdut.xcore.c1)-v(xdut.e1)
+    let vce_q2 = v(xdut.n1)-v(xdut.xcore.c1)
+    let vce_q3 = v(vcc)-v(xdut.xcore.c1)
+    let vce_q4 = v(xdut.xcore.c4)-v(xdut.e4)
+    let vce_q5 = v(xdut.c5)-v(xdut.xcore.c4)
+    let vce_qc = v(xdut.xcore.b3)-v(xdut.xcore.park)
+    let vce_qp = v(xdut.xcore.park)
+    let vce_qk = v(xdut.xcore.bp)
+    let vce_qm = v(xdut.xcore.bk)
+    let vce_qd1 = v(iref1)-v(xdut.xcore.xm1.ref)
+    let vce_qr1 = v(xdut.xcore.xm1.ref)
+    let vce_qh1 = v(vcc)-v(xdut.xcore.line1)
+    let vce_qd2 = v(iref2)-v(xdut.xcore.xm2.ref)
+    let vce_qr2 = v(xdut.xcore.xm2.ref)
+    let vce_qh2 = v(vcc)-v(xdut.xcore.line2)
+    write p1db_{$name}_{$&index}.raw v(rfemf) v(rfout) vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_qc vce_qp vce_qk vce_qm vce_qd1 vce_qr1 vce_qh1 vce_qd2 vce_qr2 vce_qh2
+    let index = index + 1
+  end
 end
 .endc
 .end
