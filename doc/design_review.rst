@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by working concrete cases through it at the worst corner, and a second reading of the plan found three more cases. The table keeps each serious finding, its fix, and the run or test that covers it. Results are from ``signoff run signoff/lna.toml`` on commit a8e5db3, on the schematic, unless a row names another run.
+The plan was reviewed before any design work, by working concrete cases through it at the worst corner, and a second reading of the plan found three more cases. The table keeps each serious finding, its fix, and the run or test that covers it. Results are from the ``.ci/run`` of a fresh clone of commit a32afec, which calls ``signoff run signoff/lna.toml``, on the schematic, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The plan was reviewed before any design work, by working concrete cases through 
      - high
      - Q1 at 6 mA planned (5.6 mA reached), a capacitive tap into Q4.
      - lg_compression at every corner
-     - -14.2 dBm at tt, worst -14.4 dBm at slow_cold
+     - -14.4 dBm at tt, worst -14.6 dBm at slow_cold
    * - 6
      - A MOS mode switch on vcc overstresses its oxide and cannot lift Q3's base.
      - high
@@ -82,9 +82,9 @@ The plan was reviewed before any design work, by working concrete cases through 
    * - 12
      - A long compression sweep takes about 19 minutes over five corners.
      - medium
-     - Fifteen 8 ns transients per corner.
+     - Sixteen 8 ns transients per corner.
      - CI wall time in the README
-     - p1db about 30 s per corner (standalone run at tt)
+     - 222 s for the whole CI run, p1db 85 s at tt alone (``signoff sim``)
    * - 13
      - A strong signal in high gain takes Q5 above 1.5 V beyond the high-gain 1 dB point. Simulation showed Q2 worse, near 2 V at -10 dBm.
      - high

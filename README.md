@@ -19,7 +19,7 @@ This hard IP is a two-stage npn13G2 low-noise amplifier for the n257 band (26.5 
 
 ## Results
 
-All figures are from one run, `signoff run signoff/lna.toml` on commit a8e5db3 (2026-12-24), on the schematic with estimated wire loads. No layout exists yet, so no figure comes from an extracted netlist. "Worst" is the worst of the five corners; the 30 mismatch samples at tt are included for S21 and the gain step.
+All figures are from one run, the `.ci/run` of a fresh clone of commit a32afec (2026-12-24), which calls `signoff run signoff/lna.toml`. They come from the schematic with estimated wire loads. No layout exists yet, so no figure comes from an extracted netlist. "Worst" is the worst of the five corners; the 30 mismatch samples at tt are included for S21 and the gain step.
 
 | row | limit | tt | worst | at |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ All figures are from one run, `signoff run signoff/lna.toml` on commit a8e5db3 (
 | abs(delta), 1 to 60 GHz, both modes | below 1 | 0.968 | 0.973 | fast_cold |
 | mirror loop phase margin | at least 45 deg | 72.7 deg | 61.3 deg | fast_cold |
 | high-gain noise figure at 28 GHz | at most 6 dB (stretch 4.5) | 2.62 dB | 3.92 dB | slow_hot |
-| low-gain input 1 dB compression | at least -18 dBm | -14.2 dBm | -14.4 dBm | slow_cold |
+| low-gain input 1 dB compression | at least -18 dBm | -14.4 dBm | -14.6 dBm | slow_cold |
 | largest HBT Vce, both compression sweeps | at most 1.5 V | 1.38 V | 1.46 V | fast_cold |
 | high-gain gain in transient | at least 11 dB | 21.0 dB | 16.6 dB | slow_hot |
 | largest HBT Vce, supply ramp and mode changes | at most 1.5 V | 1.39 V | 1.44 V | fast_cold |
@@ -45,7 +45,7 @@ The model row is open, and every open item is listed in `signoff/pending`. The p
 
 ![Compression at tt](doc/p1db_tt.png)
 
-Both plots are written by `doc/plot_results.py` from the run folder of a full sign-off run.
+Both plots are written by `doc/plot_results.py` from the run folder of that CI run.
 
 ## Ports
 
@@ -86,16 +86,12 @@ The benches are plain ngspice decks in `benches/`, and the Python measurements i
 |---|---|---|
 | sparam | .sp 1 to 70 GHz, both modes | S21, S11, gain step, rejection, K and abs(delta) |
 | noise | .noise 24 to 32 GHz in high gain, noiseless source resistor | noise figure at 28 GHz |
-| p1db | 28 GHz transients, low gain from -30 to -9 dBm, high gain from -40 to -9 dBm | input 1 dB points, largest Vce |
+| p1db | eight 28 GHz transients of 8 ns in each mode, from -40 to -9 dBm | input 1 dB points, largest Vce |
 | function | 220 ns transient: vcc ramp over 20 ns, references from 20 to 40 ns, -40 dBm tone from 40 ns, low gain from 100 to 160 ns | gain in each mode, power, largest Vce, Q3's park depth, Q1 and Q4 bias |
 | mirror | loop gain by Tian's method with and without the bench's 1 pF | phase margin |
 | mirror_ramp | both references from 0 to 0.5 mA over 2 us | largest Vce of the mirrors and output devices |
 
-CI runs `.ci/run`, which installs what the checks use and calls `make check`. Its last recorded wall time is given in the CI section below.
-
-## CI
-
-The last `.ci/run` on a fresh clone took the time recorded here: see the commit that records it.
+CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. On a fresh clone of commit a32afec it took 222 s from start to end on this machine (8 cores), of which the sign-off's spec check took 201 s and the tests 18 s.
 
 ## Packages
 

@@ -5,7 +5,7 @@ Each entry is a failure met while building the first circuit, with its cause and
 ## Q2 above 1.5 V in high-gain overdrive
 - Seen: with the coil tap on vcc and 1 kohm across each resonator, Q2 reached 1.98 V at -10 dBm in high gain (standalone transient at tt, ideal bias).
 - Cause: stage 1 feeds about 250 ohm at n1, so a compressed Q1 swings n1 by about 1 V around vcc, while Q2's emitter sits one Vbe below vb1.
-- Fix: the coil pair returns to vcoil, 50 ohm of rppd below vcc, so n1 sits 0.3 V lower, and 350 ohm across n1 lowers its impedance. Q2 now peaks at 1.40 V at tt over the whole p1db sweep (`signoff sim ... p1db --corner tt`).
+- Fix: the coil pair returns to vcoil, 50 ohm of rppd below vcc, so n1 sits 0.3 V lower, and 350 ohm across n1 lowers its impedance. Q2 peaked at 1.41 V at tt over the whole p1db sweep on the first committed cut (`signoff sim signoff/lna.toml p1db --corner tt` on commit 63f46bf).
 
 ## Q5 above 1.5 V in high-gain overdrive after the gain was raised
 - Seen: with the tap Ct at 37 fF and 210 ohm at Q5's collector, Q5 reached 1.54 V at tt and 1.68 V at fast_cold at -9 dBm in high gain (standalone p1db).
@@ -13,7 +13,7 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Fix: Lout and the damping resistor return to vout, 30 ohm of rppd below vcc. The collector rests 0.15 V lower and clips earlier. The peak fell to 1.37 V at tt and 1.43 V at fast_cold (standalone p1db).
 
 ## High-gain S21 under 11 dB at the hot corners
-- Seen: the lowest in-band S21 was 9.2 dB at slow_hot and 9.9 dB at fast_hot, against 13.6 dB at tt (`signoff sim ... sparam` at each corner).
+- Seen: the lowest in-band S21 was 9.2 dB at slow_hot and 9.9 dB at fast_hot, against 13.6 dB at tt (`signoff sim signoff/lna.toml sparam` at each corner on commit 63f46bf).
 - Cause: the cap_cmim corners move every tuned node by about 5 % in frequency, the wcs HBT corner costs 2.5 dB and heat 1.5 dB, and the tap Ct at 20 fF threw away 15 dB ahead of Q4.
 - Fix: Ct raised to 37 fF (low-gain IP1dB stays near -14 dBm), 740 ohm across n2, 210 ohm at Q5's collector, Lb 280 pH, Lout 420 pH, Cout 72 fF and the n1 trim 150 fF, found by a coordinate search on the lowest in-band S21 over tt, slow_hot and fast_hot with S11 held under -10 dB.
 
@@ -23,7 +23,7 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Fix: low_gain feeds a diode-connected HBT through 40 kohm, and Qk mirrors its 10 uA. Qp's base is pulled 0.6 V below the line without driving Qk hard.
 
 ## Mode switch with its reference at 0.6 V
-- The planned current switch could not conduct in high gain, because its reference side needs its emitters below gnd. It was never built. Qp, a grounded-emitter HBT biased from mirror 1, parks Q3's base and Qc holds Qp's collector low. Q3's base sits 0.35 V below Q2's at tt in the function bench.
+- The planned current switch could not conduct in high gain, because its reference side needs its emitters below gnd. It was never built. Qp, a grounded-emitter HBT biased from mirror 1, parks Q3's base and Qc holds Qp's collector low. Q3's base sits 0.36 V below Q2's at tt in the function bench (the CI run named in the README).
 
 ## Helper HBT at zero reference current
 - Seen: with no reference current the helper is off and its emitter follows the line down, so it saw all of vcc, 1.89 V at fast_hot (standalone mirror_ramp). After a pull-up was added, the helper still reached 1.66 V at the end of the 20 ns supply ramp (standalone function at tt).
