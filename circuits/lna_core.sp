@@ -56,7 +56,7 @@ xctr2 n2 gnd cap_cmim w=10.33u l=10.33u         ; 160 fF trim
 xcc n1 n2 cap_cmim w=5.77u l=5.77u              ; 50 fF bridge, zero near 38.5 GHz with L and k
 xrsh1 n1 vcoil gnd rppd w=2u l=2.42u            ; 350 ohm, loaded Q and n1 swing
 xrsh2 n2 vcoil gnd rppd w=1u l=2.58u            ; 740 ohm, loaded Q
-xct n2 b4 cap_cmim w=4.97u l=4.97u              ; 37 fF tap, Q4's base sees about 10 dB less swing than n2
+xct n2 b4 cap_cmim w=4.97u l=4.97u              ; 37 fF tap, Q4's base sees 10.7 dB less swing than n2 at 28 GHz
 cw_n1 n1 gnd 10f                                ; wire estimate
 cw_n2 n2 gnd 10f                                ; wire estimate
 
