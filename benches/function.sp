@@ -1,6 +1,5 @@
 LNA whole-circuit transient from supply ramp through both mode changes
 .include circuits/lna_core.sp
-.include circuits/bias_mirror.sp
 .include circuits/coil.sp
 .include circuits/coupled_coils.sp
 .include circuits/lna.sp

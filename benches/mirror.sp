@@ -1,5 +1,6 @@
 Beta-helper mirror loop gain, Tian's method at the drive to line break
 .include circuits/bias_mirror.sp
+.include circuits/bias_mirror_wired.sp
 
 vcc vcc 0 {vdd}
 
@@ -12,7 +13,7 @@ vcc vcc 0 {vdd}
 iref_s1c 0 pin_s1c dc 0.5m
 rsrc_s1c pin_s1c 0 100k
 csrc_s1c pin_s1c 0 1p
-xmirror_s1c vcc 0 pin_s1c drive_s1c line_s1c bias_mirror selft=0
+xmirror_s1c vcc 0 pin_s1c drive_s1c line_s1c bias_mirror_wired selft=0
 vinj_s1c drive_s1c line_s1c dc 0 ac 0
 iinj_s1c 0 line_s1c dc 0 ac 0
 xrfeed_s1c line_s1c dec_s1c 0 rppd w=0.5u l=1.69u    ; 1 kohm ahead of the decoupling
@@ -26,7 +27,7 @@ vcol_s1c col_s1c 0 0.75
 * STAGE 1 MIRROR WITHOUT IT
 iref_s1o 0 pin_s1o dc 0.5m
 rsrc_s1o pin_s1o 0 100k
-xmirror_s1o vcc 0 pin_s1o drive_s1o line_s1o bias_mirror selft=0
+xmirror_s1o vcc 0 pin_s1o drive_s1o line_s1o bias_mirror_wired selft=0
 vinj_s1o drive_s1o line_s1o dc 0 ac 0
 iinj_s1o 0 line_s1o dc 0 ac 0
 xrfeed_s1o line_s1o dec_s1o 0 rppd w=0.5u l=1.69u
@@ -41,7 +42,7 @@ vcol_s1o col_s1o 0 0.75
 iref_s2c 0 pin_s2c dc 0.5m
 rsrc_s2c pin_s2c 0 100k
 csrc_s2c pin_s2c 0 1p
-xmirror_s2c vcc 0 pin_s2c drive_s2c line_s2c bias_mirror selft=0
+xmirror_s2c vcc 0 pin_s2c drive_s2c line_s2c bias_mirror_wired selft=0
 vinj_s2c drive_s2c line_s2c dc 0 ac 0
 iinj_s2c 0 line_s2c dc 0 ac 0
 xrfeed_s2c line_s2c dec_s2c 0 rppd w=0.5u l=1.69u    ; 1 kohm ahead of the decoupling
@@ -54,7 +55,7 @@ vcol_s2c col_s2c 0 0.75
 * STAGE 2 MIRROR WITHOUT IT
 iref_s2o 0 pin_s2o dc 0.5m
 rsrc_s2o pin_s2o 0 100k
-xmirror_s2o vcc 0 pin_s2o drive_s2o line_s2o bias_mirror selft=0
+xmirror_s2o vcc 0 pin_s2o drive_s2o line_s2o bias_mirror_wired selft=0
 vinj_s2o drive_s2o line_s2o dc 0 ac 0
 iinj_s2o 0 line_s2o dc 0 ac 0
 xrfeed_s2o line_s2o dec_s2o 0 rppd w=0.5u l=1.69u

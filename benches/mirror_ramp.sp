@@ -1,5 +1,6 @@
 Beta-helper mirrors with their output devices, reference currents ramped from zero
 .include circuits/bias_mirror.sp
+.include circuits/bias_mirror_wired.sp
 
 vcc vcc 0 {vdd}
 .nodeset v(line1)=0.45 v(line2)=0.45    ; near the zero-reference level, avoids rppd vmax warnings in the hot operating point
@@ -8,7 +9,7 @@ vcc vcc 0 {vdd}
 iref1 0 pin1 pwl(0 0 2u 0.5m 2.2u 0.5m)
 rsrc1 pin1 0 100k
 csrc1 pin1 0 1p
-xmirror1 vcc 0 pin1 line1 line1 bias_mirror
+xmirror1 vcc 0 pin1 line1 line1 bias_mirror_wired
 xrfeed1 line1 dec1 0 rppd w=0.5u l=1.69u    ; 1 kohm ahead of the decoupling
 xcdec1 dec1 0 cap_cmim w=11.55u l=11.55u    ; 0.2 pF
 xrbase1 dec1 base1 0 rppd w=0.5u l=3.66u    ; 2 kohm, 3 kohm path in all
@@ -21,7 +22,7 @@ vcol1 col1 0 0.75
 iref2 0 pin2 pwl(0 0 2u 0.5m 2.2u 0.5m)
 rsrc2 pin2 0 100k
 csrc2 pin2 0 1p
-xmirror2 vcc 0 pin2 line2 line2 bias_mirror
+xmirror2 vcc 0 pin2 line2 line2 bias_mirror_wired
 xrfeed2 line2 dec2 0 rppd w=0.5u l=1.69u    ; 1 kohm ahead of the decoupling
 xcdec2 dec2 0 cap_cmim w=11.55u l=11.55u    ; 0.2 pF
 xrbase2 dec2 base2 0 rppd w=0.5u l=4.84u    ; 2.6 kohm, 3.6 kohm path in all
@@ -31,17 +32,17 @@ vcol2 col2 0 0.75
 
 .control
 set num_threads=1
-save v(vcc) v(pin1) v(xmirror1.ref) v(line1) v(col1) vcol1#branch
-+ v(pin2) v(xmirror2.ref) v(line2) v(col2) vcol2#branch
+save v(vcc) v(pin1) v(xmirror1.xmirror.ref) v(line1) v(col1) vcol1#branch
++ v(pin2) v(xmirror2.xmirror.ref) v(line2) v(col2) vcol2#branch
 tran 2n 2.2u 0 2n
 
 * COLLECTOR-EMITTER VOLTAGES
-let vce_diode1_v = vecmax(v(pin1) - v(xmirror1.ref))
-let vce_reference1_v = vecmax(v(xmirror1.ref))
+let vce_diode1_v = vecmax(v(pin1) - v(xmirror1.xmirror.ref))
+let vce_reference1_v = vecmax(v(xmirror1.xmirror.ref))
 let vce_helper1_v = vecmax(v(vcc) - v(line1))
 let vce_q1_v = vecmax(v(col1))
-let vce_diode2_v = vecmax(v(pin2) - v(xmirror2.ref))
-let vce_reference2_v = vecmax(v(xmirror2.ref))
+let vce_diode2_v = vecmax(v(pin2) - v(xmirror2.xmirror.ref))
+let vce_reference2_v = vecmax(v(xmirror2.xmirror.ref))
 let vce_helper2_v = vecmax(v(vcc) - v(line2))
 let vce_q4_v = vecmax(v(col2))
 

@@ -1,6 +1,5 @@
 LNA noise figure in high gain
 .include circuits/lna_core.sp
-.include circuits/bias_mirror.sp
 .include circuits/coil.sp
 .include circuits/coupled_coils.sp
 .include circuits/lna.sp

@@ -1,6 +1,5 @@
 LNA single-tone compression in low gain then high gain
 .include circuits/lna_core.sp
-.include circuits/bias_mirror.sp
 .include circuits/coil.sp
 .include circuits/coupled_coils.sp
 .include circuits/lna.sp

@@ -15,8 +15,4 @@ xrpu vcc drive gnd rppd w=0.5u l=52.9u                ; 27 kohm, see below
 * see all of vcc. The pull-up holds drive at 0.3 vcc, and is strong enough to charge the
 * bias decoupling in the core within a 20 ns supply ramp.
 
-* WIRE ESTIMATES
-cwref ref gnd 3f                                      ; wire estimate
-cwbase base gnd 3f                                    ; wire estimate
-cwdrive drive gnd 10f                                 ; wire estimate
 .ends bias_mirror

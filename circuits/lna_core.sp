@@ -1,5 +1,7 @@
 * Drawn core of the two-range 28 GHz LNA
-.subckt lna_core vcc gnd in e1 n1 n2 vcoil e4 c5 vout out iref1 iref2 low_gain
+.include bias_mirror.sp
+
+.subckt lna_core vcc gnd in e1 n1 n2 ret e4 c5 vout out iref1 iref2 low_gain
 
 * STAGE 1
 xcin in b1 cap_cmim w=16.33u l=16.33u           ; 400 fF, series tuning of Q1's input with Lb
@@ -8,7 +10,6 @@ xq1b c1 b1 e1 gnd npn13G2 Nx=6
 xrb1a line1 bias1 gnd rppd w=0.5u l=1.69u       ; 1 kohm, isolates the line from the decoupling node
 xcb1 bias1 gnd cap_cmim w=11.55u l=11.55u       ; 0.2 pF, small so the line precharges within the supply ramp
 xrb1b bias1 b1 gnd rppd w=0.5u l=3.66u          ; 2 kohm ballast, 0.07 dB of noise
-cw_b1 b1 gnd 10f                                ; wire estimate
 
 * CASCODE LINE VB1
 xrvb1 vcc vb1 gnd rppd w=4u l=2.04u             ; 150 ohm, 55 mV drop with the park current in high gain
@@ -29,7 +30,6 @@ xq3d vcc b3 c1 gnd npn13G2 Nx=2
 xq3e vcc b3 c1 gnd npn13G2 Nx=2
 xq3f vcc b3 c1 gnd npn13G2 Nx=2
 xq3g vcc b3 c1 gnd npn13G2 Nx=2
-cw_c1 c1 gnd 10f                                ; wire estimate
 
 * MODE SWITCH
 * Qp parks Q3's base in high gain and Qc holds Qp's collector low, so neither
@@ -43,7 +43,6 @@ xccs vcasc gnd cap_cmim w=18.26u l=18.26u       ; 0.5 pF
 xqc b3 vcasc park gnd npn13G2 Nx=1
 xqp park bp gnd gnd npn13G2 Nx=1                ; park current from mirror 1
 xrbp line1 bp gnd rppd w=0.5u l=111.27u         ; 58 kohm, sets the park current against mirror 1
-cw_bp bp gnd 3f                                 ; wire estimate
 xrin low_gain bk gnd rppd w=0.5u l=76.7u        ; 40 kohm, 10 uA from a 1.2 V pin, 27 uA at vcc
 xqm bk bk gnd gnd npn13G2 Nx=1
 xqk bp bk gnd gnd npn13G2 Nx=1                  ; sinks 10 uA, 0.6 V below the line at Qp's base
@@ -56,16 +55,21 @@ xctr2 n2 gnd cap_cmim w=10.33u l=10.33u         ; 160 fF trim
 xcc n1 n2 cap_cmim w=5.77u l=5.77u              ; 50 fF bridge, zero near 38.5 GHz with L and k
 xrsh1 n1 vcoil gnd rppd w=2u l=2.42u            ; 350 ohm, loaded Q and n1 swing
 xrsh2 n2 vcoil gnd rppd w=1u l=2.58u            ; 740 ohm, loaded Q
+
+* COMMON RETURN OF THE COIL PAIR
+* Rm adds to Z21 and cancels the real residue that the coils' series loss leaves in Y21,
+* so the pair keeps its transmission zero. Rm = 2kr/(1-k)^2 with r = 2.05 ohm.
+xrm1 ret vcoil gnd rppd w=20u l=0.84u           ; 14.4 ohm each, 3.6 ohm for the four
+xrm2 ret vcoil gnd rppd w=20u l=0.84u
+xrm3 ret vcoil gnd rppd w=20u l=0.84u
+xrm4 ret vcoil gnd rppd w=20u l=0.84u
 xct n2 b4 cap_cmim w=4.97u l=4.97u              ; 37 fF tap, Q4's base sees 10.7 dB less swing than n2 at 28 GHz
-cw_n1 n1 gnd 10f                                ; wire estimate
-cw_n2 n2 gnd 10f                                ; wire estimate
 
 * STAGE 2
 xq4 c4 b4 e4 gnd npn13G2 Nx=10                  ; 5 mA, 0.5 mA per emitter
 xrb4a line2 bias2 gnd rppd w=0.5u l=1.69u       ; 1 kohm
 xcb4 bias2 gnd cap_cmim w=11.55u l=11.55u       ; 0.2 pF
 xrb4b bias2 b4 gnd rppd w=0.5u l=4.84u          ; 2.6 kohm ballast on the device side of Ct
-cw_b4 b4 gnd 5f                                 ; wire estimate
 
 * CASCODE LINE VB2 AND OUTPUT
 xrvb2 vcc vb2 gnd rppd w=0.5u l=1.65u           ; 1 kohm, small drop keeps Q5's Vce low
@@ -75,7 +79,6 @@ xrout vcc vout gnd rppd w=10u l=1.05u           ; 30 ohm, drops the output tap 0
 xcvout vout gnd cap_cmim w=36.51u l=36.51u      ; 2 pF, RF ground of Lout and the damping resistor
 xrdamp c5 vout gnd rppd w=2u l=1.35u            ; 210 ohm, with the match sets about 90 ohm at the collector
 xcout c5 out cap_cmim w=6.93u l=6.93u           ; 72 fF, series arm of the output match
-cw_c5 c5 gnd 10f                                ; wire estimate
 
 * BIAS
 xm1 vcc gnd iref1 line1 line1 bias_mirror
