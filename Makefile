@@ -2,8 +2,9 @@ CONFIG := signoff/lna.toml
 BENCHES := sparam noise p1db function mirror mirror_ramp
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: sim check test signoff corners
+.PHONY: sim check test signoff corners rules
 
 # every bench at typical, one table
 sim:
@@ -20,6 +21,10 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+# LU.b and wide-line spacing of the drawn core
+rules:
+	$(KLAYOUT_PYTHON) -m layout.rules build/gds/lna_core.gds
 
 # every bench at every corner, one bench at a time, logs kept in build/corners
 corners:

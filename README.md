@@ -79,6 +79,7 @@ Q1 (two Nx=6 devices at 5.6 mA) drives the cascode Q2 (two Nx=2 units) and the s
 | `make sim` | every bench once at tt, then one table of the rows they judge |
 | `make check` | the measurement tests (pytest), then `signoff run signoff/lna.toml` |
 | `make corners` | every bench at every corner, one at a time, logs in `build/corners` |
+| `make rules` | LU.b and the wide-line spacing of `build/gds/lna_core.gds`, measured by `layout/rules.py` |
 
 The benches are plain ngspice decks in `benches/`, and the Python measurements in `measure/` read the raw files they write. Each measurement fails on a missing or truncated raw file and has tests with known answers in `tests/`.
 
@@ -95,4 +96,4 @@ CI runs `.ci/run`, which installs what the checks use, calls `make check` and pr
 
 ## Packages
 
-numpy, scikit-rf and pytest from PyPI (`requirements.txt`), installed by `.ci/run`. matplotlib is needed only to redraw the plots. The kit is IHP SG13G2 under `$PDK_ROOT`, with ngspice 45.
+numpy, scikit-rf, pytest and klayout from PyPI (`requirements.txt`), installed by `.ci/run`. matplotlib is needed only to redraw the plots. The kit is IHP SG13G2 under `$PDK_ROOT`, with ngspice 45.

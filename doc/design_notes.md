@@ -44,3 +44,8 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Seen: the first p1db run never compressed.
 - Cause: the EMF amplitude was written as sqrt(0.4e-3 P) instead of sqrt(0.4 P) for 50 ohm, P in mW.
 - Fix: corrected in the bench. The measurement takes the input power from the source waveform itself, so no figure was affected.
+
+## npn13G2 has no substrate tie of its own
+- Seen: `python3 -m layout.rules $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds --cell npn13G2` printed "lu_b: no substrate tie for 1 N+ areas". The kit's deck would pass the same cell, because its ptap is any P+ Activ outside the wells.
+- Cause: the device draws a P+ Activ ring without contacts around its collector contact, which is N+ Activ outside a well. An uncontacted ring ties nothing, so `layout/rules.py` counts only P+ Activ that holds a Cont.
+- Fix: the core needs a contacted ptap1 within 20 um of every HBT collector contact. With a ptap1 15 um beside an Nx=1 device (`python3 tests/cases/kit_npn_ptap.py kit.gds 15`, then `python3 -m layout.rules kit.gds`) the script printed `lu_b_worst_um = 15.929`.
