@@ -1,9 +1,10 @@
 CONFIG := signoff/lna.toml
 BENCHES := sparam noise p1db function mirror mirror_ramp
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+CROSSINGS := slow_cold_high fast_hot_low passives_slow passives_fast
 PYTHON ?= python3
 
-.PHONY: sim check test signoff corners
+.PHONY: sim check test signoff corners crossings
 
 # every bench at typical, one table
 sim:
@@ -28,3 +29,11 @@ corners:
 		signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 > build/corners/$$bench.$$corner.log 2>&1; \
 		grep '^row ' build/corners/$$bench.$$corner.log || echo "$$bench $$corner: no rows, see build/corners/$$bench.$$corner.log"; \
 	done; done
+
+# shortest bench of each block at the crossings of the ranges, never run by CI
+crossings:
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in sparam mirror; do \
+		signoff sim crossings/lna.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+		grep '^row ' build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no rows, see build/crossings/$$bench.$$corner.log"; status=1; }; \
+	done; done; exit $$status

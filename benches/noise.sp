@@ -5,7 +5,7 @@ LNA noise figure in high gain
 .include circuits/lna.sp
 
 * SUPPLY AND REFERENCES
-vcc vcc 0 {vdd}
+vcc supply 0 {vdd}
 iref1 0 iref1 0.5m
 rref1 0 iref1 100k
 cref1 0 iref1 1p
@@ -20,7 +20,14 @@ vin rfemf 0 dc 0 ac 1
 rsource rfemf rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
-xdut rfin rfout vcc 0 iref1 iref2 low_gain lna
+* MOUNTING
+* Ground return and supply feed of the IP to the ideal ground and source.
+lw_gnd gnd gnd_wire 20p                         ; estimated wire load
+rw_gnd gnd_wire 0 0.1                           ; estimated wire load, skin-effect loss at 28 GHz
+lw_vcc supply vcc_wire 20p                     ; estimated wire load
+rw_vcc vcc_wire vcc 0.1                         ; estimated wire load
+
+xdut rfin rfout vcc gnd iref1 iref2 low_gain lna
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ LNA S-parameters in both modes
 .param mode=0
 
 * SUPPLY AND REFERENCES
-vcc vcc 0 {vdd}
+vcc supply 0 {vdd}
 iref1 0 iref1 0.5m
 rref1 0 iref1 100k
 cref1 0 iref1 1p
@@ -21,7 +21,14 @@ rmode mode_src low_gain 1k
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut rfin rfout vcc 0 iref1 iref2 low_gain lna
+* MOUNTING
+* Ground return and supply feed of the IP to the ideal ground and source.
+lw_gnd gnd gnd_wire 20p                         ; estimated wire load
+rw_gnd gnd_wire 0 0.1                           ; estimated wire load, skin-effect loss at 28 GHz
+lw_vcc supply vcc_wire 20p                     ; estimated wire load
+rw_vcc vcc_wire vcc 0.1                         ; estimated wire load
+
+xdut rfin rfout vcc gnd iref1 iref2 low_gain lna
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 .subckt lna_core vcc gnd in e1 n1 n2 ret e4 c5 vout out iref1 iref2 low_gain
 
 * STAGE 1
-xcin in b1 cap_cmim w=16.33u l=16.33u           ; 400 fF, series tuning of Q1's input with Lb
+xcin in b1 cap_cmim w=18.2u l=18.2u             ; 500 fF, series tuning with Lb, kept small so b1 charges within the supply ramp
 xq1a c1 b1 e1 gnd npn13G2 Nx=6                  ; 3 mA each, 0.5 mA per emitter, a third of peak-fT density for noise
 xq1b c1 b1 e1 gnd npn13G2 Nx=6
 xrb1a line1 bias1 gnd rppd w=0.5u l=1.69u       ; 1 kohm, isolates the line from the decoupling node
@@ -17,19 +17,21 @@ xcvb1 vb1 gnd cap_cmim w=36.51u l=36.51u        ; 2 pF beside Q2 and Q3
 
 * CASCODE AND STEERING PAIR
 * Base feeds scale inversely with emitter area, so both base drops match in low gain.
-xrp2 vb1 b2 gnd rppd w=0.5u l=6.46u             ; 3.5 kohm
+xrp2 vb1 b2 gnd rppd w=0.5u l=8.09u             ; 4.25 kohm, Q3's 1 kohm scaled by 17/4
 xcb2 b2 gnd cap_cmim w=25.82u l=25.82u          ; 1 pF, keeps Q2's base grounded to 60 GHz
 xrp3 vb1 b3 gnd rppd w=0.5u l=1.65u             ; 1 kohm, 0.3 V park drop at 0.35 mA
 xcb3 b3 gnd cap_cmim w=36.51u l=36.51u          ; 2 pF, 1 ns mode change
 xq2a n1 b2 c1 gnd npn13G2 Nx=2                  ; area A, 1.5 mA per emitter in high gain
 xq2b n1 b2 c1 gnd npn13G2 Nx=2
-xq3a vcc b3 c1 gnd npn13G2 Nx=2                 ; area 3.5 A in seven units for a 13.1 dB step
+* Q3 has 17 emitters against Q2's 4. At 28 GHz Q2 takes more than its DC share of
+* the signal, so the step sits about 1 dB under 20 log(1 + 17/4).
+xq3a vcc b3 c1 gnd npn13G2 Nx=3                 ; ends and centre of the row at Nx=3, keeps it symmetric
 xq3b vcc b3 c1 gnd npn13G2 Nx=2
 xq3c vcc b3 c1 gnd npn13G2 Nx=2
-xq3d vcc b3 c1 gnd npn13G2 Nx=2
+xq3d vcc b3 c1 gnd npn13G2 Nx=3
 xq3e vcc b3 c1 gnd npn13G2 Nx=2
 xq3f vcc b3 c1 gnd npn13G2 Nx=2
-xq3g vcc b3 c1 gnd npn13G2 Nx=2
+xq3g vcc b3 c1 gnd npn13G2 Nx=3
 
 * MODE SWITCH
 * Qp parks Q3's base in high gain and Qc holds Qp's collector low, so neither
@@ -50,20 +52,22 @@ xqk bp bk gnd gnd npn13G2 Nx=1                  ; sinks 10 uA, 0.6 V below the l
 * INTERSTAGE
 xrcoil vcc vcoil gnd rppd w=10u l=1.65u         ; 50 ohm, drops the coil tap 0.3 V to keep Q2 under 1.5 V in overdrive
 xccoil vcoil gnd cap_cmim w=51.64u l=51.64u     ; 4 pF, RF ground of both coils
-xctr1 n1 gnd cap_cmim w=10.00u l=10.00u         ; 150 fF trim, even mode near 26 GHz
-xctr2 n2 gnd cap_cmim w=10.33u l=10.33u         ; 160 fF trim
-xcc n1 n2 cap_cmim w=5.77u l=5.77u              ; 50 fF bridge, zero near 38.5 GHz with L and k
-xrsh1 n1 vcoil gnd rppd w=2u l=2.42u            ; 350 ohm, loaded Q and n1 swing
-xrsh2 n2 vcoil gnd rppd w=1u l=2.58u            ; 740 ohm, loaded Q
+xctr1 n1 gnd cap_cmim w=9.61u l=9.61u           ; 140 fF trim, band set with room for extracted wiring
+xctr2 n2 gnd cap_cmim w=9.95u l=9.95u           ; 150 fF trim
+xcc n1 n2 cap_cmim w=6.0u l=6.0u                ; 55 fF bridge, zero at 39 GHz at tt with the return route
+xrsh1 n1 vcoil gnd rppd w=1u l=7.47u            ; 2 kohm, Rm sets most of the damping, so the shunts are kept quiet
+xrsh2 n2 vcoil gnd rppd w=1u l=7.47u            ; 2 kohm
 
 * COMMON RETURN OF THE COIL PAIR
 * Rm adds to Z21 and cancels the real residue that the coils' series loss leaves in Y21,
-* so the pair keeps its transmission zero. Rm = 2kr/(1-k)^2 with r = 2.05 ohm.
-xrm1 ret vcoil gnd rppd w=20u l=0.84u           ; 14.4 ohm each, 3.6 ohm for the four
-xrm2 ret vcoil gnd rppd w=20u l=0.84u
-xrm3 ret vcoil gnd rppd w=20u l=0.84u
-xrm4 ret vcoil gnd rppd w=20u l=0.84u
-xct n2 b4 cap_cmim w=4.97u l=4.97u              ; 37 fF tap, Q4's base sees 10.7 dB less swing than n2 at 28 GHz
+* so the pair keeps its transmission zero. Rm = 2kr/(1-k)^2 = 3.6 ohm with r = 2.05 ohm
+* for the coils alone. The return route in lna.sp adds to Z21 too and moves the best Rm
+* up by about 0.1 ohm per pH.
+xrm1 ret vcoil gnd rppd w=20u l=1.24u           ; 19.6 ohm each, 4.9 ohm for the four, deepest zero over the corners with 15 pH of route
+xrm2 ret vcoil gnd rppd w=20u l=1.24u
+xrm3 ret vcoil gnd rppd w=20u l=1.24u
+xrm4 ret vcoil gnd rppd w=20u l=1.24u
+xct n2 b4 cap_cmim w=7.95u l=7.95u              ; 96 fF tap, wins back the gain that Rm's damping costs
 
 * STAGE 2
 xq4 c4 b4 e4 gnd npn13G2 Nx=10                  ; 5 mA, 0.5 mA per emitter

@@ -14,8 +14,10 @@ Z0 = 50.0
 BAND = (26.5e9, 29.5e9)
 CENTRE = 28e9
 REJECT = 39e9
+REJECT_BAND = (37e9, 40e9)
 STABILITY = (1e9, 60e9)
 NOTCH = (32e9, 50e9)
+NO_NOTCH_GHZ = 0.0       # printed when no zero is found, so that a window row on it fails
 BAND_POINTS = 7          # at least one sample per 0.5 GHz across the band
 VECTORS = ("frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2")
 TOLERANCE = 1e-9
@@ -100,6 +102,7 @@ def measure(directory):
         "lg_s11_max_db": low["s11_max_db"],
         "gain_step_db": high["s21_28_db"] - low["s21_28_db"],
         "hg_rejection_db": high["s21_28_db"] - high_sweep.at(2, 1, REJECT),
+        "hg_rejection_band_db": high["s21_28_db"] - worst(high_sweep.over(2, 1, *REJECT_BAND), "max"),
         "hg_k_min": high["k_min"],
         "lg_k_min": low["k_min"],
         "hg_delta_max": high["delta_max"],
@@ -110,8 +113,7 @@ def measure(directory):
 
     notch = find_zero(high_sweep.frequency, high_sweep.s[:, 1, 0], *NOTCH)
     figures["hg_notch_found"] = 0 if notch is None else 1
-    if notch is not None:
-        figures["hg_notch_ghz"] = notch / 1e9
+    figures["hg_notch_ghz"] = NO_NOTCH_GHZ if notch is None else notch / 1e9
     return figures
 
 
@@ -130,6 +132,9 @@ def main(argv=None):
         print(f"sparam: {error}", file=sys.stderr)
         return 1
 
+    if not figures["hg_notch_found"]:
+        print(f"# no transmission zero in high-gain S21 from {NOTCH[0] / 1e9:g} to {NOTCH[1] / 1e9:g} GHz, "
+              f"hg_notch_ghz set to {NO_NOTCH_GHZ:g}")
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0

@@ -26,6 +26,7 @@ def test_pads(pad_sweeps):
     assert values["lg_s21_28_db"] == pytest.approx(-20.0, abs=0.05)
     assert values["gain_step_db"] == pytest.approx(10.0, abs=0.05)
     assert values["hg_rejection_db"] == pytest.approx(0.0, abs=0.01)
+    assert values["hg_rejection_band_db"] == pytest.approx(0.0, abs=0.01)
     assert values["hg_k_min"] == pytest.approx(5.05, abs=0.01)
     assert values["lg_k_min"] == pytest.approx(50.005, abs=0.05)
     assert values["hg_delta_max"] == pytest.approx(0.1, abs=0.005)
@@ -33,7 +34,7 @@ def test_pads(pad_sweeps):
     assert values["hg_s11_max_db"] < -60
     assert values["lg_s11_max_db"] < -60
     assert values["hg_notch_found"] == 0
-    assert "hg_notch_ghz" not in values
+    assert values["hg_notch_ghz"] == 0
 
 
 def test_coupled_coils(coupled_sweeps):
@@ -49,6 +50,12 @@ def test_coupled_coils(coupled_sweeps):
     assert values["hg_s21_28_db"] == pytest.approx(s21_28, abs=0.05)
     assert values["hg_rejection_db"] == pytest.approx(s21_28 - db(coupled_s21(39e9, k)), abs=0.1)
     assert values["hg_rejection_db"] > 20
+
+    # The zero lies inside 37 to 40 GHz, so the band's worst is at one of its edges.
+    reject_band = np.linspace(37e9, 40e9, 3001)
+    band_rejection = s21_28 - max(db(s) for s in coupled_s21(reject_band, k))
+    assert values["hg_rejection_band_db"] == pytest.approx(band_rejection, abs=0.1)
+    assert values["hg_rejection_band_db"] < values["hg_rejection_db"] - 10
     assert values["hg_s21_min_db"] == pytest.approx(min(db(s) for s in coupled_s21(band, k)), abs=0.05)
     assert values["gain_step_db"] == pytest.approx(s21_28 + 20, abs=0.05)
     assert values["hg_k_min"] >= 1 - 1e-6
@@ -56,9 +63,14 @@ def test_coupled_coils(coupled_sweeps):
 
 
 def test_no_notch_with_opposite_coupling(coupled_sweeps):
-    values = figures(run_measure("sparam", coupled_sweeps["negative"]))
+    """No zero prints 0 GHz, which fails a window row, and says so."""
+    result = run_measure("sparam", coupled_sweeps["negative"])
+    values = figures(result)
     assert values["hg_notch_found"] == 0
-    assert "hg_notch_ghz" not in values
+    assert values["hg_notch_ghz"] == 0
+    assert "# no transmission zero" in result.stdout
+    assert values["hg_rejection_band_db"] == pytest.approx(
+        values["hg_s21_28_db"] - max(db(s) for s in coupled_s21(np.linspace(37e9, 40e9, 3001), -0.36)), abs=0.1)
 
 
 def test_short_sweep_fails(tmp_path):
