@@ -68,7 +68,7 @@ The lumped coils (Lb, Le1, L1 and L2, Le2, Lout) lie outside the drawn core, as 
 | `circuits/coil.sp`, `circuits/coupled_coils.sp` | lumped coils, the pair with K = +0.36 |
 | `circuits/lna.sp` | top level with the coils |
 
-Q1 (two Nx=6 devices at 5.6 mA) drives the cascode Q2 (two Nx=2 units) and the steering device Q3 (seven Nx=2 units). In low gain both bases sit on vb1 and Q3 takes 3.5/4.5 of the signal current into vcc. In high gain Qp pulls 0.35 mA through Q3's 1 kohm base feed and parks it about 0.35 V below Q2's base. The coupled coils return to vcoil, 0.3 V below vcc, and the output coil to vout, 0.15 V below vcc, so Q2 and Q5 stay under 1.5 V when a strong signal arrives in high gain. Q4 (Nx=10, 4.9 mA) is fed from n2 through a 37 fF tap. The design notes in `doc/design_notes.md` record what failed on the way, and `doc/design_review.rst` records the review findings and the runs that cover them.
+Q1 (two Nx=6 devices at 5.6 mA) drives the cascode Q2 (two Nx=2 units) and the steering device Q3 (seven units, 17 emitters). In low gain both bases sit on vb1 and Q3 takes about 17/21 of the DC current into vcc. In high gain Qp pulls 0.35 mA through Q3's 1 kohm base feed and parks it about 0.35 V below Q2's base. The coupled coils return to vcoil, 0.3 V below vcc, and the output coil to vout, 0.15 V below vcc, so Q2 and Q5 stay under 1.5 V when a strong signal arrives in high gain. The coil pair's joined end returns through Rm (4.9 ohm of rppd), which keeps the interstage zero in spite of the coils' loss. Q4 (Nx=10, 4.9 mA) is fed from n2 through a 96 fF tap. The design notes in `doc/design_notes.md` record what failed on the way, and `doc/design_review.rst` records the review findings and the runs that cover them.
 
 ## Verification
 
@@ -79,6 +79,7 @@ Q1 (two Nx=6 devices at 5.6 mA) drives the cascode Q2 (two Nx=2 units) and the s
 | `make sim` | every bench once at tt, then one table of the rows they judge |
 | `make check` | the measurement tests (pytest), then `signoff run signoff/lna.toml` |
 | `make corners` | every bench at every corner, one at a time, logs in `build/corners` |
+| `make crossings` | the sparam and mirror benches at the four crossings in `crossings/lna.toml`, outside CI (`doc/crossings.md`) |
 
 The benches are plain ngspice decks in `benches/`, and the Python measurements in `measure/` read the raw files they write. Each measurement fails on a missing or truncated raw file and has tests with known answers in `tests/`.
 

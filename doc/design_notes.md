@@ -44,3 +44,28 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Seen: the first p1db run never compressed.
 - Cause: the EMF amplitude was written as sqrt(0.4e-3 P) instead of sqrt(0.4 P) for 50 ohm, P in mW.
 - Fix: corrected in the bench. The measurement takes the input power from the source waveform itself, so no figure was affected.
+
+## Zero claimed but absent
+- Seen: the netlist and the plan placed the interstage zero near 38.5 GHz, and the rejection row passed at every corner, yet the zero search in the sparam measurement found no zero in high-gain S21 at any corner or mismatch sample. The rejection (26.7 dB worst, fast_cold, in the `.ci/run` of commit a32afec) came from the roll-off of both matches alone.
+- Cause: the zero was worked out for lossless coils. The series loss of the Q = 12 coils (2.05 ohm for 140 pH) leaves a real part of about -2kr/(w^2 L^2 (1-k^2)^2) in the pair's Y21, larger than what is left of the imaginary part near fz, so S21 only dips. Nothing judged the zero, so the claim stood on a passing row that did not depend on it.
+- Fix: a common return Rm between the joined coil ends and vcoil cancels that real part (Rm = 2kr/(1-k)^2 for the coils alone). Two project rows now hold at every corner: `hg_zero_found` (a zero between 32 and 50 GHz) and `hg_zero_window` (35 to 43 GHz). The measurement prints 0 GHz when it finds none, so the window row fails as well. `tests/test_zero.py` shows that the Q = 12 pair has no zero in S21, that the computed Rm restores it within 1 % of the lossless frequency, and that half or twice that Rm does not.
+
+## Zero lost at the fast corners with the return route
+- Seen: once 15 pH of common-return route was entered in `lna.sp`, Rm at 3.6 ohm left the zero only just deep enough to count. The search missed it at fast_hot in six of eight input-match trials (`signoff sim signoff/lna.toml sparam` at each corner on working copies of commit 8143cbe with the route estimates).
+- Cause: the route adds jwL to Z21 as Rm adds its resistance, which moves the Rm that cancels the residue up by about 0.1 ohm per pH. The bcs rppd corner then takes another 10 % off Rm.
+- Fix: Rm at 4.9 ohm (four rppd of 19.6 ohm), the value that gave the deepest zero at the worst corner, and Cc at 55 fF to put the zero at 38.9 GHz at tt. The search finds it at every corner and at all 30 mismatch samples at tt (runs of commit 85410f4 below).
+
+## Gain step close to its lower limit
+- Seen: with the interstage re-tuned, the gain step was 11.5 dB at slow_cold and 12.0 dB at tt, and the mismatch samples in the `.ci/run` of a32afec reached 0.9 dB below the nominal step.
+- Cause: at 28 GHz Q3 carried 3.28 times Q2's signal current against 3.52 times its DC current, and Q1's output current was 0.75 dB higher in low gain, whose load is lower (small-signal run at tt with sense sources on Q2 and Q3 in a copy of the deck). The step therefore sat 1.1 dB under 20 log(4.5).
+- Fix: Q3's two end units and its centre unit at Nx=3, 17 emitters against Q2's 4, and Q2's base feed scaled to 4.25 kohm. The step is 12.6 to 13.6 dB over the corners and 12.3 to 13.6 dB over the mismatch samples.
+
+## Input match off centre with the estimates in place
+- Seen: low-gain S11 was -8.5 dB at fast_cold with the route and mounting estimates in place (`signoff sim signoff/lna.toml sparam --corner fast_cold` on a working copy), because the input's series resonance sat at 33 GHz in high gain and 38 GHz in low gain. Re(Zin) was 52 to 60 ohm there, so the emitter route was not the cause.
+- Cause: Lb and Cin were chosen before Ct, the estimates and the mode-dependent Miller capacitance moved the resonance. Low gain loads Q1's collector less, so its input is more capacitive.
+- Fix: Lb 350 pH, Cin 500 fF and Le1 32 pH (the e1 route adds 5 pH). The worst S11 is -11.9 dB in high gain (slow_hot) and -12.2 dB in low gain (fast_cold).
+
+## Helper HBT Vce with a larger input capacitor
+- Seen: with Cin at 700 fF the function bench's largest Vce was 1.475 V at fast_cold and 1.476 V at fast_hot, at the helper HBT of mirror 1 (working copy, `signoff sim signoff/lna.toml function` at each corner).
+- Cause: Cin hangs on Q1's base, which line1 charges through 3 kohm during the 20 ns supply ramp. A larger Cin slows that charge, so the helper's emitter lags vcc for longer.
+- Fix: Cin at 500 fF with a larger Lb. The helper peaked at 1.446 V at fast_cold on the working copy.
