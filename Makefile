@@ -4,8 +4,9 @@ CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 CROSSINGS := slow_cold_high fast_hot_low passives_slow passives_fast
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+GDS := build/gds/lna_core.gds
 
-.PHONY: sim check test signoff corners rules crossings
+.PHONY: sim check test signoff corners rules crossings layout plot-layout
 
 # every bench at typical, one table
 sim:
@@ -42,3 +43,11 @@ crossings:
 		signoff sim crossings/lna.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 		grep '^row ' build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no rows, see build/crossings/$$bench.$$corner.log"; status=1; }; \
 	done; done; exit $$status
+
+# drawn core, build/gds/lna_core.gds
+layout:
+	$(KLAYOUT_PYTHON) layout/lna_core.py
+
+# picture of the drawn core in doc/
+plot-layout: layout
+	$(KLAYOUT_PYTHON) doc/plot_layout.py $(GDS) doc/layout_core.png

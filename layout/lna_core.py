@@ -1,0 +1,817 @@
+import os
+import sys
+
+KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+OUT = "build/gds/lna_core.gds"
+
+# DEVICE SIZES
+# Names and order of circuits/lna_core.sp: (w, l) in um for rppd and cap_cmim, Nx for npn13G2.
+CORE = {
+    "xcin": (16.33, 16.33),
+    "xq1a": 6,
+    "xq1b": 6,
+    "xrb1a": (0.5, 1.69),
+    "xcb1": (11.55, 11.55),
+    "xrb1b": (0.5, 3.66),
+    "xrvb1": (4, 2.04),
+    "xcvb1": (36.51, 36.51),
+    "xrp2": (0.5, 6.46),
+    "xcb2": (25.82, 25.82),
+    "xrp3": (0.5, 1.65),
+    "xcb3": (36.51, 36.51),
+    "xq2a": 2,
+    "xq2b": 2,
+    "xq3a": 2,
+    "xq3b": 2,
+    "xq3c": 2,
+    "xq3d": 2,
+    "xq3e": 2,
+    "xq3f": 2,
+    "xq3g": 2,
+    "xrcs1": (0.5, 10.12),
+    "xrcs2": (0.5, 57.42),
+    "xccs": (18.26, 18.26),
+    "xqc": 1,
+    "xqp": 1,
+    "xrbp": (0.5, 111.27),
+    "xrin": (0.5, 76.7),
+    "xqm": 1,
+    "xqk": 1,
+    "xrcoil": (10, 1.65),
+    "xccoil": (51.64, 51.64),
+    "xctr1": (10.00, 10.00),
+    "xctr2": (10.33, 10.33),
+    "xcc": (5.77, 5.77),
+    "xrsh1": (2, 2.42),
+    "xrsh2": (1, 2.58),
+    "xrm1": (20, 0.84),
+    "xrm2": (20, 0.84),
+    "xrm3": (20, 0.84),
+    "xrm4": (20, 0.84),
+    "xct": (4.97, 4.97),
+    "xq4": 10,
+    "xrb4a": (0.5, 1.69),
+    "xcb4": (11.55, 11.55),
+    "xrb4b": (0.5, 4.84),
+    "xrvb2": (0.5, 1.65),
+    "xcvb2": (36.51, 36.51),
+    "xq5": 5,
+    "xrout": (10, 1.05),
+    "xcvout": (36.51, 36.51),
+    "xrdamp": (2, 1.35),
+    "xcout": (6.93, 6.93),
+    "xcdec": (51.64, 51.64),
+}
+MIRROR = {  # circuits/bias_mirror.sp, drawn as xm1.* and xm2.*
+    "xqd": 1,
+    "xqr": 1,
+    "xrb": (0.5, 70.6),
+    "xcp": (73, 73),
+    "xqh": 1,
+    "xrpd": (0.5, 23.3),
+    "xrpu": (0.5, 52.9),
+}
+
+# LAYERS
+LAYER = {
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "EXTBlock": (111, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = {  # cut above each metal: name, size, space, enclosure by both metals
+    "Metal1": ("Via1", 0.19, 0.29, 0.05),
+    "Metal2": ("Via2", 0.19, 0.29, 0.05),
+    "Metal3": ("Via3", 0.19, 0.29, 0.05),
+    "Metal4": ("Via4", 0.19, 0.29, 0.05),
+    "Metal5": ("TopVia1", 0.42, 0.42, 0.42),
+    "TopMetal1": ("TopVia2", 0.9, 1.06, 0.5),
+}
+HBT_PITCH = 1.85    # emitter pitch of npn13G2
+RING_SHARE = 5.8    # neighbouring npn13G2 share their substrate ring at Nx pitch plus this
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+top = layout.create_cell("lna_core")
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def layer(name, datatype=None):
+    number, kind = LAYER[name]
+    return layout.layer(number, kind if datatype is None else datatype)
+
+
+# DRAWING PRIMITIVES
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer(name)).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+    return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def hbar(name, x1, x2, y, width):
+    return box(name, x1, y - width / 2, x2, y + width / 2)
+
+
+def vbar(name, x, y1, y2, width):
+    return box(name, x - width / 2, y1, x + width / 2, y2)
+
+
+def cuts(name, size, space, area):
+    """Fill area with a centred array of square cuts."""
+    columns = int((area.width() + space + 1e-6) // (size + space))
+    rows = int((area.height() + space + 1e-6) // (size + space))
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no {name} fits in {area}")
+    x0 = snap(area.center().x - (columns * size + (columns - 1) * space) / 2)
+    y0 = snap(area.center().y - (rows * size + (rows - 1) * space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = x0 + column * (size + space)
+            y = y0 + row * (size + space)
+            box(name, x, y, x + size, y + size)
+
+
+def via(lower, upper, x1, y1, x2, y2):
+    """Metal on every layer from lower to upper over the box, with cuts between."""
+    area = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    first, last = METALS.index(lower), METALS.index(upper)
+    for metal in METALS[first:last + 1]:
+        box(metal, area.left, area.bottom, area.right, area.top)
+    for metal in METALS[first:last]:
+        name, size, space, enclosure = CUTS[metal]
+        cuts(name, size, space, area.enlarged(-enclosure, -enclosure))
+    return area
+
+
+def path(name, width, *points):
+    """Manhattan wire through the points; returns its length."""
+    length = 0.0
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        if x1 != x2 and y1 != y2:
+            raise ValueError(f"{name} wire from {x1, y1} to {x2, y2} is not Manhattan")
+        box(name, min(x1, x2) - width / 2, min(y1, y2) - width / 2, max(x1, x2) + width / 2, max(y1, y2) + width / 2)
+        length += abs(x2 - x1) + abs(y2 - y1)
+    return length
+
+
+def stack(lower, upper, x, y, width=2.4, height=2.4):
+    return via(lower, upper, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def pad(pin, upper):
+    """Via stack over a Metal1 pin, as large as the top layer needs; returns its centre."""
+    size = {"TopMetal1": 1.64, "TopMetal2": 2.4}.get(upper, 0.6)
+    centre = pin.center()
+    stack("Metal1", upper, centre.x, centre.y, max(pin.width(), size), max(pin.height(), size))
+    return centre.x, centre.y
+
+
+def label(name, text, x, y):
+    top.shapes(layer(name, 25)).insert(pya.DText(text, snap(x), snap(y)))
+
+
+# DEVICES
+class Device:
+    pass
+
+
+def place(name, x, y, rot=0, mirror=False, anchor="nw"):
+    """Place a kit PCell; (x, y) is the named corner of its box, or its origin for anchor 'o'."""
+    key = name.split(".")[-1]
+    size = MIRROR[key] if "." in name else CORE[name]
+    kind = key[1]
+    if kind == "q":
+        cell = layout.create_cell("npn13G2", "SG13_dev", {"Nx": size})
+    elif kind == "r":
+        cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{size[0]}u", "l": f"{size[1]}u", "b": 0})
+    else:
+        cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{size[0]}u", "l": f"{size[1]}u"})
+    turn = pya.DTrans(rot, mirror, 0, 0)
+    outline = cell.dbbox().transformed(turn)
+    corner = {"nw": (outline.left, outline.top), "ne": (outline.right, outline.top),
+              "sw": (outline.left, outline.bottom), "se": (outline.right, outline.bottom), "o": (0, 0)}[anchor]
+    trans = pya.DTrans(rot, mirror, snap(x - corner[0]), snap(y - corner[1]))
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+    def shapes(number, datatype):
+        found = [shape.dbbox() for shape in cell.shapes(layout.layer(number, datatype)).each()]
+        return [item.transformed(trans) for item in sorted(found, key=lambda item: (item.bottom, item.left))]
+
+    device = Device()
+    device.name, device.size, device.trans = name, size, trans
+    device.box = cell.dbbox().transformed(trans)
+    if kind == "q":
+        device.b, device.c = shapes(8, 2)
+        device.e = shapes(10, 0)[0]
+    elif kind == "r":
+        device.a, device.b = shapes(8, 2)
+        device.body = shapes(128, 0)[0]
+    else:
+        device.top = shapes(126, 0)[0]
+        device.bot = shapes(67, 0)[0]
+        device.mim = shapes(36, 0)[0]
+    return device
+
+
+def hbt_pitch(nx):
+    return HBT_PITCH * (nx - 1) + RING_SHARE
+
+
+def tap(x, y):
+    """ptap1 of 1 um with its Metal1 at (x, y) lower left; returns the Metal1 box."""
+    cell = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+    return pya.DBox(x + 0.08, y + 0.08, x + 0.92, y + 0.92)
+
+
+# PLACEMENT
+# The core is drawn from its top left corner (0, 0) downwards. The coil ports of the
+# interstage are on the top edge, stage 1 on the left edge and stage 2 on the right.
+GAP = 2.5                                       # between cap_cmim and other devices
+BANK = 2.5                                      # pitch of the long rppd in the resistor banks
+
+# stage 1: Q1 in a column on the left edge, emitters towards the e1 port, collectors right
+nx1 = CORE["xq1a"]
+q1 = [place(name, 4.35, -6.35 - index * hbt_pitch(nx1), rot=3, anchor="o") for index, name in enumerate(["xq1a", "xq1b"])]
+c1_plate = pya.DBox(q1[0].box.right + 0.5, q1[1].box.bottom, q1[0].box.right + 3.5, -12.0)
+cin = place("xcin", 1.0, q1[1].box.bottom - GAP)
+rb1b = place("xrb1b", cin.box.right + 1.5, cin.box.top)
+mirror1 = [place("xm1." + name, 4.35 + index * hbt_pitch(1), cin.box.bottom - 1.0 - 3.78, anchor="o")
+           for index, name in enumerate(["xqr", "xqd", "xqh"])]
+cb1 = place("xcb1", 1.0, mirror1[0].box.bottom - GAP)
+rb1a = place("xrb1a", cb1.box.right + 1.5, cb1.box.top)
+
+# cascode and steering row, common centroid, base feeds in a channel under it
+ROW = ["xq3a", "xq3b", "xq3c", "xq2a", "xq3d", "xq2b", "xq3e", "xq3f", "xq3g"]
+row_x, row_y = c1_plate.right + 0.6 + 3.35, -13.0
+row = [place(name, row_x + index * hbt_pitch(CORE[name]), row_y, anchor="o") for index, name in enumerate(ROW)]
+q2 = [device for device in row if device.name.startswith("xq2")]
+q3 = [device for device in row if device.name.startswith("xq3")]
+channel = row_y - 9.0                           # centre line of the base feeds
+cb3 = place("xcb3", rb1b.box.right + 4.5, channel - 5.0)
+cb2 = place("xcb2", cb3.box.right + GAP, cb3.box.top)
+cvb1 = place("xcvb1", cb3.box.left, cb3.box.bottom - GAP)
+rp3 = place("xrp3", cb3.box.left + 5.0, channel + 0.45, rot=1)
+rp2 = place("xrp2", max(q2[0].box.left + 2.0, rp3.box.right + 2.0), channel + 0.45, rot=1)
+rvb1 = place("xrvb1", row[-1].box.right - 5.0, channel + 2.2, rot=1)
+
+# mode switch under Cb2
+switch = [place(name, cb2.box.left + 3.35 + index * hbt_pitch(1), cb2.box.bottom - 5.0, anchor="o")
+          for index, name in enumerate(["xqc", "xqp", "xqk", "xqm"])]
+ccs = place("xccs", cb2.box.left, switch[0].box.bottom - GAP)
+ccs_x = max(ccs.box.right + 1.5, switch[-1].box.right) + 1.0    # Ccs's via stack, clear of Qm's base riser
+rcs1 = place("xrcs1", ccs_x + 1.3, ccs.box.top)
+
+# interstage: n1 trim, Rm under the ret port, n2 trim; Cvcoil and Cdec under them
+ctr1 = place("xctr1", max(row[-1].box.right, cb2.box.right) + 6.0, -1.0)
+rm_pitch = CORE["xrm1"][1] + 2.16               # head to head 0.94 um
+rm = [place(name, ctr1.box.right + GAP, -3.0 - index * rm_pitch, mirror=index % 2 == 1)
+      for index, name in enumerate(["xrm1", "xrm2", "xrm3", "xrm4"])]
+ctr2 = place("xctr2", rm[0].box.right + GAP, -1.0)
+rsh1 = place("xrsh1", ctr1.box.right - 3.0, ctr1.box.bottom - 2.0)
+rsh2 = place("xrsh2", ctr2.box.left + 1.0, ctr2.box.bottom - 2.0)
+cc = place("xcc", rm[0].box.left + 7.0, rm[-1].box.bottom - 1.5)
+rcoil = place("xrcoil", rm[0].box.right - 10.0, cc.box.bottom - 1.5)
+ccoil = place("xccoil", ctr1.box.left, rcoil.box.bottom - GAP)
+cdec = place("xcdec", ccoil.box.left, ccoil.box.bottom - GAP)
+
+# mirror 2 resistors upright beside Cvcoil
+column2 = ccoil.box.right + 1.5
+bank = {"xm2.xrb": place("xm2.xrb", column2, ccoil.box.top),
+        "xm2.xrpu": place("xm2.xrpu", column2 + BANK, ccoil.box.top)}
+bank["xm2.xrpd"] = place("xm2.xrpd", column2, bank["xm2.xrb"].box.bottom - 1.0)
+
+# stage 2 on the right edge: Q4 above Q5, emitters and collectors towards the edge
+mirror2 = [place("xm2." + name, ctr2.box.right + GAP + 3.35 + index * hbt_pitch(1), -14.0, anchor="o")
+           for index, name in enumerate(["xqh", "xqd", "xqr"])]
+stage2 = 3.5 + 0.9 + 1.5 + CORE["xcb4"][0] + 1.2 + 3.0 + 0.9 + 2.0 + 7.11     # line2 lane to Q4
+edge = max(mirror2[-1].box.right + stage2, column2 + 2 * BANK + 4.0 + max(CORE["xcvb2"][0], CORE["xcvout"][0]) + 1.2)
+x4 = edge - 0.5 - 3.78
+q4 = place("xq4", x4, -6.35, rot=3, anchor="o")
+q5 = place("xq5", x4, q4.box.bottom - 2.0 - 3.35, rot=3, anchor="o")
+ct = place("xct", q4.box.left - 1.5, -1.0, anchor="ne")
+rb4b = place("xrb4b", q4.box.left - 2.0, ct.box.bottom - 2.0, anchor="ne")
+cb4 = place("xcb4", rb4b.box.left - 3.0, rb4b.box.top, anchor="ne")
+rb4a = place("xrb4a", cb4.box.left - 1.5, cb4.box.top, anchor="ne")
+rvb2 = place("xrvb2", q5.box.left - 2.0, q5.box.top, anchor="ne")
+cout = place("xcout", edge - 3.5, q5.box.bottom - 1.5, anchor="ne")
+rdamp = place("xrdamp", cout.box.left - 2.0, cout.box.top, anchor="ne")
+rout = place("xrout", rdamp.box.left - 2.0, cout.box.top, anchor="ne")
+cvb2 = place("xcvb2", edge - 0.5, min(cout.box.bottom, rout.box.bottom) - GAP - 2.0, anchor="ne")
+cvout = place("xcvout", edge - 0.5, cvb2.box.bottom - GAP, anchor="ne")
+
+# mirror capacitors along the bottom
+bottom = min(cvout.box.bottom, cdec.box.bottom, cvb1.box.bottom, ccs.box.bottom) - GAP
+cp1 = place("xm1.xcp", cb3.box.left, bottom)
+cp2 = place("xm2.xcp", cp1.box.right + GAP, bottom)
+
+# resistor bank on the left edge, long rppd upright
+for column, names in enumerate([["xrbp"], ["xrin"], ["xm1.xrb", "xm1.xrpd"], ["xrcs2", "xm1.xrpu"]]):
+    y = cb1.box.bottom - GAP
+    for name in names:
+        bank[name] = place(name, 1.0 + column * BANK, y)
+        y = bank[name].box.bottom - 1.0
+
+
+# WIRING
+def middle(area):
+    return area.center().x
+
+
+# Q1 emitters to the e1 port on the left edge
+for device in q1:
+    via("Metal2", "Metal5", device.e.left, device.e.bottom, device.e.right, device.e.top)
+    via("Metal5", "TopMetal2", middle(device.e) - 1.2, device.e.bottom, middle(device.e) + 1.2, device.e.top)
+e1_port = box("TopMetal2", 0, q1[1].e.bottom, middle(q1[0].e) + 1.2, q1[0].e.top)
+e1_route = middle(q1[0].e)
+
+# c1: Q1 collectors to a plate beside them, then along the emitters of the row
+for device in q1:
+    for finger in range(nx1):
+        y = device.trans.disp.y - finger * HBT_PITCH
+        box("Metal1", device.c.left, y - 0.25, c1_plate.right, y + 0.25)
+via("Metal1", "Metal4", c1_plate.left, c1_plate.bottom, c1_plate.right, c1_plate.top)
+for device in row:
+    via("Metal2", "Metal4", device.e.left, device.e.bottom, device.e.right, device.e.top)
+for metal in ("Metal3", "Metal4"):
+    box(metal, c1_plate.left, row[0].e.bottom, row[-1].e.right, row[0].e.top)
+
+# b1: Q1 bases, Cin's bottom plate and Rb1b
+box("Metal1", q1[0].b.left, q1[1].b.bottom, q1[0].b.right, q1[0].b.top)
+b1_stack = stack("Metal1", "Metal5", middle(q1[1].b), q1[1].box.bottom - 0.7)
+box("Metal1", q1[1].b.left, b1_stack.center().y, q1[1].b.right, q1[1].b.bottom)
+box("Metal5", b1_stack.left, cin.bot.top, b1_stack.right, b1_stack.top)
+x, y = pad(rb1b.b, "Metal5")
+box("Metal5", cin.bot.right - 1.0, y - 0.6, x + 0.3, y + 0.6)
+
+# in: Cin's top plate to the left edge
+in_y = cin.top.center().y
+via("TopMetal1", "TopMetal2", cin.top.left, in_y - 2.0, cin.top.left + 4.0, in_y + 2.0)
+in_port = box("TopMetal2", 0, in_y - 2.0, cin.top.left + 4.0, in_y + 2.0)
+
+# row collectors: Q3 to the vcc bus above the row, Q2 over it to the n1 bar
+VCC_BUS = (row_y + 3.2, row_y + 5.2)
+N1_BAR = (row_y + 8.0, row_y + 10.4)
+vcc_bus_right = ctr1.box.left - 3.0
+for device in row:
+    x = middle(device.c)
+    if device in q3:
+        box("Metal1", x - 0.4, device.c.top, x + 0.4, VCC_BUS[1])
+        via("Metal1", "Metal4", x - 0.4, VCC_BUS[0], x + 0.4, VCC_BUS[1])
+    else:
+        box("Metal1", x - 0.4, device.c.top, x + 0.4, N1_BAR[1])
+        via("Metal1", "TopMetal2", x - 1.2, N1_BAR[0], x + 1.2, N1_BAR[1])
+for metal in ("Metal3", "Metal4"):
+    box(metal, middle(row[0].c) - 0.4, VCC_BUS[0], vcc_bus_right, VCC_BUS[1])
+box("TopMetal2", middle(q2[0].c) - 1.2, N1_BAR[0], ctr1.top.right, N1_BAR[1])
+via("TopMetal1", "TopMetal2", ctr1.top.left, N1_BAR[0], ctr1.top.right, N1_BAR[1])
+n1_x = (middle(q2[0].c) + middle(q2[1].c)) / 2
+n1_port = box("TopMetal2", n1_x - 2.0, N1_BAR[1] - 0.5, n1_x + 2.0, 0)
+
+# row bases: Q3 to the b3 bus, Q2 under it to the b2 bus
+B3_BUS = (row_y - 5.0, row_y - 4.2)
+B2_BUS = (row_y - 6.6, row_y - 5.8)
+for device in row:
+    x = middle(device.b)
+    bus = B3_BUS if device in q3 else B2_BUS
+    box("Metal1", x - 0.3, bus[0], x + 0.3, device.b.bottom)
+    via("Metal1", "Metal2", x - 0.3, bus[0], x + 0.3, bus[1])
+box("Metal2", middle(row[0].b) - 0.3, B3_BUS[0], max(middle(row[-1].b), switch[0].box.right + 0.2) + 0.3, B3_BUS[1])
+
+# channel under the row: b3 to Cb3 and Rp3, b2 to Rp2 and Cb2, vb1 line to Rvb1 and Cvb1
+s3 = stack("Metal2", "TopMetal1", cb3.top.left + 1.5, channel)
+box("Metal2", s3.left, s3.top - 0.1, s3.left + 0.6, B3_BUS[1])
+box("TopMetal1", s3.left, cb3.top.top - 1.0, s3.right, s3.top)
+x, y = pad(rp3.b, "Metal2")
+box("Metal2", s3.right - 0.1, y - 0.3, x, y + 0.3)
+s2 = stack("Metal2", "TopMetal1", cb2.top.left + 1.5, channel)
+box("Metal2", middle(q2[0].b) - 0.3, B2_BUS[0], s2.right, B2_BUS[1])
+box("Metal2", s2.left, s2.top - 0.1, s2.right, B2_BUS[1])
+box("TopMetal1", s2.left, cb2.top.top - 1.0, s2.right, s2.top)
+x, y = pad(rp2.a, "Metal2")
+box("Metal2", x - 0.3, y, x + 0.3, B2_BUS[0])
+VB1 = channel - 2.2
+vb1_x = cb3.box.left - 2.5
+points = [pad(rp3.a, "Metal3"), pad(rp2.b, "Metal3")]
+via("Metal1", "Metal3", rvb1.b.left, rvb1.b.bottom, rvb1.b.right, rvb1.b.top)
+for x, y in points:
+    path("Metal3", 0.6, (x, y), (x, VB1))
+path("Metal3", 0.6, (vb1_x, VB1), (middle(rvb1.b), VB1), (middle(rvb1.b), rvb1.b.bottom + 0.3))
+stack("Metal3", "Metal4", vb1_x, VB1, 0.6, 0.6)
+s1 = stack("Metal4", "TopMetal1", vb1_x, cvb1.top.top - 1.2)
+path("Metal4", 0.6, (vb1_x, VB1), (vb1_x, s1.center().y))
+box("TopMetal1", s1.left, s1.bottom, cvb1.top.left + 1.0, s1.top)
+
+# ret: the ret bars of Rm up to plates on Metal5 and top metal, the port above them
+ret_bars = [rm[0].b, rm[1].b, rm[2].b, rm[3].b]
+vcoil_bars = [rm[0].a, rm[1].a, rm[2].a, rm[3].a]
+for bar in ret_bars:
+    via("Metal1", "Metal5", bar.left, bar.bottom, bar.right, bar.top)
+ret_plate = box("Metal5", rm[0].box.left, rm[-1].box.bottom, rm[0].box.right, rm[0].box.top)
+via("Metal5", "TopMetal2", ret_plate.left, ret_plate.bottom, ret_plate.right, ret_plate.top)
+ret_port = box("TopMetal2", ret_plate.left, ret_plate.bottom, ret_plate.right, 0)
+ret_route = -sum(bar.center().y for bar in ret_bars) / len(ret_bars)
+
+# vcoil: the other bars of Rm to a spine, Rsh1, Rsh2 and Rcoil, down to Cvcoil
+spine = middle(ret_plate) + ret_plate.width() / 2 + 0.9
+for bar in vcoil_bars:
+    via("Metal1", "Metal2", bar.left, bar.bottom, bar.right, bar.top)
+    box("Metal2", bar.left, bar.bottom, spine + 0.5, bar.top)
+vcoil_stack = stack("Metal2", "TopMetal1", spine - 0.7, cc.box.bottom + 0.5)
+path("Metal2", 1.0, (spine, vcoil_bars[0].top), (spine, rcoil.b.center().y))
+box("Metal2", rcoil.b.right - 1.0, rcoil.b.bottom, spine, rcoil.b.top)
+via("Metal1", "Metal2", rcoil.b.right - 1.0, rcoil.b.bottom, rcoil.b.right, rcoil.b.top)
+box("TopMetal1", vcoil_stack.left, ccoil.top.top - 1.0, vcoil_stack.right, vcoil_stack.top)
+for resistor in (rsh1, rsh2):
+    x, y = pad(resistor.a, "Metal2")
+    path("Metal2", 0.6, (x, y), (spine, y))
+
+# n1 and n2 at the interstage: Rsh1 and Cc's top plate to Ctr1, Rsh2 and Cc's bottom plate to Ctr2
+x = middle(rsh1.b)
+n1_pad = via("Metal1", "TopMetal1", x - 0.98, rsh1.b.bottom, x + 0.98, rsh1.b.bottom + 1.64)
+box("TopMetal1", n1_pad.left, n1_pad.bottom, n1_pad.right, ctr1.top.bottom + 1.0)
+path("TopMetal1", 1.96, (x, n1_pad.bottom + 0.98), (x, cc.top.center().y), (cc.top.left + 1.0, cc.top.center().y))
+x = middle(rsh2.b)
+n2_pad = via("Metal1", "TopMetal1", x - 0.82, rsh2.b.bottom, x + 0.82, rsh2.b.bottom + 1.64)
+box("TopMetal1", n2_pad.left, n2_pad.bottom, n2_pad.right, ctr2.top.bottom + 1.0)
+n2_link = min(cc.bot.top, ctr2.bot.bottom - 0.7)
+box("Metal5", cc.bot.right - 1.0, n2_link - 1.2, n2_pad.right, n2_link)
+box("Metal5", n2_pad.left, n2_link - 1.2, n2_pad.right, n2_pad.top)
+
+# n2 port above Ctr2, the n2 bar along the top edge to Ct's top plate
+N2_BAR = (-4.4, -1.6)
+via("TopMetal1", "TopMetal2", ctr2.top.left, N2_BAR[0], ctr2.top.right, N2_BAR[1])
+via("TopMetal1", "TopMetal2", min(ct.top.left, middle(ct.top) - 1.2), N2_BAR[0], max(ct.top.right, middle(ct.top) + 1.2), N2_BAR[1])
+box("TopMetal2", ctr2.top.left, N2_BAR[0], ct.top.right, N2_BAR[1])
+n2_port = box("TopMetal2", ctr2.top.left, N2_BAR[1] - 0.5, ctr2.top.left + 4.0, 0)
+
+# b4: Ct's bottom plate and Rb4b to Q4's bases
+b4_stack = stack("Metal1", "Metal5", middle(q4.b) - 0.1, q4.b.top + 1.5, 2.0, 2.0)
+box("Metal1", q4.b.left, q4.b.top - 0.5, q4.b.right, b4_stack.bottom + 0.5)
+box("Metal5", ct.bot.right - 1.0, b4_stack.bottom, b4_stack.right, b4_stack.top)
+box("Metal1", rb4b.b.left, rb4b.b.bottom, q4.b.right, rb4b.b.top)
+
+# bias2: Rb4b, Cb4 and Rb4a
+x, y = pad(rb4b.a, "Metal3")
+bias2_x = cb4.box.left - 2.6
+bias2_y = max(min(y, cb4.top.top - 0.82), cb4.top.bottom + 0.82)
+bias2_stack = stack("Metal3", "TopMetal1", bias2_x, bias2_y, 1.64, 1.64)
+box("TopMetal1", bias2_stack.left, bias2_stack.bottom, cb4.top.left + 1.0, bias2_stack.top)
+path("Metal3", 0.6, (x, y), (bias2_x, y), (bias2_x, bias2_y), (bias2_x, rb4a.a.center().y))
+x, y = pad(rb4a.a, "Metal3")
+path("Metal3", 0.6, (bias2_x, y), (x, y))
+
+# e4: Q4 emitters to the right edge
+via("Metal2", "Metal5", q4.e.left, q4.e.bottom, q4.e.right, q4.e.top)
+via("Metal5", "TopMetal2", middle(q4.e) - 1.2, q4.e.bottom, middle(q4.e) + 1.2, q4.e.top)
+e4_port = box("TopMetal2", middle(q4.e) - 1.2, q4.e.bottom, edge, q4.e.top)
+e4_route = edge - middle(q4.e)
+
+# c4: Q4 collectors to Q5 emitters through the gap between them
+joint = (q4.box.bottom - 1.25, q4.box.bottom - 0.25)
+box("Metal1", q4.c.left, joint[0], q4.c.right, q4.c.bottom)
+box("Metal1", q5.e.left, joint[0], q4.c.right, joint[1])
+box("Metal2", q5.e.left, q5.e.top - 0.5, q5.e.right, joint[1])
+via("Metal1", "Metal2", q5.e.left, joint[0], q5.e.right, joint[1])
+
+# c5: Q5 collectors to the right edge, Cout's top plate and Rdamp
+c5_stack = via("Metal1", "TopMetal2", q5.c.left, q5.box.bottom - 0.2, edge - 0.5, q5.c.top)
+c5_port = box("TopMetal2", q5.c.left, q5.c.bottom, edge, q5.c.top)
+box("TopMetal1", cout.top.left + 0.5, c5_stack.bottom, c5_stack.right, c5_stack.bottom + 1.7)
+box("TopMetal1", cout.top.left + 0.5, cout.top.top - 1.0, cout.top.right - 0.5, c5_stack.bottom + 1.7)
+x = middle(rdamp.b)
+via("Metal1", "TopMetal1", x - 0.98, rdamp.b.bottom, x + 0.98, rdamp.b.bottom + 1.96)
+c5_link = min(rdamp.b.bottom + 0.98, cout.top.top - 0.98)
+path("TopMetal1", 1.96, (x, rdamp.b.bottom + 0.98), (x, c5_link), (cout.top.left + 1.0, c5_link))
+
+# out: Cout's bottom plate to the right edge
+out_stack = stack("Metal5", "TopMetal2", edge - 1.2, cout.bot.center().y - 1.5)
+box("Metal5", cout.bot.right - 1.0, out_stack.bottom, out_stack.right, out_stack.top)
+out_port = box("TopMetal2", out_stack.left, out_stack.bottom, edge, out_stack.top)
+
+# vout: Rout, Rdamp and Cvout's top plate, the port beside Cvout
+vout_x = (rout.a.right + rdamp.a.left) / 2
+path("Metal1", 0.3, (rout.a.right - 0.3, rout.a.center().y), (vout_x, rout.a.center().y))
+path("Metal1", 0.3, (rdamp.a.left + 0.3, rdamp.a.center().y), (vout_x, rdamp.a.center().y))
+vout_drop = min(rout.a.bottom - 3.0, c5_link - 3.9)
+path("Metal1", 0.6, (vout_x, max(rout.a.center().y, rdamp.a.center().y)), (vout_x, vout_drop))
+vout_stack = stack("Metal1", "TopMetal2", vout_x, vout_drop)
+vout_y = cvout.top.top - 3.0
+path("TopMetal2", 2.4, (vout_x, vout_stack.center().y), (vout_x, vout_y))
+via("TopMetal1", "TopMetal2", vout_x - 1.2, vout_y - 1.2, cvout.top.right, vout_y + 1.2)
+vout_port = box("TopMetal2", vout_x - 1.2, vout_y - 1.2, edge, vout_y + 1.2)
+
+# vb2: Q5's bases, Rvb2 and Cvb2's top plate
+path("Metal1", 0.3, (middle(rvb2.a), rvb2.a.center().y), (middle(q5.b), rvb2.a.center().y), (middle(q5.b), q5.b.top - 0.3))
+x, y = pad(rvb2.a, "Metal3")
+vb2_x = rout.box.left - 2.5
+vb2_stack = stack("Metal4", "TopMetal1", vb2_x, cvb2.box.top + 1.8, 1.64, 1.64)
+path("Metal3", 0.6, (x, y), (vb2_x, y))
+stack("Metal3", "Metal4", vb2_x, y, 0.6, 0.6)
+path("Metal4", 0.6, (vb2_x, y), (vb2_x, vb2_stack.center().y))
+box("TopMetal1", vb2_stack.left, cvb2.top.top - 1.0, vb2_stack.right, vb2_stack.top)
+
+
+# BIAS MIRRORS
+def mirror(devices):
+    """Diode, helper base and reference link inside one mirror; returns the stubs left for the outside."""
+    qr, qd, qh = (next(device for device in devices if device.name.endswith(key)) for key in ("xqr", "xqd", "xqh"))
+    side = 1 if qr.box.left > qd.box.left else -1          # towards Qr
+    end = qd.c.right if side == 1 else qd.c.left
+    box("Metal1", end - 0.15 * side, qd.b.bottom, end + 0.5 * side, qd.c.top)
+    box("Metal1", qh.b.right if side == 1 else qd.b.right, qd.b.bottom, qd.b.left if side == 1 else qh.b.left, qd.b.top)
+    link = qr.c.top + 1.6
+    x = middle(qr.c)
+    box("Metal1", x - 0.3, qr.c.bottom, x + 0.3, link + 0.3)
+    via("Metal1", "Metal2", x - 0.3, link - 0.3, x + 0.3, link + 0.3)
+    start = qd.e.right - 0.6 if side == 1 else qd.e.left
+    box("Metal2", start, qd.e.top - 0.2, start + 0.6, link + 0.3)
+    box("Metal2", min(start, x), link - 0.3, max(start + 0.6, x), link + 0.3)
+    low = qd.box.bottom
+    gnd_x = qr.e.right - 0.3 if side == 1 else qr.e.left + 0.3
+    base_x = middle(qr.b) - 0.55 * side
+    stubs = {"gnd": (gnd_x, low - 2.7), "base": (base_x, low - 1.5), "iref": (middle(qd.b), low - 0.6),
+             "line": (middle(qh.e), low - 1.8), "vcc": (middle(qh.c), qh.box.top + 0.5)}
+    box("Metal2", gnd_x - 0.3, stubs["gnd"][1], gnd_x + 0.3, qr.e.top)
+    box("Metal1", base_x - 0.3, stubs["base"][1], base_x + 0.3, qr.b.top)
+    box("Metal1", middle(qd.b) - 0.3, stubs["iref"][1], middle(qd.b) + 0.3, qd.b.top)
+    box("Metal2", middle(qh.e) - 0.3, stubs["line"][1], middle(qh.e) + 0.3, qh.e.top)
+    box("Metal1", middle(qh.c) - 0.3, qh.c.bottom, middle(qh.c) + 0.3, stubs["vcc"][1])
+    return stubs
+
+
+# mirror 1 beside Q1
+stub = mirror(mirror1)
+x, y = stub["gnd"]
+stack("Metal2", "Metal5", x, cb1.box.top - 0.3, 0.6, 0.6)
+box("Metal2", x - 0.3, cb1.box.top - 0.3, x + 0.3, y)
+LINE1, VCC1 = 1.0 + 4 * BANK + 0.1, 1.0 + 4 * BANK + 1.6  # risers beside the bank
+x, y = stub["base"]
+stack("Metal1", "Metal4", x, y, 0.6, 0.6)
+rb_top = pad(bank["xm1.xrb"].b, "Metal4")
+path("Metal4", 0.6, (x, y), (x, rb_top[1] + 0.7), (rb_top[0], rb_top[1] + 0.7), rb_top)
+x, y = stub["iref"]
+IREF1 = rb1a.box.right + 1.9
+stack("Metal1", "Metal3", x, y, 0.6, 0.6)
+path("Metal3", 0.6, (x, y), (IREF1, y))
+stack("Metal3", "Metal4", IREF1, y, 0.6, 0.6)
+iref1_stack = stack("Metal4", "TopMetal1", IREF1, cp1.box.top - 1.4, 1.64, 1.64)
+path("Metal4", 0.6, (IREF1, y), (IREF1, iref1_stack.center().y))
+box("TopMetal1", iref1_stack.left, iref1_stack.bottom, cp1.top.left + 1.0, iref1_stack.top)
+x, y = stub["line"]
+stack("Metal2", "Metal3", x, y, 0.6, 0.6)
+path("Metal2", 0.6, (x, y), (LINE1, y))
+stack("Metal2", "Metal4", LINE1, y, 0.6, 0.6)
+x, y = stub["vcc"]
+stack("Metal1", "Metal4", x, y, 0.6, 0.6)
+path("Metal4", 0.6, (x, y), (VCC1, y))
+
+# bias1: Rb1b, Cb1 and Rb1a; line1 to Rb1a
+x, y = pad(rb1b.a, "Metal3")
+top_a = pad(rb1a.b, "Metal3")
+path("Metal3", 0.6, (x, y), (x, top_a[1]), top_a)
+bias1_stack = stack("Metal3", "TopMetal1", x, cin.box.bottom + 2.0, 1.64, 1.64)
+path("TopMetal1", 1.64, (x, bias1_stack.top - 0.82), (x, cb1.box.top + 1.0), (cb1.top.right - 0.82, cb1.box.top + 1.0),
+     (cb1.top.right - 0.82, cb1.top.top - 1.0))
+x, y = pad(rb1a.a, "Metal3")
+path("Metal3", 0.6, (LINE1, y), (x, y))
+stack("Metal3", "Metal4", LINE1, y, 0.6, 0.6)
+
+# mirror 2 beside Q4
+stub = mirror(mirror2)
+x, y = stub["gnd"]
+gnd2_x = cb4.box.left + 0.3
+box("Metal2", x - 0.3, y - 0.3, gnd2_x, y + 0.3)
+stack("Metal2", "Metal5", gnd2_x, y, 0.6, 0.6)
+IREF2, LINE2, BASE2 = column2 + 2 * BANK + 0.6, column2 + 2 * BANK + 1.85, column2 + 2 * BANK + 3.1
+x, y = stub["base"]
+stack("Metal1", "Metal3", x, y, 0.6, 0.6)
+path("Metal3", 0.6, (x, y), (BASE2, y))
+stack("Metal3", "Metal4", BASE2, y, 0.6, 0.6)
+rb_bottom = pad(bank["xm2.xrb"].a, "Metal3")
+path("Metal4", 0.6, (BASE2, y), (BASE2, rb_bottom[1]))
+stack("Metal3", "Metal4", BASE2, rb_bottom[1], 0.6, 0.6)
+path("Metal3", 0.6, rb_bottom, (BASE2, rb_bottom[1]))
+x, y = stub["iref"]
+stack("Metal1", "Metal3", x, y, 0.6, 0.6)
+path("Metal3", 0.6, (x, y), (IREF2, y))
+stack("Metal3", "Metal4", IREF2, y, 0.6, 0.6)
+iref2_stack = stack("Metal4", "TopMetal1", IREF2, cvout.box.bottom + 1.5, 1.64, 1.64)
+path("Metal4", 0.6, (IREF2, y), (IREF2, iref2_stack.center().y))
+box("TopMetal1", iref2_stack.left, cp2.top.top - 1.0, iref2_stack.right, iref2_stack.top)
+x, y = stub["line"]
+line2_y = y - 0.9
+box("Metal2", x - 0.3, line2_y, x + 0.3, y)
+stack("Metal2", "Metal3", x, line2_y, 0.6, 0.6)
+line2_x = rb4a.box.left - 2.0
+path("Metal3", 0.6, (x, line2_y), (line2_x, line2_y))
+stack("Metal3", "Metal4", line2_x, line2_y, 0.6, 0.6)
+rb4a_top = pad(rb4a.b, "Metal4")
+path("Metal4", 0.6, (line2_x, line2_y), (line2_x, rb4a_top[1] + 0.6), (rb4a_top[0], rb4a_top[1] + 0.6), rb4a_top)
+stack("Metal3", "Metal4", LINE2, line2_y, 0.6, 0.6)
+rpd_top = pad(bank["xm2.xrpd"].b, "Metal3")
+path("Metal4", 0.6, (LINE2, line2_y), (LINE2, rpd_top[1]))
+stack("Metal3", "Metal4", LINE2, rpd_top[1], 0.6, 0.6)
+path("Metal3", 0.6, rpd_top, (LINE2, rpd_top[1]))
+rb_top, rpu_top = pad(bank["xm2.xrb"].b, "Metal3"), pad(bank["xm2.xrpu"].b, "Metal3")    # one line along both
+path("Metal3", 0.6, rb_top, (LINE2, rb_top[1]))
+stack("Metal3", "Metal4", LINE2, rb_top[1], 0.6, 0.6)
+x, y = stub["vcc"]
+vcc2_stack = stack("Metal1", "TopMetal2", x, y + 1.0)
+box("Metal1", x - 0.3, y, x + 0.3, y + 1.0)
+
+# MODE SWITCH
+qc, qp, qk, qm = switch
+link = qp.c.top + 1.6
+box("Metal1", middle(qp.c) - 0.3, qp.c.bottom, middle(qp.c) + 0.3, link + 0.3)
+via("Metal1", "Metal2", middle(qp.c) - 0.3, link - 0.3, middle(qp.c) + 0.3, link + 0.3)
+box("Metal2", qc.e.right - 0.6, qc.e.top - 0.2, qc.e.right, link + 0.3)
+box("Metal2", qc.e.right - 0.6, link - 0.3, middle(qp.c) + 0.3, link + 0.3)
+gnd_x = min(qm.box.right + 1.0, cb2.bot.right - 0.6)             # under Cb2 also when it shrinks
+switch_gnd = stack("Metal2", "Metal5", gnd_x, qm.e.center().y, 0.6, 0.6)
+box("Metal2", qp.e.left, qp.e.bottom, qm.box.right + 1.3, qp.e.top)
+box("Metal5", switch_gnd.left, switch_gnd.bottom, switch_gnd.right, cb2.box.bottom + 0.3)
+box("Metal1", qk.b.right - 0.1, qk.b.bottom, qm.b.left + 0.1, qk.b.top)
+box("Metal1", qm.c.left - 0.5, qm.b.bottom, qm.c.left + 0.15, qm.c.top)
+LOW = qc.box.bottom - 1.2
+BP, BK, VCASC = cb1.box.bottom - 1.6, cb1.box.bottom - 0.6, cb1.box.bottom + 0.4
+for device, level in ((qc, VCASC), (qp, BP), (qm, BK)):
+    x = middle(device.b)
+    box("Metal1", x - 0.3, LOW, x + 0.3, device.b.top)
+    stack("Metal1", "Metal4", x, LOW, 0.6, 0.6)
+    path("Metal4", 0.6, (x, LOW), (x, level))
+    stack("Metal3", "Metal4", x, level, 0.6, 0.6)
+x = middle(qk.c)
+box("Metal1", x - 0.3, qk.c.bottom, x + 0.3, link + 0.3)
+stack("Metal1", "Metal4", x, link, 0.6, 0.6)
+path("Metal4", 0.6, (x, link), (x, BP))
+stack("Metal3", "Metal4", x, BP, 0.6, 0.6)
+x = middle(qc.c)
+b3_x = qc.box.right + 0.2
+box("Metal1", x - 0.3, qc.c.bottom, x + 0.3, qc.box.top + 0.6)
+stack("Metal1", "Metal4", x, qc.box.top + 0.6, 0.6, 0.6)
+path("Metal4", 0.6, (x, qc.box.top + 0.6), (b3_x, qc.box.top + 0.6), (b3_x, middle_b3 := (B3_BUS[0] + B3_BUS[1]) / 2))
+stack("Metal2", "Metal4", b3_x, middle_b3, 0.6, 0.8)
+
+# vcasc: Rcs1, Ccs, Qc's base and Rcs2 in the bank
+ccs_stack = stack("Metal3", "TopMetal1", ccs_x, VCASC, 1.64, 1.64)
+box("TopMetal1", ccs.top.right - 1.0, ccs_stack.bottom, ccs_stack.right, ccs_stack.top)
+x, y = pad(rcs1.a, "Metal3")
+path("Metal3", 0.6, (x, y), (x, VCASC), (ccs_stack.center().x, VCASC))
+
+# switch lines from the bank: bp from Rbp, bk from Rin, vcasc from Rcs2
+for name, level, end in (("xrbp", BP, middle(qk.c)), ("xrin", BK, middle(qm.b)), ("xrcs2", VCASC, ccs_stack.center().x)):
+    x, y = pad(bank[name].b, "Metal4")
+    path("Metal4", 0.6, (x, y), (x, level))
+    stack("Metal3", "Metal4", x, level, 0.6, 0.6)
+    path("Metal3", 0.6, (x, level), (end, level))
+
+# RESISTOR BANK
+# line1 junction of Rb and Rpd, Rpu and Rbp; risers to mirror 1
+box("Metal1", bank["xm1.xrpd"].b.left, bank["xm1.xrpd"].b.bottom, bank["xm1.xrpd"].b.right, bank["xm1.xrb"].a.top)
+for pin in (bank["xm1.xrb"].a, bank["xm1.xrpu"].b):
+    x, y = pad(pin, "Metal3")
+    path("Metal3", 0.6, (x, y), (LINE1, y))
+    stack("Metal3", "Metal4", LINE1, y, 0.6, 0.6)
+junction = bank["xm1.xrb"].a.center().y
+x, y = pad(bank["xrbp"].a, "Metal4")
+path("Metal4", 0.6, (x, y), (x, junction))
+stack("Metal3", "Metal4", x, junction, 0.6, 0.6)
+path("Metal3", 0.6, (x, junction), (middle(bank["xm1.xrb"].a), junction))
+path("Metal4", 0.6, (LINE1, mirror1[2].box.bottom - 1.8), (LINE1, junction))
+x, y = pad(bank["xrin"].a, "Metal3")
+low_gain_port = box("Metal3", 0, y - 0.3, x, y + 0.3)
+for pin in (bank["xm1.xrpd"].a, bank["xrcs2"].a):
+    pad(pin, "Metal5")
+x, y = pad(bank["xm1.xrpu"].a, "Metal3")
+path("Metal3", 0.6, (x, y), (VCC1, y))
+stack("Metal3", "Metal4", VCC1, y, 0.6, 0.6)
+
+# SUPPLY
+# vcc: the Q3 bus feeds a TopMetal2 trunk down to Cdec and the vcc port on the bottom edge,
+# a rail on the right for the interstage and stage 2, and a branch along the bottom for mirror 1
+bottom = min(cp1.box.bottom, cp2.box.bottom)
+trunk = box("TopMetal2", vcc_bus_right - 2.7, bottom, vcc_bus_right, VCC_BUS[1])
+via("Metal3", "TopMetal2", trunk.left, VCC_BUS[0], trunk.right, VCC_BUS[1])
+via("TopMetal1", "TopMetal2", cdec.top.left, cdec.top.top - 5.0, cdec.top.left + 5.0, cdec.top.top - 2.0)
+box("TopMetal2", trunk.right - 1.0, cdec.top.top - 5.0, cdec.top.left + 5.0, cdec.top.top - 2.0)
+x, y = middle(rcs1.b), rcs1.b.center().y
+stack("Metal1", "TopMetal2", x, y)
+box("TopMetal2", x, y - 1.2, trunk.left + 1.0, y + 1.2)
+RAIL = (ret_plate.bottom - 6.0, ret_plate.bottom - 4.0)
+box("TopMetal2", trunk.left, RAIL[0], q4.box.left - 0.7, RAIL[1])
+box("TopMetal2", vcc2_stack.left, RAIL[0], vcc2_stack.right, vcc2_stack.top)
+for pin, x in ((rvb2.b, middle(rvb2.b)), (rout.b, max(rout.b.left + 1.4, cb4.bot.left + 3.4))):
+    riser = via("Metal1", "TopMetal2", x - 1.2, pin.bottom, x + 1.2, pin.bottom + 2.4)
+    box("TopMetal2", riser.left, riser.bottom, riser.right, RAIL[1])
+via("Metal1", "Metal3", rcoil.a.left, rcoil.a.bottom, rcoil.a.left + 1.0, rcoil.a.top)
+riser = stack("Metal3", "TopMetal2", rcoil.box.left - 1.5, rcoil.a.center().y)
+box("Metal3", riser.center().x, rcoil.a.bottom, rcoil.a.left + 1.0, rcoil.a.top)
+box("TopMetal2", riser.left, riser.bottom, riser.right, RAIL[1])
+x, y = pad(bank["xm2.xrpd"].a, "Metal5")
+box("Metal5", cdec.bot.right - 0.3, y - 0.3, x, y + 0.3)
+via("Metal1", "Metal3", rvb1.a.left, rvb1.a.bottom, rvb1.a.right, rvb1.a.top)
+x, y = middle(rvb1.a), rvb1.a.center().y
+path("Metal3", 0.6, (x, y), (middle(trunk), y))
+stack("Metal3", "TopMetal2", middle(trunk), y)
+x, y = pad(bank["xm2.xrpu"].a, "TopMetal1")
+path("TopMetal1", 1.64, (x, y), (x, cdec.top.top - 1.5), (cdec.top.right - 1.0, cdec.top.top - 1.5))
+corner = stack("Metal4", "TopMetal2", VCC1, bottom + 1.2)
+box("TopMetal2", corner.left, bottom, trunk.right, corner.top)
+path("Metal4", 0.6, (VCC1, mirror1[2].box.top + 0.5), (VCC1, corner.center().y))
+
+# gnd: the bottom plates of the decoupling capacitors joined on Metal5
+def between(first, second):
+    """Metal5 over the gap between two bottom plates; a strip of 8 um where the gap is wide (Slt.c)."""
+    a, b = first.bot, second.bot
+    if a.right < b.left or b.right < a.left:
+        x1, x2 = min(a.right, b.right), max(a.left, b.left)
+        y1, y2 = max(a.bottom, b.bottom), min(a.top, b.top)
+        if x2 - x1 > 8.0:
+            y1 = y2 - 8.0
+    else:
+        x1, x2 = max(a.left, b.left), min(a.right, b.right)
+        y1, y2 = min(a.top, b.top), max(a.bottom, b.bottom)
+        if y2 - y1 > 8.0:
+            x2 = x1 + 8.0
+    box("Metal5", x1, y1, x2, y2)
+
+
+for first, second in ((cb3, cb2), (cb3, cvb1), (cvb1, cp1), (ccs, cp1), (cvb1, ccs), (ccoil, cdec), (cp1, cp2),
+                      (cvb2, cvout)):
+    between(first, second)
+box("Metal5", cdec.bot.left, cp1.bot.top, cdec.bot.right, cdec.bot.bottom)
+box("Metal5", iref2_stack.right + 0.7, cp2.bot.top, cp2.bot.right, cvout.bot.bottom)
+for left, right, cap in ((ctr1.bot.left, min(ctr1.bot.left + 5.0, n1_pad.left - 0.7), ctr1),
+                         (max(n2_pad.right + 0.7, min(ctr2.bot.right, ccoil.bot.right) - 5.0), min(ctr2.bot.right, ccoil.bot.right), ctr2)):
+    if right - left < 1.0:
+        raise ValueError(f"no room to ground {cap.name} beside its shunt resistor")
+    box("Metal5", left, ccoil.bot.top, right, cap.bot.bottom)
+box("Metal5", cb4.bot.left + 0.05, cvb2.bot.top, cb4.bot.left + 1.55, cb4.bot.bottom)
+bank_gnd = box("Metal5", 0.5, bottom + 7.0, cb1.bot.right + 2.2, cb1.bot.bottom + 0.3)
+box("Metal5", bank_gnd.right, bank_gnd.bottom, cp1.bot.left + 0.3, bank_gnd.bottom + 2.0)
+
+# substrate ties beside every group of HBTs
+def tie(x, y):
+    """ptap1 with its Metal1 centred at (x, y), stacked to Metal5 or Metal3."""
+    cell = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x - 0.5), snap(y - 0.5))))
+
+
+for x in (cb3.box.left + 10.0, cb3.box.left + 25.0, cb3.box.right - 3.0):
+    tie(x, cb3.box.top + 0.6)
+    stack("Metal1", "Metal5", x, cb3.box.top + 0.6, 0.84, 0.84)
+    box("Metal5", x - 0.42, cb3.box.top - 0.3, x + 0.42, cb3.box.top + 0.6)
+tie(cb2.box.right - 10.0, cb2.box.top + 0.6)
+stack("Metal1", "Metal5", cb2.box.right - 10.0, cb2.box.top + 0.6, 0.84, 0.84)
+box("Metal5", cb2.box.right - 10.42, cb2.box.top - 0.3, cb2.box.right - 9.58, cb2.box.top + 0.6)
+x, y = c1_plate.center().x, q1[1].box.bottom - 1.7
+tie(x, y)
+stack("Metal1", "Metal3", x, y, 0.84, 0.84)
+path("Metal3", 0.6, (x, y), (cb3.box.left + 0.3, y))
+stack("Metal3", "Metal5", cb3.box.left + 0.3, y, 0.6, 0.6)
+x, y = mirror1[0].box.left + 5.5, cb1.box.top + 0.6
+tie(x, y)
+stack("Metal1", "Metal5", x, y, 0.84, 0.84)
+box("Metal5", x - 0.42, cb1.box.top - 0.3, x + 0.42, y)
+x, y = qm.box.right + 1.0, qm.box.top + 0.55
+tie(x, y)
+stack("Metal1", "Metal5", x, y, 0.84, 0.84)
+box("Metal5", min(x, gnd_x) - 0.42, y - 0.42, max(x, gnd_x) + 0.42, y + 0.42)
+x, y = cb4.box.right + 1.2, cb4.box.top - 1.0
+tie(x, y)
+stack("Metal1", "Metal5", x, y, 0.84, 0.84)
+box("Metal5", cb4.bot.right - 0.3, y - 0.42, x + 0.42, y + 0.42)
+x, y = mirror2[2].box.right + 1.2, stub["gnd"][1] + 0.0
+tie(x, y)
+via("Metal1", "Metal2", x - 0.42, y - 0.42, x + 0.42, y + 0.42)
+
+# PORTS
+for name, metal, x, y in (("in", "TopMetal2", 0.5, in_y), ("e1", "TopMetal2", 0.5, e1_port.center().y),
+                          ("n1", "TopMetal2", n1_x, -0.5), ("ret", "TopMetal2", middle(ret_port), -0.5),
+                          ("n2", "TopMetal2", middle(n2_port), -0.5), ("e4", "TopMetal2", edge - 0.5, e4_port.center().y),
+                          ("c5", "TopMetal2", edge - 0.5, c5_port.center().y), ("vout", "TopMetal2", edge - 0.5, vout_y),
+                          ("out", "TopMetal2", edge - 0.5, out_port.center().y), ("vcc", "TopMetal2", middle(trunk), bottom + 0.5),
+                          ("gnd", "Metal5", (cp1.box.right + cp2.box.left) / 2, bottom + 0.5),
+                          ("low_gain", "Metal3", 0.3, low_gain_port.center().y)):
+    label(metal, name, x, y)
+for name, cap in (("iref1", cp1), ("iref2", cp2)):
+    tab = box("TopMetal1", cap.top.left + 2.0, bottom, cap.top.left + 4.0, cap.top.bottom + 1.0)
+    label("TopMetal1", name, middle(tab), bottom + 0.5)
+
+# OUTPUT
+size = top.dbbox()
+top.transform(pya.DTrans(0, -size.bottom))
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
+print(f"route ret {ret_route:.1f} um, {ret_plate.width():.1f} um wide, Metal5 to TopMetal2 over Rm")
+print(f"route e1 {e1_route:.1f} um, {e1_port.height():.1f} um wide, TopMetal2")
+print(f"route e4 {e4_route:.1f} um, {e4_port.height():.1f} um wide, TopMetal2")
+print(f"core {size.width():.1f} x {size.height():.1f} um")
+print(f"wrote {OUT}")
