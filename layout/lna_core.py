@@ -9,72 +9,24 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 OUT = "build/gds/lna_core.gds"
 
 # DEVICE SIZES
-# Names and order of circuits/lna_core.sp: (w, l) in um for rppd and cap_cmim, Nx for npn13G2.
-CORE = {
-    "xcin": (16.33, 16.33),
-    "xq1a": 6,
-    "xq1b": 6,
-    "xrb1a": (0.5, 1.69),
-    "xcb1": (11.55, 11.55),
-    "xrb1b": (0.5, 3.66),
-    "xrvb1": (4, 2.04),
-    "xcvb1": (36.51, 36.51),
-    "xrp2": (0.5, 6.46),
-    "xcb2": (25.82, 25.82),
-    "xrp3": (0.5, 1.65),
-    "xcb3": (36.51, 36.51),
-    "xq2a": 2,
-    "xq2b": 2,
-    "xq3a": 2,
-    "xq3b": 2,
-    "xq3c": 2,
-    "xq3d": 2,
-    "xq3e": 2,
-    "xq3f": 2,
-    "xq3g": 2,
-    "xrcs1": (0.5, 10.12),
-    "xrcs2": (0.5, 57.42),
-    "xccs": (18.26, 18.26),
-    "xqc": 1,
-    "xqp": 1,
-    "xrbp": (0.5, 111.27),
-    "xrin": (0.5, 76.7),
-    "xqm": 1,
-    "xqk": 1,
-    "xrcoil": (10, 1.65),
-    "xccoil": (51.64, 51.64),
-    "xctr1": (10.00, 10.00),
-    "xctr2": (10.33, 10.33),
-    "xcc": (5.77, 5.77),
-    "xrsh1": (2, 2.42),
-    "xrsh2": (1, 2.58),
-    "xrm1": (20, 0.84),
-    "xrm2": (20, 0.84),
-    "xrm3": (20, 0.84),
-    "xrm4": (20, 0.84),
-    "xct": (4.97, 4.97),
-    "xq4": 10,
-    "xrb4a": (0.5, 1.69),
-    "xcb4": (11.55, 11.55),
-    "xrb4b": (0.5, 4.84),
-    "xrvb2": (0.5, 1.65),
-    "xcvb2": (36.51, 36.51),
-    "xq5": 5,
-    "xrout": (10, 1.05),
-    "xcvout": (36.51, 36.51),
-    "xrdamp": (2, 1.35),
-    "xcout": (6.93, 6.93),
-    "xcdec": (51.64, 51.64),
-}
-MIRROR = {  # circuits/bias_mirror.sp, drawn as xm1.* and xm2.*
-    "xqd": 1,
-    "xqr": 1,
-    "xrb": (0.5, 70.6),
-    "xcp": (73, 73),
-    "xqh": 1,
-    "xrpd": (0.5, 23.3),
-    "xrpu": (0.5, 52.9),
-}
+def sizes(name):
+    """Nx of every npn13G2 and (w, l) in um of every rppd and cap_cmim in a deck."""
+    found = {}
+    with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", name)) as deck:
+        for line in deck:
+            words = line.split(";")[0].split()
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            if not words or not words[0].startswith("x"):
+                continue
+            if "Nx" in values:
+                found[words[0]] = int(values["Nx"])
+            elif "w" in values:
+                found[words[0]] = tuple(float(values[key].rstrip("u")) for key in ("w", "l"))
+    return found
+
+
+CORE = sizes("lna_core.sp")
+MIRROR = sizes("bias_mirror.sp")          # drawn twice, as xm1.* and xm2.*
 
 # LAYERS
 LAYER = {
@@ -250,7 +202,10 @@ rb1a = place("xrb1a", cb1.box.right + 1.5, cb1.box.top)
 # cascode and steering row, common centroid, base feeds in a channel under it
 ROW = ["xq3a", "xq3b", "xq3c", "xq2a", "xq3d", "xq2b", "xq3e", "xq3f", "xq3g"]
 row_x, row_y = c1_plate.right + 0.6 + 3.35, -13.0
-row = [place(name, row_x + index * hbt_pitch(CORE[name]), row_y, anchor="o") for index, name in enumerate(ROW)]
+row = []
+for name in ROW:
+    row.append(place(name, row_x, row_y, anchor="o"))
+    row_x += hbt_pitch(CORE[name])
 q2 = [device for device in row if device.name.startswith("xq2")]
 q3 = [device for device in row if device.name.startswith("xq3")]
 channel = row_y - 9.0                           # centre line of the base feeds
