@@ -175,13 +175,6 @@ def hbt_pitch(nx):
     return HBT_PITCH * (nx - 1) + RING_SHARE
 
 
-def tap(x, y):
-    """ptap1 of 1 um with its Metal1 at (x, y) lower left; returns the Metal1 box."""
-    cell = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
-    return pya.DBox(x + 0.08, y + 0.08, x + 0.92, y + 0.92)
-
-
 # PLACEMENT
 # The core is drawn from its top left corner (0, 0) downwards. The coil ports of the
 # interstage are on the top edge, stage 1 on the left edge and stage 2 on the right.
@@ -229,8 +222,9 @@ rm_pitch = CORE["xrm1"][1] + 2.16               # head to head 0.94 um
 rm = [place(name, ctr1.box.right + GAP, -3.0 - index * rm_pitch, mirror=index % 2 == 1)
       for index, name in enumerate(["xrm1", "xrm2", "xrm3", "xrm4"])]
 ctr2 = place("xctr2", rm[0].box.right + GAP, -1.0)
-rsh1 = place("xrsh1", ctr1.box.right - 3.0, ctr1.box.bottom - 2.0)
-rsh2 = place("xrsh2", ctr2.box.left + 1.0, ctr2.box.bottom - 2.0)
+shunts = min(ctr1.box.bottom, ctr2.box.bottom) - 2.0        # one level, so both vcoil feeds line up
+rsh1 = place("xrsh1", ctr1.box.right - 3.0, shunts)
+rsh2 = place("xrsh2", ctr2.box.left + 1.0, shunts)
 cc = place("xcc", rm[0].box.left + 7.0, rm[-1].box.bottom - 1.5)
 rcoil = place("xrcoil", rm[0].box.right - 10.0, cc.box.bottom - 1.5)
 ccoil = place("xccoil", ctr1.box.left, rcoil.box.bottom - GAP)
@@ -359,7 +353,7 @@ for x, y in points:
     path("Metal3", 0.6, (x, y), (x, VB1))
 path("Metal3", 0.6, (vb1_x, VB1), (middle(rvb1.b), VB1), (middle(rvb1.b), rvb1.b.bottom + 0.3))
 stack("Metal3", "Metal4", vb1_x, VB1, 0.6, 0.6)
-s1 = stack("Metal4", "TopMetal1", vb1_x, cvb1.top.top - 1.2)
+s1 = stack("Metal4", "TopMetal1", vb1_x, cvb1.top.top - 2.0, 1.64, 1.64)
 path("Metal4", 0.6, (vb1_x, VB1), (vb1_x, s1.center().y))
 box("TopMetal1", s1.left, s1.bottom, cvb1.top.left + 1.0, s1.top)
 
@@ -712,40 +706,49 @@ box("Metal5", cb4.bot.left + 0.05, cvb2.bot.top, cb4.bot.left + 1.55, cb4.bot.bo
 bank_gnd = box("Metal5", 0.5, bottom + 7.0, cb1.bot.right + 2.2, cb1.bot.bottom + 0.3)
 box("Metal5", bank_gnd.right, bank_gnd.bottom, cp1.bot.left + 0.3, bank_gnd.bottom + 2.0)
 
-# substrate ties beside every group of HBTs
-def tie(x, y):
-    """ptap1 with its Metal1 centred at (x, y), stacked to Metal5 or Metal3."""
+# SUBSTRATE TIES
+# Every HBT collector must lie within 20 um of a contacted ptap1 (LU.b), so each group of
+# HBTs gets a tie stacked to a ground plate nearby.
+def tie(x, y, upper="Metal5"):
     cell = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x - 0.5), snap(y - 0.5))))
+    stack("Metal1", upper, x, y, 0.84, 0.84)
 
 
-for x in (cb3.box.left + 10.0, cb3.box.left + 25.0, cb3.box.right - 3.0):
+# row, under Cb3 and Cb2
+for x in (cb3.box.left + 10.0, cb3.box.left + 25.0, cb3.box.right - 3.0, cb2.box.right - 10.0):
     tie(x, cb3.box.top + 0.6)
-    stack("Metal1", "Metal5", x, cb3.box.top + 0.6, 0.84, 0.84)
     box("Metal5", x - 0.42, cb3.box.top - 0.3, x + 0.42, cb3.box.top + 0.6)
-tie(cb2.box.right - 10.0, cb2.box.top + 0.6)
-stack("Metal1", "Metal5", cb2.box.right - 10.0, cb2.box.top + 0.6, 0.84, 0.84)
-box("Metal5", cb2.box.right - 10.42, cb2.box.top - 0.3, cb2.box.right - 9.58, cb2.box.top + 0.6)
+
+# Q1 and the left end of the row, on a Metal3 line to Cb3
 x, y = c1_plate.center().x, q1[1].box.bottom - 1.7
-tie(x, y)
-stack("Metal1", "Metal3", x, y, 0.84, 0.84)
+tie(x, y, "Metal3")
 path("Metal3", 0.6, (x, y), (cb3.box.left + 0.3, y))
 stack("Metal3", "Metal5", cb3.box.left + 0.3, y, 0.6, 0.6)
+x3 = row[0].box.left + 1.0
+tie(x3, row[0].box.bottom - 1.0, "Metal3")
+path("Metal3", 0.6, (x3, row[0].box.bottom - 1.0), (x3, y))
+
+# mirror 1 above Cb1
 x, y = mirror1[0].box.left + 5.5, cb1.box.top + 0.6
 tie(x, y)
-stack("Metal1", "Metal5", x, y, 0.84, 0.84)
 box("Metal5", x - 0.42, cb1.box.top - 0.3, x + 0.42, y)
+
+# mode switch, both ends
 x, y = qm.box.right + 1.0, qm.box.top + 0.55
 tie(x, y)
-stack("Metal1", "Metal5", x, y, 0.84, 0.84)
 box("Metal5", min(x, gnd_x) - 0.42, y - 0.42, max(x, gnd_x) + 0.42, y + 0.42)
-x, y = cb4.box.right + 1.2, cb4.box.top - 1.0
+x, y = cb2.box.left - 1.25, qc.e.center().y
 tie(x, y)
-stack("Metal1", "Metal5", x, y, 0.84, 0.84)
-box("Metal5", cb4.bot.right - 0.3, y - 0.42, x + 0.42, y + 0.42)
-x, y = mirror2[2].box.right + 1.2, stub["gnd"][1] + 0.0
-tie(x, y)
-via("Metal1", "Metal2", x - 0.42, y - 0.42, x + 0.42, y + 0.42)
+box("Metal5", cb3.bot.right - 0.3, y - 0.42, x + 0.42, y + 0.42)
+
+# stage 2 and mirror 2, beside Cb4
+for y in (cb4.box.top - 1.0, cb4.box.bottom + 0.8):
+    x = cb4.box.right + 1.2
+    tie(x, y)
+    box("Metal5", cb4.bot.right - 0.3, y - 0.42, x + 0.42, y + 0.42)
+x, y = mirror2[2].box.right + 1.2, stub["gnd"][1]
+tie(x, y, "Metal2")
 
 # PORTS
 for name, metal, x, y in (("in", "TopMetal2", 0.5, in_y), ("e1", "TopMetal2", 0.5, e1_port.center().y),
