@@ -32,7 +32,7 @@ MIRROR = sizes("bias_mirror.sp")          # drawn twice, as xm1.* and xm2.*
 LAYER = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
-    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "EXTBlock": (111, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 CUTS = {  # cut above each metal: name, size, space, enclosure by both metals
@@ -64,14 +64,6 @@ def layer(name, datatype=None):
 def box(name, x1, y1, x2, y2):
     top.shapes(layer(name)).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
     return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def hbar(name, x1, x2, y, width):
-    return box(name, x1, y - width / 2, x2, y + width / 2)
-
-
-def vbar(name, x, y1, y2, width):
-    return box(name, x - width / 2, y1, x + width / 2, y2)
 
 
 def cuts(name, size, space, area):
@@ -286,8 +278,6 @@ for device in q1:
         y = device.trans.disp.y - finger * HBT_PITCH
         box("Metal1", device.c.left, y - 0.25, c1_plate.right, y + 0.25)
 via("Metal1", "Metal4", c1_plate.left, c1_plate.bottom, c1_plate.right, c1_plate.top)
-for device in row:
-    via("Metal2", "Metal4", device.e.left, device.e.bottom, device.e.right, device.e.top)
 for metal in ("Metal3", "Metal4"):
     box(metal, c1_plate.left, row[0].e.bottom, row[-1].e.right, row[0].e.top)
 
@@ -302,35 +292,43 @@ box("Metal5", cin.bot.right - 1.0, y - 0.6, x + 0.3, y + 0.6)
 # in: Cin's top plate to the left edge
 in_y = cin.top.center().y
 via("TopMetal1", "TopMetal2", cin.top.left, in_y - 2.0, cin.top.left + 4.0, in_y + 2.0)
-in_port = box("TopMetal2", 0, in_y - 2.0, cin.top.left + 4.0, in_y + 2.0)
+box("TopMetal2", 0, in_y - 2.0, cin.top.left + 4.0, in_y + 2.0)
 
-# row collectors: Q3 to the vcc bus above the row, Q2 over it to the n1 bar
+# buses of the row: vcc and n1 above it, b3 and b2 below it, c1 along the emitters
 VCC_BUS = (row_y + 3.2, row_y + 5.2)
 N1_BAR = (row_y + 8.0, row_y + 10.4)
+B3_BUS = (row_y - 5.0, row_y - 4.2)
+B2_BUS = (row_y - 6.6, row_y - 5.8)
 vcc_bus_right = ctr1.box.left - 3.0
-for device in row:
+
+# Q3 UNITS
+# collectors to the vcc bus, bases to the b3 bus, emitters on c1
+for device in q3:
     x = middle(device.c)
-    if device in q3:
-        box("Metal1", x - 0.4, device.c.top, x + 0.4, VCC_BUS[1])
-        via("Metal1", "Metal4", x - 0.4, VCC_BUS[0], x + 0.4, VCC_BUS[1])
-    else:
-        box("Metal1", x - 0.4, device.c.top, x + 0.4, N1_BAR[1])
-        via("Metal1", "TopMetal2", x - 1.2, N1_BAR[0], x + 1.2, N1_BAR[1])
+    box("Metal1", x - 0.4, device.c.top, x + 0.4, VCC_BUS[1])
+    via("Metal1", "Metal4", x - 0.4, VCC_BUS[0], x + 0.4, VCC_BUS[1])
+    x = middle(device.b)
+    box("Metal1", x - 0.3, B3_BUS[0], x + 0.3, device.b.bottom)
+    via("Metal1", "Metal2", x - 0.3, B3_BUS[0], x + 0.3, B3_BUS[1])
+    via("Metal2", "Metal4", device.e.left, device.e.bottom, device.e.right, device.e.top)
+
+# Q2 UNITS
+# collectors over the vcc bus to the n1 bar, bases to the b2 bus, emitters on c1
+for device in q2:
+    x = middle(device.c)
+    box("Metal1", x - 0.4, device.c.top, x + 0.4, N1_BAR[1])
+    via("Metal1", "TopMetal2", x - 1.2, N1_BAR[0], x + 1.2, N1_BAR[1])
+    x = middle(device.b)
+    box("Metal1", x - 0.3, B2_BUS[0], x + 0.3, device.b.bottom)
+    via("Metal1", "Metal2", x - 0.3, B2_BUS[0], x + 0.3, B2_BUS[1])
+    via("Metal2", "Metal4", device.e.left, device.e.bottom, device.e.right, device.e.top)
+
 for metal in ("Metal3", "Metal4"):
     box(metal, middle(row[0].c) - 0.4, VCC_BUS[0], vcc_bus_right, VCC_BUS[1])
 box("TopMetal2", middle(q2[0].c) - 1.2, N1_BAR[0], ctr1.top.right, N1_BAR[1])
 via("TopMetal1", "TopMetal2", ctr1.top.left, N1_BAR[0], ctr1.top.right, N1_BAR[1])
 n1_x = (middle(q2[0].c) + middle(q2[1].c)) / 2
-n1_port = box("TopMetal2", n1_x - 2.0, N1_BAR[1] - 0.5, n1_x + 2.0, 0)
-
-# row bases: Q3 to the b3 bus, Q2 under it to the b2 bus
-B3_BUS = (row_y - 5.0, row_y - 4.2)
-B2_BUS = (row_y - 6.6, row_y - 5.8)
-for device in row:
-    x = middle(device.b)
-    bus = B3_BUS if device in q3 else B2_BUS
-    box("Metal1", x - 0.3, bus[0], x + 0.3, device.b.bottom)
-    via("Metal1", "Metal2", x - 0.3, bus[0], x + 0.3, bus[1])
+box("TopMetal2", n1_x - 2.0, N1_BAR[1] - 0.5, n1_x + 2.0, 0)
 box("Metal2", middle(row[0].b) - 0.3, B3_BUS[0], max(middle(row[-1].b), switch[0].box.right + 0.2) + 0.3, B3_BUS[1])
 
 # channel under the row: b3 to Cb3 and Rp3, b2 to Rp2 and Cb2, vb1 line to Rvb1 and Cvb1
@@ -357,23 +355,23 @@ s1 = stack("Metal4", "TopMetal1", vb1_x, cvb1.top.top - 2.0, 1.64, 1.64)
 path("Metal4", 0.6, (vb1_x, VB1), (vb1_x, s1.center().y))
 box("TopMetal1", s1.left, s1.bottom, cvb1.top.left + 1.0, s1.top)
 
-# ret: the ret bars of Rm up to plates on Metal5 and top metal, the port above them
-ret_bars = [rm[0].b, rm[1].b, rm[2].b, rm[3].b]
-vcoil_bars = [rm[0].a, rm[1].a, rm[2].a, rm[3].a]
-for bar in ret_bars:
-    via("Metal1", "Metal5", bar.left, bar.bottom, bar.right, bar.top)
+# RM BETWEEN RET AND VCOIL
+# ret ends up to the ret plate, vcoil ends along Metal2 to the spine beside the bank
+spine = rm[0].box.right + 0.9
+for resistor in rm:
+    via("Metal1", "Metal5", resistor.b.left, resistor.b.bottom, resistor.b.right, resistor.b.top)
+    via("Metal1", "Metal2", resistor.a.left, resistor.a.bottom, resistor.a.right, resistor.a.top)
+    box("Metal2", resistor.a.left, resistor.a.bottom, spine + 0.5, resistor.a.top)
+ret_route = -sum(resistor.b.center().y for resistor in rm) / len(rm)
+
+# ret: plates on Metal5 and top metal over Rm, the port above them
 ret_plate = box("Metal5", rm[0].box.left, rm[-1].box.bottom, rm[0].box.right, rm[0].box.top)
 via("Metal5", "TopMetal2", ret_plate.left, ret_plate.bottom, ret_plate.right, ret_plate.top)
 ret_port = box("TopMetal2", ret_plate.left, ret_plate.bottom, ret_plate.right, 0)
-ret_route = -sum(bar.center().y for bar in ret_bars) / len(ret_bars)
 
-# vcoil: the other bars of Rm to a spine, Rsh1, Rsh2 and Rcoil, down to Cvcoil
-spine = middle(ret_plate) + ret_plate.width() / 2 + 0.9
-for bar in vcoil_bars:
-    via("Metal1", "Metal2", bar.left, bar.bottom, bar.right, bar.top)
-    box("Metal2", bar.left, bar.bottom, spine + 0.5, bar.top)
+# vcoil: the spine to Rsh1, Rsh2 and Rcoil, down to Cvcoil
 vcoil_stack = stack("Metal2", "TopMetal1", spine - 0.7, cc.box.bottom + 0.5)
-path("Metal2", 1.0, (spine, vcoil_bars[0].top), (spine, rcoil.b.center().y))
+path("Metal2", 1.0, (spine, rm[0].a.top), (spine, rcoil.b.center().y))
 box("Metal2", rcoil.b.right - 1.0, rcoil.b.bottom, spine, rcoil.b.top)
 via("Metal1", "Metal2", rcoil.b.right - 1.0, rcoil.b.bottom, rcoil.b.right, rcoil.b.top)
 box("TopMetal1", vcoil_stack.left, ccoil.top.top - 1.0, vcoil_stack.right, vcoil_stack.top)
@@ -454,7 +452,7 @@ vout_stack = stack("Metal1", "TopMetal2", vout_x, vout_drop)
 vout_y = cvout.top.top - 3.0
 path("TopMetal2", 2.4, (vout_x, vout_stack.center().y), (vout_x, vout_y))
 via("TopMetal1", "TopMetal2", vout_x - 1.2, vout_y - 1.2, cvout.top.right, vout_y + 1.2)
-vout_port = box("TopMetal2", vout_x - 1.2, vout_y - 1.2, edge, vout_y + 1.2)
+box("TopMetal2", vout_x - 1.2, vout_y - 1.2, edge, vout_y + 1.2)
 
 # vb2: Q5's bases, Rvb2 and Cvb2's top plate
 path("Metal1", 0.3, (middle(rvb2.a), rvb2.a.center().y), (middle(q5.b), rvb2.a.center().y), (middle(q5.b), q5.b.top - 0.3))
@@ -568,7 +566,8 @@ rpd_top = pad(bank["xm2.xrpd"].b, "Metal3")
 path("Metal4", 0.6, (LINE2, line2_y), (LINE2, rpd_top[1]))
 stack("Metal3", "Metal4", LINE2, rpd_top[1], 0.6, 0.6)
 path("Metal3", 0.6, rpd_top, (LINE2, rpd_top[1]))
-rb_top, rpu_top = pad(bank["xm2.xrb"].b, "Metal3"), pad(bank["xm2.xrpu"].b, "Metal3")    # one line along both
+rb_top = pad(bank["xm2.xrb"].b, "Metal3")
+pad(bank["xm2.xrpu"].b, "Metal3")                       # on the same line as Rb
 path("Metal3", 0.6, rb_top, (LINE2, rb_top[1]))
 stack("Metal3", "Metal4", LINE2, rb_top[1], 0.6, 0.6)
 x, y = stub["vcc"]
@@ -614,12 +613,10 @@ box("TopMetal1", ccs.top.right - 1.0, ccs_stack.bottom, ccs_stack.right, ccs_sta
 x, y = pad(rcs1.a, "Metal3")
 path("Metal3", 0.6, (x, y), (x, VCASC), (ccs_stack.center().x, VCASC))
 
-# switch lines from the bank: bp from Rbp, bk from Rin, vcasc from Rcs2
-for name, level, end in (("xrbp", BP, middle(qk.c)), ("xrin", BK, middle(qm.b)), ("xrcs2", VCASC, ccs_stack.center().x)):
-    x, y = pad(bank[name].b, "Metal4")
-    path("Metal4", 0.6, (x, y), (x, level))
-    stack("Metal3", "Metal4", x, level, 0.6, 0.6)
-    path("Metal3", 0.6, (x, level), (end, level))
+x, y = pad(bank["xrcs2"].b, "Metal4")
+path("Metal4", 0.6, (x, y), (x, VCASC))
+stack("Metal3", "Metal4", x, VCASC, 0.6, 0.6)
+path("Metal3", 0.6, (x, VCASC), (ccs_stack.center().x, VCASC))
 
 # RESISTOR BANK
 # line1 junction of Rb and Rpd, Rpu and Rbp; risers to mirror 1
@@ -629,18 +626,26 @@ for pin in (bank["xm1.xrb"].a, bank["xm1.xrpu"].b):
     path("Metal3", 0.6, (x, y), (LINE1, y))
     stack("Metal3", "Metal4", LINE1, y, 0.6, 0.6)
 junction = bank["xm1.xrb"].a.center().y
-x, y = pad(bank["xrbp"].a, "Metal4")
-path("Metal4", 0.6, (x, y), (x, junction))
-stack("Metal3", "Metal4", x, junction, 0.6, 0.6)
-path("Metal3", 0.6, (x, junction), (middle(bank["xm1.xrb"].a), junction))
 path("Metal4", 0.6, (LINE1, mirror1[2].box.bottom - 1.8), (LINE1, junction))
-x, y = pad(bank["xrin"].a, "Metal3")
-low_gain_port = box("Metal3", 0, y - 0.3, x, y + 0.3)
 for pin in (bank["xm1.xrpd"].a, bank["xrcs2"].a):
     pad(pin, "Metal5")
 x, y = pad(bank["xm1.xrpu"].a, "Metal3")
 path("Metal3", 0.6, (x, y), (VCC1, y))
 stack("Metal3", "Metal4", VCC1, y, 0.6, 0.6)
+
+# MODE-SWITCH INPUTS
+# Rbp from line1 (the bank junction) to bp, Rin from the low_gain port to bk
+x, y = pad(bank["xrbp"].a, "Metal4")
+path("Metal4", 0.6, (x, y), (x, junction))
+stack("Metal3", "Metal4", x, junction, 0.6, 0.6)
+path("Metal3", 0.6, (x, junction), (middle(bank["xm1.xrb"].a), junction))
+x, y = pad(bank["xrin"].a, "Metal3")
+low_gain_port = box("Metal3", 0, y - 0.3, x, y + 0.3)
+for name, level, end in (("xrbp", BP, middle(qk.c)), ("xrin", BK, middle(qm.b))):
+    x, y = pad(bank[name].b, "Metal4")
+    path("Metal4", 0.6, (x, y), (x, level))
+    stack("Metal3", "Metal4", x, level, 0.6, 0.6)
+    path("Metal3", 0.6, (x, level), (end, level))
 
 # SUPPLY
 # vcc: the Q3 bus feeds a TopMetal2 trunk down to Cdec and the vcc port on the bottom edge,
