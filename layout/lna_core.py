@@ -104,6 +104,14 @@ def path(name, width, *points):
     return length
 
 
+def wire(*points):
+    """Horizontal runs on Metal3 and vertical runs on Metal4, 0.6 um wide, a via at every turn."""
+    for start, end in zip(points, points[1:]):
+        path("Metal3" if start[1] == end[1] else "Metal4", 0.6, start, end)
+    for corner in points[1:-1]:
+        stack("Metal3", "Metal4", corner[0], corner[1], 0.6, 0.6)
+
+
 def stack(lower, upper, x, y, width=2.4, height=2.4):
     return via(lower, upper, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
@@ -459,9 +467,7 @@ path("Metal1", 0.3, (middle(rvb2.a), rvb2.a.center().y), (middle(q5.b), rvb2.a.c
 x, y = pad(rvb2.a, "Metal3")
 vb2_x = rout.box.left - 2.5
 vb2_stack = stack("Metal4", "TopMetal1", vb2_x, cvb2.box.top + 1.8, 1.64, 1.64)
-path("Metal3", 0.6, (x, y), (vb2_x, y))
-stack("Metal3", "Metal4", vb2_x, y, 0.6, 0.6)
-path("Metal4", 0.6, (vb2_x, y), (vb2_x, vb2_stack.center().y))
+wire((x, y), (vb2_x, y), (vb2_x, vb2_stack.center().y))
 box("TopMetal1", vb2_stack.left, cvb2.top.top - 1.0, vb2_stack.right, vb2_stack.top)
 
 
@@ -506,10 +512,8 @@ path("Metal4", 0.6, (x, y), (x, rb_top[1] + 0.7), (rb_top[0], rb_top[1] + 0.7), 
 x, y = stub["iref"]
 IREF1 = rb1a.box.right + 1.9
 stack("Metal1", "Metal3", x, y, 0.6, 0.6)
-path("Metal3", 0.6, (x, y), (IREF1, y))
-stack("Metal3", "Metal4", IREF1, y, 0.6, 0.6)
 iref1_stack = stack("Metal4", "TopMetal1", IREF1, cp1.box.top - 1.4, 1.64, 1.64)
-path("Metal4", 0.6, (IREF1, y), (IREF1, iref1_stack.center().y))
+wire((x, y), (IREF1, y), (IREF1, iref1_stack.center().y))
 box("TopMetal1", iref1_stack.left, iref1_stack.bottom, cp1.top.left + 1.0, iref1_stack.top)
 x, y = stub["line"]
 stack("Metal2", "Metal3", x, y, 0.6, 0.6)
@@ -539,18 +543,12 @@ stack("Metal2", "Metal5", gnd2_x, y, 0.6, 0.6)
 IREF2, LINE2, BASE2 = column2 + 2 * BANK + 0.6, column2 + 2 * BANK + 1.85, column2 + 2 * BANK + 3.1
 x, y = stub["base"]
 stack("Metal1", "Metal3", x, y, 0.6, 0.6)
-path("Metal3", 0.6, (x, y), (BASE2, y))
-stack("Metal3", "Metal4", BASE2, y, 0.6, 0.6)
 rb_bottom = pad(bank["xm2.xrb"].a, "Metal3")
-path("Metal4", 0.6, (BASE2, y), (BASE2, rb_bottom[1]))
-stack("Metal3", "Metal4", BASE2, rb_bottom[1], 0.6, 0.6)
-path("Metal3", 0.6, rb_bottom, (BASE2, rb_bottom[1]))
+wire((x, y), (BASE2, y), (BASE2, rb_bottom[1]), rb_bottom)
 x, y = stub["iref"]
 stack("Metal1", "Metal3", x, y, 0.6, 0.6)
-path("Metal3", 0.6, (x, y), (IREF2, y))
-stack("Metal3", "Metal4", IREF2, y, 0.6, 0.6)
 iref2_stack = stack("Metal4", "TopMetal1", IREF2, cvout.box.bottom + 1.5, 1.64, 1.64)
-path("Metal4", 0.6, (IREF2, y), (IREF2, iref2_stack.center().y))
+wire((x, y), (IREF2, y), (IREF2, iref2_stack.center().y))
 box("TopMetal1", iref2_stack.left, cp2.top.top - 1.0, iref2_stack.right, iref2_stack.top)
 x, y = stub["line"]
 line2_y = y - 0.9
@@ -563,9 +561,7 @@ rb4a_top = pad(rb4a.b, "Metal4")
 path("Metal4", 0.6, (line2_x, line2_y), (line2_x, rb4a_top[1] + 0.6), (rb4a_top[0], rb4a_top[1] + 0.6), rb4a_top)
 stack("Metal3", "Metal4", LINE2, line2_y, 0.6, 0.6)
 rpd_top = pad(bank["xm2.xrpd"].b, "Metal3")
-path("Metal4", 0.6, (LINE2, line2_y), (LINE2, rpd_top[1]))
-stack("Metal3", "Metal4", LINE2, rpd_top[1], 0.6, 0.6)
-path("Metal3", 0.6, rpd_top, (LINE2, rpd_top[1]))
+wire((LINE2, line2_y), (LINE2, rpd_top[1]), rpd_top)
 rb_top = pad(bank["xm2.xrb"].b, "Metal3")
 pad(bank["xm2.xrpu"].b, "Metal3")                       # on the same line as Rb
 path("Metal3", 0.6, rb_top, (LINE2, rb_top[1]))
@@ -614,9 +610,7 @@ x, y = pad(rcs1.a, "Metal3")
 path("Metal3", 0.6, (x, y), (x, VCASC), (ccs_stack.center().x, VCASC))
 
 x, y = pad(bank["xrcs2"].b, "Metal4")
-path("Metal4", 0.6, (x, y), (x, VCASC))
-stack("Metal3", "Metal4", x, VCASC, 0.6, 0.6)
-path("Metal3", 0.6, (x, VCASC), (ccs_stack.center().x, VCASC))
+wire((x, y), (x, VCASC), (ccs_stack.center().x, VCASC))
 
 # RESISTOR BANK
 # line1 junction of Rb and Rpd, Rpu and Rbp; risers to mirror 1
@@ -636,16 +630,12 @@ stack("Metal3", "Metal4", VCC1, y, 0.6, 0.6)
 # MODE-SWITCH INPUTS
 # Rbp from line1 (the bank junction) to bp, Rin from the low_gain port to bk
 x, y = pad(bank["xrbp"].a, "Metal4")
-path("Metal4", 0.6, (x, y), (x, junction))
-stack("Metal3", "Metal4", x, junction, 0.6, 0.6)
-path("Metal3", 0.6, (x, junction), (middle(bank["xm1.xrb"].a), junction))
+wire((x, y), (x, junction), (middle(bank["xm1.xrb"].a), junction))
 x, y = pad(bank["xrin"].a, "Metal3")
 low_gain_port = box("Metal3", 0, y - 0.3, x, y + 0.3)
 for name, level, end in (("xrbp", BP, middle(qk.c)), ("xrin", BK, middle(qm.b))):
     x, y = pad(bank[name].b, "Metal4")
-    path("Metal4", 0.6, (x, y), (x, level))
-    stack("Metal3", "Metal4", x, level, 0.6, 0.6)
-    path("Metal3", 0.6, (x, level), (end, level))
+    wire((x, y), (x, level), (end, level))
 
 # SUPPLY
 # vcc: the Q3 bus feeds a TopMetal2 trunk down to Cdec and the vcc port on the bottom edge,
