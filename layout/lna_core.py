@@ -15,9 +15,9 @@ def sizes(name):
     with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", name)) as deck:
         for line in deck:
             words = line.split(";")[0].split()
-            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             if not words or not words[0].startswith("x"):
                 continue
+            values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             if "Nx" in values:
                 found[words[0]] = int(values["Nx"])
             elif "w" in values:
@@ -144,10 +144,16 @@ def place(name, x, y, rot=0, mirror=False, anchor="nw"):
         cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{size[0]}u", "l": f"{size[1]}u", "b": 0})
     else:
         cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{size[0]}u", "l": f"{size[1]}u"})
+
+    # The PCells derive one of R or C, w and l themselves and ignore unknown names, so a
+    # size that the kit rounds or refuses is stopped here rather than found in LVS.
+    if kind != "q":
+        body = cell.dbbox_per_layer(layout.layer(128, 0) if kind == "r" else layout.layer(36, 0))
+        if abs(body.width() - size[0]) > 1e-3 or abs(body.height() - size[1]) > 1e-3:
+            raise ValueError(f"{name} is drawn {body.width():g} x {body.height():g} um, not {size[0]:g} x {size[1]:g} um")
     turn = pya.DTrans(rot, mirror, 0, 0)
     outline = cell.dbbox().transformed(turn)
-    corner = {"nw": (outline.left, outline.top), "ne": (outline.right, outline.top),
-              "sw": (outline.left, outline.bottom), "se": (outline.right, outline.bottom), "o": (0, 0)}[anchor]
+    corner = {"nw": (outline.left, outline.top), "ne": (outline.right, outline.top), "o": (0, 0)}[anchor]
     trans = pya.DTrans(rot, mirror, snap(x - corner[0]), snap(y - corner[1]))
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
@@ -156,18 +162,16 @@ def place(name, x, y, rot=0, mirror=False, anchor="nw"):
         return [item.transformed(trans) for item in sorted(found, key=lambda item: (item.bottom, item.left))]
 
     device = Device()
-    device.name, device.size, device.trans = name, size, trans
+    device.name, device.trans = name, trans
     device.box = cell.dbbox().transformed(trans)
     if kind == "q":
         device.b, device.c = shapes(8, 2)
         device.e = shapes(10, 0)[0]
     elif kind == "r":
         device.a, device.b = shapes(8, 2)
-        device.body = shapes(128, 0)[0]
     else:
         device.top = shapes(126, 0)[0]
         device.bot = shapes(67, 0)[0]
-        device.mim = shapes(36, 0)[0]
     return device
 
 
