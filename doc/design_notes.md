@@ -74,3 +74,13 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Seen: with Cin at 700 fF the function bench's largest Vce was 1.475 V at fast_cold and 1.476 V at fast_hot, at the helper HBT of mirror 1 (working copy, `signoff sim signoff/lna.toml function` at each corner).
 - Cause: Cin hangs on Q1's base, which line1 charges through 3 kohm during the 20 ns supply ramp. A larger Cin slows that charge, so the helper's emitter lags vcc for longer.
 - Fix: Cin at 500 fF with a larger Lb. The helper peaked at 1.446 V at fast_cold on the working copy.
+
+## Substrate ties of the redrawn core
+- Seen: with the current sizes drawn, `make rules` gave `lu_b_worst_um = 30.085` with four N+ areas too far from a tie: the collectors of Q1a at the top of the Q1 column, Q3a at the left end of the row, Qc in the mode switch and Q5.
+- Cause: the first cut placed ties only where a ground plate was close (along Cb3's top edge, under Q1b, by mirror 1, Qm and Cb4). The ends of the long HBT groups were left more than 20 um from all of them, and npn13G2's own ring has no contacts.
+- Fix: a tie under Q3a on a Metal3 line to the tie under Q1b, which also covers Q1a, a tie left of Qc over Cb3's bottom plate, and a second tie beside Cb4 at its lower corner for Q5. Every tie is stacked to a ground plate. The worst distance is now 17.92 um.
+
+## Spacing errors after the size changes
+- Seen: the first DRC run with the sizes read from the decks failed M2.b once (0.21 um, vcoil feeds) and TM1.b twice (corner to corner, bias1 route against the vb1 stack). LVS already matched.
+- Cause: the placement follows the device sizes. Ctr1 and Ctr2 now differ in height, so the two shunt resistors hung under them at different levels and their Metal2 feeds to the vcoil spine formed a notch. Cin grew from 16.33 to 18.2 um and moved Rb1b and Cb3 right, which brought the bias1 TopMetal1 route within 1.53 um of the vb1 stack.
+- Fix: both shunt resistors are placed at one level under the lower trim capacitor, and the vb1 stack is drawn 1.64 um wide and 0.8 um lower.
