@@ -16,17 +16,19 @@ sim:
 	done
 	@$(PYTHON) -m measure.table $(foreach bench,$(BENCHES),build/signoff/lna.sim.$(bench)/spec/table.md)
 
-check: test signoff
+check: test layout rules signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core alone first, then every row on the extracted core
 signoff:
+	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
 # LU.b and wide-line spacing of the drawn core
 rules:
-	$(KLAYOUT_PYTHON) -m layout.rules build/gds/lna_core.gds
+	$(KLAYOUT_PYTHON) -m layout.rules $(GDS)
 
 # every bench at every corner, one bench at a time, logs kept in build/corners
 corners:
