@@ -39,7 +39,7 @@ corners:
 	done; done
 
 # shortest bench of each block at the crossings of the ranges, never run by CI
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do for bench in sparam mirror; do \
 		signoff sim crossings/lna.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \

@@ -28,9 +28,10 @@ xdut rfin rfout vcc 0 iref1 iref2 low_gain lna
 
 .control
 set num_threads=1
+* the core is simulated from its extraction, where the mirror's ref becomes xm1_ref
 save v(rfemf) v(rfout) v(vcc) v(iref1) v(iref2) v(xdut.e1) v(xdut.n1) v(xdut.e4) v(xdut.c5)
 + v(xdut.xcore.c1) v(xdut.xcore.c4) v(xdut.xcore.b3) v(xdut.xcore.park) v(xdut.xcore.bp) v(xdut.xcore.bk)
-+ v(xdut.xcore.xm1.ref) v(xdut.xcore.line1) v(xdut.xcore.xm2.ref) v(xdut.xcore.line2)
++ v(xdut.xcore.xm1_ref) v(xdut.xcore.line1) v(xdut.xcore.xm2_ref) v(xdut.xcore.line2)
 + v(xdut.xcore.b2) vcc#branch vsense1#branch vsense2#branch l.xdut.xle1.lcoil#branch l.xdut.xle2.lcoil#branch
 tran 1p 220n 0 1p
 let supply_v = v(vcc)
@@ -45,11 +46,11 @@ let vce_qc = v(xdut.xcore.b3)-v(xdut.xcore.park)
 let vce_qp = v(xdut.xcore.park)-0
 let vce_qk = v(xdut.xcore.bp)-0
 let vce_qm = v(xdut.xcore.bk)-0
-let vce_qd1 = v(iref1)-v(xdut.xcore.xm1.ref)
-let vce_qr1 = v(xdut.xcore.xm1.ref)-0
+let vce_qd1 = v(iref1)-v(xdut.xcore.xm1_ref)
+let vce_qr1 = v(xdut.xcore.xm1_ref)-0
 let vce_qh1 = v(vcc)-v(xdut.xcore.line1)
-let vce_qd2 = v(iref2)-v(xdut.xcore.xm2.ref)
-let vce_qr2 = v(xdut.xcore.xm2.ref)-0
+let vce_qd2 = v(iref2)-v(xdut.xcore.xm2_ref)
+let vce_qr2 = v(xdut.xcore.xm2_ref)-0
 let vce_qh2 = v(vcc)-v(xdut.xcore.line2)
 write function.raw v(rfemf) v(rfout) supply_v supply_i iref_i vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_qc vce_qp vce_qk vce_qm vce_qd1 vce_qr1 vce_qh1 vce_qd2 vce_qr2 vce_qh2
 

@@ -26,9 +26,10 @@ xdut rfin rfout vcc 0 iref1 iref2 low_gain lna
 
 .control
 set num_threads=1
+* the core is simulated from its extraction, where the mirror's ref becomes xm1_ref
 save v(rfemf) v(rfout) v(vcc) v(iref1) v(iref2) v(xdut.e1) v(xdut.n1) v(xdut.e4) v(xdut.c5)
 + v(xdut.xcore.c1) v(xdut.xcore.c4) v(xdut.xcore.b3) v(xdut.xcore.park) v(xdut.xcore.bp) v(xdut.xcore.bk)
-+ v(xdut.xcore.xm1.ref) v(xdut.xcore.line1) v(xdut.xcore.xm2.ref) v(xdut.xcore.line2)
++ v(xdut.xcore.xm1_ref) v(xdut.xcore.line1) v(xdut.xcore.xm2_ref) v(xdut.xcore.line2)
 
 * Both modes step through the same inputs. The high-gain sweep runs up to
 * the low-gain sweep's strongest input, because a receiver can meet that
@@ -55,11 +56,11 @@ foreach mode 1.2 0
     let vce_qp = v(xdut.xcore.park)
     let vce_qk = v(xdut.xcore.bp)
     let vce_qm = v(xdut.xcore.bk)
-    let vce_qd1 = v(iref1)-v(xdut.xcore.xm1.ref)
-    let vce_qr1 = v(xdut.xcore.xm1.ref)
+    let vce_qd1 = v(iref1)-v(xdut.xcore.xm1_ref)
+    let vce_qr1 = v(xdut.xcore.xm1_ref)
     let vce_qh1 = v(vcc)-v(xdut.xcore.line1)
-    let vce_qd2 = v(iref2)-v(xdut.xcore.xm2.ref)
-    let vce_qr2 = v(xdut.xcore.xm2.ref)
+    let vce_qd2 = v(iref2)-v(xdut.xcore.xm2_ref)
+    let vce_qr2 = v(xdut.xcore.xm2_ref)
     let vce_qh2 = v(vcc)-v(xdut.xcore.line2)
     write p1db_{$name}_{$&index}.raw v(rfemf) v(rfout) vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_qc vce_qp vce_qk vce_qm vce_qd1 vce_qr1 vce_qh1 vce_qd2 vce_qr2 vce_qh2
     let index = index + 1
