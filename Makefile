@@ -44,6 +44,7 @@ crossings: layout
 	@status=0; for corner in $(CROSSINGS); do for bench in sparam mirror; do \
 		signoff sim crossings/lna.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 		grep '^row ' build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no rows, see build/crossings/$$bench.$$corner.log"; status=1; }; \
+		cp build/signoff/lna_crossings.sim.$$bench/spec/$$bench/$$corner/post.log build/crossings/$$bench.$$corner.figures || status=1; \
 	done; done; exit $$status
 
 # drawn core, build/gds/lna_core.gds
