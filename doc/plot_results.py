@@ -37,7 +37,7 @@ def sparam_plot():
     axis.set_ylabel("dB")
     axis.grid(True, lw=0.3)
     axis.legend(fontsize=7, loc="lower right")
-    axis.set_title("S-parameters at tt, schematic", fontsize=9)
+    axis.set_title("S-parameters at tt, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "sparam_tt.png"))
 
@@ -55,7 +55,7 @@ def p1db_plot():
     axis.set_ylabel("gain (dB)")
     axis.grid(True, lw=0.3)
     axis.legend(fontsize=7)
-    axis.set_title("single-tone gain at 28 GHz, tt, schematic", fontsize=9)
+    axis.set_title("single-tone gain at 28 GHz, tt, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "p1db_tt.png"))
 

@@ -19,33 +19,55 @@ This hard IP is a two-stage npn13G2 low-noise amplifier for the n257 band (26.5 
 
 ## Results
 
-All figures are from one run, the `.ci/run` of a fresh clone of commit a32afec (2026-12-24), which calls `signoff run signoff/lna.toml`. They come from the schematic with estimated wire loads. No layout exists yet, so no figure comes from an extracted netlist. "Worst" is the worst of the five corners; the 30 mismatch samples at tt are included for S21 and the gain step.
+All figures are from one run, `make signoff` on commit c0ff867 (2026-12-25), which calls `signoff run signoff/lna_core.toml` and then `signoff run signoff/lna.toml`. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the schematic's lumped coils, the route estimates of `circuits/lna.sp` and the mounting estimate of the sparam bench. The mirror rows simulate the mirror's schematic with its wire estimates, because the mirror benches drive the mirror alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
 
-| row | limit | tt | worst | at |
-|---|---|---|---|---|
-| high-gain S21, lowest 26.5 to 29.5 GHz | at least 11 dB | 18.3 dB | 13.7 dB | slow_hot |
-| high-gain S11, highest in band | at most -8 dB | -12.8 dB | -10.9 dB | fast_hot |
-| low-gain S11, highest in band | at most -8 dB | -10.4 dB | -8.8 dB | fast_cold |
-| gain step at 28 GHz | 10 to 16 dB | 12.1 dB | 11.2 dB | tt, mismatch sample 19 |
-| S21 at 28 GHz over S21 at 39 GHz | at least 15 dB (stretch 25) | 31.9 dB | 26.7 dB | fast_cold |
-| Rollett K, 1 to 60 GHz, both modes | above 1 | 16067 | 11817 | slow_hot |
-| abs(delta), 1 to 60 GHz, both modes | below 1 | 0.968 | 0.973 | fast_cold |
-| mirror loop phase margin | at least 45 deg | 72.7 deg | 61.3 deg | fast_cold |
-| high-gain noise figure at 28 GHz | at most 6 dB (stretch 4.5) | 2.62 dB | 3.92 dB | slow_hot |
-| low-gain input 1 dB compression | at least -18 dBm | -14.4 dBm | -14.6 dBm | slow_cold |
-| largest HBT Vce, both compression sweeps | at most 1.5 V | 1.38 V | 1.46 V | fast_cold |
-| high-gain gain in transient | at least 11 dB | 21.0 dB | 16.6 dB | slow_hot |
-| largest HBT Vce, supply ramp and mode changes | at most 1.5 V | 1.39 V | 1.44 V | fast_cold |
-| supply power in high gain, references included | at most 26 mW | 21.6 mW | | tt only |
-| model S21 at 28 GHz against transistors | within 1 dB | not built | | |
+| row | limit | netlist | tt | worst | at |
+|---|---|---|---|---|---|
+| high-gain S21, lowest 26.5 to 29.5 GHz | at least 11 dB | extracted core | 21.0 dB | 14.3 dB | slow_hot |
+| same, core configuration (`core_hg_gain`) | at least 11 dB | extracted core | 21.0 dB | 14.3 dB | slow_hot |
+| high-gain S11, highest in band | at most -8 dB | extracted core | -13.2 dB | -10.2 dB | slow_hot |
+| low-gain S11, highest in band | at most -8 dB | extracted core | -15.7 dB | -12.9 dB | slow_hot |
+| gain step at 28 GHz | 10 to 16 dB | extracted core | 13.0 dB | 12.4 dB and 13.8 dB | slow_cold and tt sample 19 |
+| S21 at 28 GHz over S21 at 39 GHz | at least 15 dB (stretch 25) | extracted core | 51.4 dB | 34.2 dB | fast_cold |
+| rejection, lowest over 37 to 40 GHz | none | extracted core | 33.0 dB | 22.9 dB | fast_cold |
+| interstage zero in high-gain S21 (project rows) | found, 35 to 43 GHz | extracted core | 38.70 GHz | 37.04 and 40.65 GHz | slow_hot and fast_cold |
+| Rollett K, 1 to 60 GHz, both modes | above 1 | extracted core | 1331 | 902 | fast_cold |
+| abs(delta), 1 to 60 GHz, both modes | below 1 | extracted core | 0.964 | 0.969 | fast_cold |
+| mirror loop phase margin | at least 45 deg | mirror schematic | 72.7 deg | 61.3 deg | fast_cold |
+| high-gain noise figure at 28 GHz | at most 6 dB (stretch 4.5) | extracted core | 2.76 dB | 4.34 dB | slow_hot |
+| low-gain input 1 dB compression | at least -18 dBm | extracted core | -14.2 dBm | -14.6 dBm | slow_cold |
+| largest HBT Vce, both compression sweeps | at most 1.5 V | extracted core | 1.30 V | 1.41 V | fast_hot |
+| high-gain gain in transient | at least 11 dB | extracted core | 21.4 dB | 17.2 dB | slow_hot |
+| largest HBT Vce, supply ramp and mode changes | at most 1.5 V | extracted core | 1.41 V | 1.46 V | fast_hot |
+| supply power in high gain, references included | at most 26 mW | extracted core | 21.7 mW | | tt only |
+| model S21 at 28 GHz against transistors | within 1 dB | not built | | | |
 
-The model row is open, and every open item is listed in `signoff/pending`. The project adds five rows of its own to the configuration: the high-gain S21 and the gain step at every corner (the locked rows carry mismatch samples, which signoff runs at tt alone), the largest Vce in high gain up to the strongest low-gain input, the depth to which Q3's base is parked after a return from low gain (0.36 V at tt, 0.30 V at slow_hot), and the largest Vce of the mirrors while both references rise slowly from zero (1.25 V at tt, 1.31 V at fast_hot). The same run is the source of these figures.
+The zero was found at every corner and in all 30 mismatch samples (38.64 to 38.76 GHz at tt). The model row is open, and every open item is listed in `signoff/pending`. The project adds five rows of its own to the configuration: the two zero rows above, the largest Vce in high gain up to the strongest low-gain input (1.36 V worst, slow_cold), the depth to which Q3's base is parked after a return from low gain (0.35 V at tt, 0.28 V at slow_hot), and the largest Vce of the mirrors while both references rise slowly from zero (1.25 V at tt, 1.31 V at fast_hot). The same run is the source of these figures. The four crossings of the corner ranges are recorded in `doc/crossings.md`.
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
 ![Compression at tt](doc/p1db_tt.png)
 
-Both plots are written by `doc/plot_results.py` from the run folder of that CI run.
+Both plots are written by `doc/plot_results.py` from the run folder of that run.
+
+## Drawn core
+
+The core is drawn by `layout/lna_core.py` (`make layout`), a klayout.db script that places the kit's PCells one at a time and reads every device size from `circuits/lna_core.sp` and `circuits/bias_mirror.sp`. The GDS is built in `build/gds/` and never committed. Q2 and Q3 share one common-centroid row (Q3a, Q3b, Q3c, Q2a, Q3d, Q2b, Q3e, Q3f, Q3g), Q1 and Q4 sit against their emitter-coil ports, and every coil port is on TopMetal2 at the core's edge. The lumped coils stay outside the core.
+
+| figure | value |
+|---|---|
+| size | 201.6 x 216.1 um (signoff's `lna_core.area_um2` = 43563) |
+| DRC (kit deck), LVS (Magic and netgen) | 0 errors, match |
+| LU.b, worst distance to a contacted ptap1 (`make rules`) | 17.9 um, rule 20 um |
+| wide-line spacing on Metal1 to Metal5 and TopMetal2 (`make rules`) | no violation |
+| common-return route, ret to Rm | 9.3 um long, 20.4 um wide |
+| e1 and e4 routes | 4.3 um long, 26.1 and 18.5 um wide |
+
+Magic extracts no inductance, so each route that carries a coil current is entered by hand in `circuits/lna.sp` as a marked wire estimate (15 pH on ret, 5 pH on e1 and on e4), which also covers the lead from the core's edge to its coil. The layout figures come from `make layout rules` and the `signoff run signoff/lna_core.toml` of the run above.
+
+![Drawn core](doc/layout_core.png)
+
+The picture is written by `doc/plot_layout.py` (`make plot-layout`).
 
 ## Ports
 
@@ -66,7 +88,10 @@ The lumped coils (Lb, Le1, L1 and L2, Le2, Lout) lie outside the drawn core, as 
 | `circuits/lna_core.sp` | the core: Q1 to Q5, the steering device Q3 in seven units, the mode switch, both cascode lines, both bias decouplings and ballasts, every rppd and cap_cmim |
 | `circuits/bias_mirror.sp` | beta-helper mirror, two instances: diode-connected HBT above the reference, helper follower, dominant-pole capacitor |
 | `circuits/coil.sp`, `circuits/coupled_coils.sp` | lumped coils, the pair with K = +0.36 |
-| `circuits/lna.sp` | top level with the coils |
+| `circuits/lna.sp` | top level with the coils and the route estimates |
+| `circuits/bias_mirror_wired.sp` | the mirror with its wire estimates, for the mirror benches alone |
+| `layout/lna_core.py` | the drawn core |
+| `layout/rules.py` | our own measure of LU.b and the wide-line spacing on a GDS |
 
 Q1 (two Nx=6 devices at 5.6 mA) drives the cascode Q2 (two Nx=2 units) and the steering device Q3 (seven units, 17 emitters). In low gain both bases sit on vb1 and Q3 takes about 17/21 of the DC current into vcc. In high gain Qp pulls 0.35 mA through Q3's 1 kohm base feed and parks it about 0.35 V below Q2's base. The coupled coils return to vcoil, 0.3 V below vcc, and the output coil to vout, 0.15 V below vcc, so Q2 and Q5 stay under 1.5 V when a strong signal arrives in high gain. The coil pair's joined end returns through Rm (4.9 ohm of rppd), which keeps the interstage zero in spite of the coils' loss. Q4 (Nx=10, 4.9 mA) is fed from n2 through a 96 fF tap. The design notes in `doc/design_notes.md` record what failed on the way, and `doc/design_review.rst` records the review findings and the runs that cover them.
 
@@ -77,10 +102,19 @@ Q1 (two Nx=6 devices at 5.6 mA) drives the cascode Q2 (two Nx=2 units) and the s
 | command | what it does |
 |---|---|
 | `make sim` | every bench once at tt, then one table of the rows they judge |
-| `make check` | the measurement tests (pytest), then `signoff run signoff/lna.toml` |
+| `make check` | the measurement tests (pytest), the drawn core and its own rule checks, then `signoff run` on `signoff/lna_core.toml` and `signoff/lna.toml` |
+| `make layout` | draws the core into `build/gds/lna_core.gds` and prints its route lengths |
 | `make corners` | every bench at every corner, one at a time, logs in `build/corners` |
 | `make rules` | LU.b and the wide-line spacing of `build/gds/lna_core.gds`, measured by `layout/rules.py` |
-| `make crossings` | the sparam and mirror benches at the four crossings in `crossings/lna.toml`, outside CI (`doc/crossings.md`) |
+| `make crossings` | the sparam and mirror benches at the four crossings in `crossings/lna.toml` on the extracted core, outside CI (`doc/crossings.md`) |
+
+Three faults are planted by the sign-off in a copy of the project, and each must fail a row that passes without it. A slip inside the core patches the schematic and the layout script alike and is rebuilt with `make layout`, because the rows simulate the extracted core.
+
+| fault | patch | caught by |
+|---|---|---|
+| mode switch inputs swapped, so low_gain at 0 V gives low gain | `tests/faults/mode_inputs_swapped.patch` | hg_gain in `signoff/lna.toml` |
+| Rm shorted, so the coil pair returns straight to vcoil | `tests/faults/rm_dropped.patch` | hg_zero_found in `signoff/lna.toml` |
+| Q3's centre unit drawn with one emitter fewer | `tests/faults/q3_short_emitter.patch` | lvs in `signoff/lna_core.toml` |
 
 The benches are plain ngspice decks in `benches/`, and the Python measurements in `measure/` read the raw files they write. Each measurement fails on a missing or truncated raw file and has tests with known answers in `tests/`.
 
@@ -89,7 +123,7 @@ The benches are plain ngspice decks in `benches/`, and the Python measurements i
 | sparam | .sp 1 to 70 GHz, both modes | S21, S11, gain step, rejection, K and abs(delta) |
 | noise | .noise 24 to 32 GHz in high gain, noiseless source resistor | noise figure at 28 GHz |
 | p1db | eight 28 GHz transients of 8 ns in each mode, from -40 to -9 dBm | input 1 dB points, largest Vce |
-| function | 220 ns transient: vcc ramp over 20 ns, references from 20 to 40 ns, -40 dBm tone from 40 ns, low gain from 100 to 160 ns | gain in each mode, power, largest Vce, Q3's park depth, Q1 and Q4 bias |
+| function | 220 ns transient: vcc ramp over 20 ns, references from 20 to 40 ns, -40 dBm tone from 40 ns, low gain from 100 to 160 ns | gain in each mode, power, largest Vce, Q3's park depth |
 | mirror | loop gain by Tian's method with and without the bench's 1 pF | phase margin |
 | mirror_ramp | both references from 0 to 0.5 mA over 2 us | largest Vce of the mirrors and output devices |
 

@@ -58,17 +58,17 @@ Each entry is a failure met while building the first circuit, with its cause and
 ## Zero lost at the fast corners with the return route
 - Seen: once 15 pH of common-return route was entered in `lna.sp`, Rm at 3.6 ohm left the zero only just deep enough to count. The search missed it at fast_hot in six of eight input-match trials (`signoff sim signoff/lna.toml sparam` at each corner on working copies of commit 8143cbe with the route estimates).
 - Cause: the route adds jwL to Z21 as Rm adds its resistance, which moves the Rm that cancels the residue up by about 0.1 ohm per pH. The bcs rppd corner then takes another 10 % off Rm.
-- Fix: Rm at 4.9 ohm (four rppd of 19.6 ohm), the value that gave the deepest zero at the worst corner, and Cc at 55 fF to put the zero at 38.9 GHz at tt. The search finds it at every corner and at all 30 mismatch samples at tt (runs of commit 85410f4 below).
+- Fix: Rm at 4.9 ohm (four rppd of 19.6 ohm), the value that gave the deepest zero at the worst corner, and Cc at 55 fF to put the zero at 38.9 GHz at tt. On the extracted core the search finds it at every corner (37.0 to 40.7 GHz) and in all 30 mismatch samples at tt, in the `make signoff` run named in the README.
 
 ## Gain step close to its lower limit
 - Seen: with the interstage re-tuned, the gain step was 11.5 dB at slow_cold and 12.0 dB at tt, and the mismatch samples in the `.ci/run` of a32afec reached 0.9 dB below the nominal step.
 - Cause: at 28 GHz Q3 carried 3.28 times Q2's signal current against 3.52 times its DC current, and Q1's output current was 0.75 dB higher in low gain, whose load is lower (small-signal run at tt with sense sources on Q2 and Q3 in a copy of the deck). The step therefore sat 1.1 dB under 20 log(4.5).
-- Fix: Q3's two end units and its centre unit at Nx=3, 17 emitters against Q2's 4, and Q2's base feed scaled to 4.25 kohm. The step is 12.6 to 13.6 dB over the corners and 12.3 to 13.6 dB over the mismatch samples.
+- Fix: Q3's two end units and its centre unit at Nx=3, 17 emitters against Q2's 4, and Q2's base feed scaled to 4.25 kohm. The step is 12.6 to 13.6 dB over the corners on the schematic (`signoff sim` of sparam at each corner on the merge of commit 85410f4), and 12.4 to 13.4 dB over the corners and 12.5 to 13.8 dB over the mismatch samples on the extracted core (the `make signoff` run named in the README).
 
 ## Input match off centre with the estimates in place
 - Seen: low-gain S11 was -8.5 dB at fast_cold with the route and mounting estimates in place (`signoff sim signoff/lna.toml sparam --corner fast_cold` on a working copy), because the input's series resonance sat at 33 GHz in high gain and 38 GHz in low gain. Re(Zin) was 52 to 60 ohm there, so the emitter route was not the cause.
 - Cause: Lb and Cin were chosen before Ct, the estimates and the mode-dependent Miller capacitance moved the resonance. Low gain loads Q1's collector less, so its input is more capacitive.
-- Fix: Lb 350 pH, Cin 500 fF and Le1 32 pH (the e1 route adds 5 pH). The worst S11 is -11.9 dB in high gain (slow_hot) and -12.2 dB in low gain (fast_cold).
+- Fix: Lb 350 pH, Cin 500 fF and Le1 32 pH (the e1 route adds 5 pH). The worst S11 on the schematic is -11.9 dB in high gain (slow_hot) and -12.2 dB in low gain (fast_cold), from `signoff sim` of sparam at each corner on the merge of commit 85410f4.
 
 ## Helper HBT Vce with a larger input capacitor
 - Seen: with Cin at 700 fF the function bench's largest Vce was 1.475 V at fast_cold and 1.476 V at fast_hot, at the helper HBT of mirror 1 (working copy, `signoff sim signoff/lna.toml function` at each corner).
@@ -84,3 +84,8 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Seen: the first DRC run with the sizes read from the decks failed M2.b once (0.21 um, vcoil feeds) and TM1.b twice (corner to corner, bias1 route against the vb1 stack). LVS already matched.
 - Cause: the placement follows the device sizes. Ctr1 and Ctr2 now differ in height, so the two shunt resistors hung under them at different levels and their Metal2 feeds to the vcoil spine formed a notch. Cin grew from 16.33 to 18.2 um and moved Rb1b and Cb3 right, which brought the bias1 TopMetal1 route within 1.53 um of the vb1 stack.
 - Fix: both shunt resistors are placed at one level under the lower trim capacitor, and the vb1 stack is drawn 1.64 um wide and 0.8 um lower.
+
+## Mirror probes lost on the extracted core
+- Seen: once `lna_core` had its layout key in `signoff/lna.toml`, the function and p1db benches gave no value at any corner, and ngspice stopped with "no writable vector found" (`signoff run signoff/lna.toml` on the tree of commit 9b97323).
+- Cause: Magic's flat extraction names the mirror's reference net `xm1_ref` where the schematic gives `xm1.ref`, so the probes on `xdut.xcore.xm1.ref` found no vector. Nets of the core itself keep their names.
+- Fix: both benches probe `xm1_ref` and `xm2_ref`, the names of the extracted core that every row now simulates.
