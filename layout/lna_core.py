@@ -313,27 +313,18 @@ B3_BUS = (row_y - 5.0, row_y - 4.2)
 B2_BUS = (row_y - 6.6, row_y - 5.8)
 vcc_bus_right = ctr1.box.left - 3.0
 
-# Q3 UNITS
-# collectors to the vcc bus, bases to the b3 bus, emitters on c1
-for device in q3:
-    x = middle(device.c)
-    box("Metal1", x - 0.4, device.c.top, x + 0.4, VCC_BUS[1])
-    via("Metal1", "Metal4", x - 0.4, VCC_BUS[0], x + 0.4, VCC_BUS[1])
-    x = middle(device.b)
-    box("Metal1", x - 0.3, B3_BUS[0], x + 0.3, device.b.bottom)
-    via("Metal1", "Metal2", x - 0.3, B3_BUS[0], x + 0.3, B3_BUS[1])
-    via("Metal2", "Metal4", device.e.left, device.e.bottom, device.e.right, device.e.top)
-
-# Q2 UNITS
-# collectors over the vcc bus to the n1 bar, bases to the b2 bus, emitters on c1
-for device in q2:
-    x = middle(device.c)
-    box("Metal1", x - 0.4, device.c.top, x + 0.4, N1_BAR[1])
-    via("Metal1", "TopMetal2", x - 1.2, N1_BAR[0], x + 1.2, N1_BAR[1])
-    x = middle(device.b)
-    box("Metal1", x - 0.3, B2_BUS[0], x + 0.3, device.b.bottom)
-    via("Metal1", "Metal2", x - 0.3, B2_BUS[0], x + 0.3, B2_BUS[1])
-    via("Metal2", "Metal4", device.e.left, device.e.bottom, device.e.right, device.e.top)
+# Q3 AND Q2 UNITS
+# Q3's collectors to the vcc bus and bases to the b3 bus, Q2's collectors over the vcc bus
+# to the n1 bar and bases to the b2 bus, every emitter on c1
+for devices, collector, upper, half, bases in ((q3, VCC_BUS, "Metal4", 0.4, B3_BUS), (q2, N1_BAR, "TopMetal2", 1.2, B2_BUS)):
+    for device in devices:
+        x = middle(device.c)
+        box("Metal1", x - 0.4, device.c.top, x + 0.4, collector[1])
+        via("Metal1", upper, x - half, collector[0], x + half, collector[1])
+        x = middle(device.b)
+        box("Metal1", x - 0.3, bases[0], x + 0.3, device.b.bottom)
+        via("Metal1", "Metal2", x - 0.3, bases[0], x + 0.3, bases[1])
+        via("Metal2", "Metal4", device.e.left, device.e.bottom, device.e.right, device.e.top)
 
 for metal in ("Metal3", "Metal4"):
     box(metal, middle(row[0].c) - 0.4, VCC_BUS[0], vcc_bus_right, VCC_BUS[1])
