@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by working concrete cases through it at the worst corner, and a second reading of the plan found three more cases. The table keeps each serious finding, its fix, and the run or test that covers it. Rows 16 to 21 are the findings of the review of the revised plan (its rows 13 to 18), which added the common return of the coil pair and the drawn core. Results are from the ``make signoff`` run named in the README, which simulates the core from its Magic extraction with the schematic's lumped coils, unless a row names another run. The mirror loop (row 9) is simulated on the mirror's schematic.
+The plan was reviewed before any design work, by working concrete cases through it at the worst corner, and a second reading of the plan found three more cases. The table keeps each serious finding, its fix, and the run or test that covers it. Rows 16 to 21 are the findings of the review of the revised plan (its rows 13 to 18), which added the common return of the coil pair and the drawn core. Results are from the ``.ci/run`` of commit ce7749e named in the README, which simulates the core from its Magic extraction with the schematic's lumped coils, unless a row names another run. The mirror loop (row 9) is simulated on the mirror's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ The plan was reviewed before any design work, by working concrete cases through 
      - medium
      - Sixteen 8 ns transients per corner.
      - CI wall time in the README
-     - see the CI wall time in the README
+     - 177 s for the whole CI run of commit ce7749e, of which 142 s for the spec check of ``signoff/lna.toml``
    * - 13
      - A strong signal in high gain takes Q5 above 1.5 V beyond the high-gain 1 dB point. Simulation showed Q2 worse, near 2 V at -10 dBm.
      - high

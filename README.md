@@ -19,7 +19,7 @@ This hard IP is a two-stage npn13G2 low-noise amplifier for the n257 band (26.5 
 
 ## Results
 
-All figures are from one run, `make signoff` on commit c0ff867 (2026-12-25), which calls `signoff run signoff/lna_core.toml` and then `signoff run signoff/lna.toml`. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the schematic's lumped coils, the route estimates of `circuits/lna.sp` and the mounting estimate of the sparam bench. The mirror rows simulate the mirror's schematic with its wire estimates, because the mirror benches drive the mirror alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
+All figures are from one run, the `.ci/run` of a fresh clone of commit ce7749e (2026-12-25), whose `make check` calls `signoff run signoff/lna_core.toml` and then `signoff run signoff/lna.toml`. A `make signoff` on the working tree that became commit 44d5e5f gave the same value for every row. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the schematic's lumped coils, the route estimates of `circuits/lna.sp` and the mounting estimate of the sparam bench. The mirror rows simulate the mirror's schematic with its wire estimates, because the mirror benches drive the mirror alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
 
 | row | limit | netlist | tt | worst | at |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The zero was found at every corner and in all 30 mismatch samples (38.64 to 38.7
 
 ![Compression at tt](doc/p1db_tt.png)
 
-Both plots are written by `doc/plot_results.py` from the run folder of that run.
+Both plots are written by `doc/plot_results.py` from the run folder of that CI run.
 
 ## Drawn core
 
@@ -63,7 +63,7 @@ The core is drawn by `layout/lna_core.py` (`make layout`), a klayout.db script t
 | common-return route, ret to Rm | 9.3 um long, 20.4 um wide |
 | e1 and e4 routes | 4.3 um long, 26.1 and 18.5 um wide |
 
-Magic extracts no inductance, so each route that carries a coil current is entered by hand in `circuits/lna.sp` as a marked wire estimate (15 pH on ret, 5 pH on e1 and on e4), which also covers the lead from the core's edge to its coil. The layout figures come from `make layout rules` and the `signoff run signoff/lna_core.toml` of the run above.
+Magic extracts no inductance, so each route that carries a coil current is entered by hand in `circuits/lna.sp` as a marked wire estimate (15 pH on ret, 5 pH on e1 and on e4), which also covers the lead from the core's edge to its coil. The layout figures come from the same CI run.
 
 ![Drawn core](doc/layout_core.png)
 
@@ -127,7 +127,7 @@ The benches are plain ngspice decks in `benches/`, and the Python measurements i
 | mirror | loop gain by Tian's method with and without the bench's 1 pF | phase margin |
 | mirror_ramp | both references from 0 to 0.5 mA over 2 us | largest Vce of the mirrors and output devices |
 
-CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. On a fresh clone of commit a32afec it took 222 s from start to end on this machine (8 cores), of which the sign-off's spec check took 201 s and the tests 18 s.
+CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. On a fresh clone of commit ce7749e it took 177 s from start to end on this machine (8 cores), of which the spec check of `signoff/lna.toml` took 142 s, the tests 16 s and the whole of `signoff/lna_core.toml` (DRC, LVS, extraction, its row and its fault) about 11 s.
 
 ## Packages
 

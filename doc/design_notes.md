@@ -58,12 +58,12 @@ Each entry is a failure met while building the first circuit, with its cause and
 ## Zero lost at the fast corners with the return route
 - Seen: once 15 pH of common-return route was entered in `lna.sp`, Rm at 3.6 ohm left the zero only just deep enough to count. The search missed it at fast_hot in six of eight input-match trials (`signoff sim signoff/lna.toml sparam` at each corner on working copies of commit 8143cbe with the route estimates).
 - Cause: the route adds jwL to Z21 as Rm adds its resistance, which moves the Rm that cancels the residue up by about 0.1 ohm per pH. The bcs rppd corner then takes another 10 % off Rm.
-- Fix: Rm at 4.9 ohm (four rppd of 19.6 ohm), the value that gave the deepest zero at the worst corner, and Cc at 55 fF to put the zero at 38.9 GHz at tt. On the extracted core the search finds it at every corner (37.0 to 40.7 GHz) and in all 30 mismatch samples at tt, in the `make signoff` run named in the README.
+- Fix: Rm at 4.9 ohm (four rppd of 19.6 ohm), the value that gave the deepest zero at the worst corner, and Cc at 55 fF to put the zero at 38.9 GHz at tt. On the extracted core the search finds it at every corner (37.0 to 40.7 GHz) and in all 30 mismatch samples at tt, in the `.ci/run` of commit ce7749e.
 
 ## Gain step close to its lower limit
 - Seen: with the interstage re-tuned, the gain step was 11.5 dB at slow_cold and 12.0 dB at tt, and the mismatch samples in the `.ci/run` of a32afec reached 0.9 dB below the nominal step.
 - Cause: at 28 GHz Q3 carried 3.28 times Q2's signal current against 3.52 times its DC current, and Q1's output current was 0.75 dB higher in low gain, whose load is lower (small-signal run at tt with sense sources on Q2 and Q3 in a copy of the deck). The step therefore sat 1.1 dB under 20 log(4.5).
-- Fix: Q3's two end units and its centre unit at Nx=3, 17 emitters against Q2's 4, and Q2's base feed scaled to 4.25 kohm. The step is 12.6 to 13.6 dB over the corners on the schematic (`signoff sim` of sparam at each corner on the merge of commit 85410f4), and 12.4 to 13.4 dB over the corners and 12.5 to 13.8 dB over the mismatch samples on the extracted core (the `make signoff` run named in the README).
+- Fix: Q3's two end units and its centre unit at Nx=3, 17 emitters against Q2's 4, and Q2's base feed scaled to 4.25 kohm. The step is 12.6 to 13.6 dB over the corners on the schematic (`signoff sim` of sparam at each corner on the merge of commit 85410f4), and 12.4 to 13.4 dB over the corners and 12.5 to 13.8 dB over the mismatch samples on the extracted core (the `.ci/run` of commit ce7749e).
 
 ## Input match off centre with the estimates in place
 - Seen: low-gain S11 was -8.5 dB at fast_cold with the route and mounting estimates in place (`signoff sim signoff/lna.toml sparam --corner fast_cold` on a working copy), because the input's series resonance sat at 33 GHz in high gain and 38 GHz in low gain. Re(Zin) was 52 to 60 ohm there, so the emitter route was not the cause.
