@@ -21,11 +21,7 @@ rsource rfemf rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
 * MOUNTING
-* Ground return and supply feed of the IP to the ideal ground and source.
-lw_gnd gnd gnd_wire 20p                         ; estimated wire load
-rw_gnd gnd_wire 0 0.1                           ; estimated wire load, skin-effect loss at 28 GHz
-lw_vcc supply vcc_wire 20p                     ; estimated wire load
-rw_vcc vcc_wire vcc 0.1                         ; estimated wire load
+.include benches/mounting.sp
 
 xdut rfin rfout vcc gnd iref1 iref2 low_gain lna
 

@@ -22,11 +22,7 @@ vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 * MOUNTING
-* Ground return and supply feed of the IP to the ideal ground and source.
-lw_gnd gnd gnd_wire 20p                         ; estimated wire load
-rw_gnd gnd_wire 0 0.1                           ; estimated wire load, skin-effect loss at 28 GHz
-lw_vcc supply vcc_wire 20p                     ; estimated wire load
-rw_vcc vcc_wire vcc 0.1                         ; estimated wire load
+.include benches/mounting.sp
 
 xdut rfin rfout vcc gnd iref1 iref2 low_gain lna
 
