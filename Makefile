@@ -1,28 +1,29 @@
 CONFIG := signoff/lna.toml
-BENCHES := sparam noise p1db function mirror mirror_ramp
+BENCHES := sparam noise p1db function mirror mirror_ramp model
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 CROSSINGS := slow_cold_high fast_hot_low passives_slow passives_fast
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 GDS := build/gds/lna_core.gds
+MODEL := build/model/lna.osdi
 
-.PHONY: sim check test signoff corners rules crossings layout plot-layout
+.PHONY: sim check test signoff corners rules crossings layout plot-layout model
 
 # every bench at typical, one table
-sim:
+sim: $(MODEL)
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/sim_$$bench.log 2>&1 || { tail -20 build/sim_$$bench.log; exit 1; }; \
 	done
 	@$(PYTHON) -m measure.table $(foreach bench,$(BENCHES),build/signoff/lna.sim.$(bench)/spec/table.md)
 
-check: test layout rules signoff
+check: test layout rules model signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core alone first, then every row on the extracted core
-signoff:
+signoff: $(MODEL)
 	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
@@ -31,7 +32,7 @@ rules:
 	$(KLAYOUT_PYTHON) -m layout.rules $(GDS)
 
 # every bench at every corner, one bench at a time, logs kept in build/corners
-corners:
+corners: $(MODEL)
 	@mkdir -p build/corners
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 > build/corners/$$bench.$$corner.log 2>&1; \
@@ -54,3 +55,10 @@ layout:
 # picture of the drawn core in doc/
 plot-layout: layout
 	$(KLAYOUT_PYTHON) doc/plot_layout.py $(GDS) doc/layout_core.png
+
+# Verilog-A model, compiled to OSDI for ngspice
+model: $(MODEL)
+
+$(MODEL): model/lna.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@

@@ -4,16 +4,10 @@ LNA noise figure in high gain
 .include circuits/coupled_coils.sp
 .include circuits/lna.sp
 
+.param mode=0
+
 * SUPPLY AND REFERENCES
-vcc supply 0 {vdd}
-iref1 0 iref1 0.5m
-rref1 0 iref1 100k
-cref1 0 iref1 1p
-iref2 0 iref2 0.5m
-rref2 0 iref2 100k
-cref2 0 iref2 1p
-vmode mode_src 0 0
-rmode mode_src low_gain 1k
+.include benches/supply.sp
 
 * NOISELESS SOURCE AND LOAD, F = 1 + AMPLIFIER NOISE OVER kT0
 vin rfemf 0 dc 0 ac 1

@@ -7,15 +7,7 @@ LNA S-parameters in both modes
 .param mode=0
 
 * SUPPLY AND REFERENCES
-vcc supply 0 {vdd}
-iref1 0 iref1 0.5m
-rref1 0 iref1 100k
-cref1 0 iref1 1p
-iref2 0 iref2 0.5m
-rref2 0 iref2 100k
-cref2 0 iref2 1p
-vmode mode_src 0 {mode}
-rmode mode_src low_gain 1k
+.include benches/supply.sp
 
 * PORTS
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
