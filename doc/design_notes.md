@@ -89,3 +89,9 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Seen: once `lna_core` had its layout key in `signoff/lna.toml`, the function and p1db benches gave no value at any corner, and ngspice stopped with "no writable vector found" (`signoff run signoff/lna.toml` on the tree of commit 9b97323).
 - Cause: Magic's flat extraction names the mirror's reference net `xm1_ref` where the schematic gives `xm1.ref`, so the probes on `xdut.xcore.xm1.ref` found no vector. Nets of the core itself keep their names.
 - Fix: both benches probe `xm1_ref` and `xm2_ref`, the names of the extracted core that every row now simulates.
+
+## spicelib's RawRead in place of our raw reader
+- Tried: spicelib 1.6.4 from PyPI, `RawRead(path, dialect="ngspice")` and then `get_trace` on every trace, on the files that `tests/test_rawfile.py` builds from `tests/cases/pad_sp.sp` (binary `sparam_hg.raw` and ASCII `sparam_hg_ascii.raw`). The cases were the test's missing file, its cuts at 0.5 and 0.999 of the file and its four garbled header lines, each on both forms, and then cuts inside the header and an empty file. The trial script was kept outside the repository.
+- Seen: every case of the tests was refused with an exception. A cut binary file was refused only at the first `get_trace`, because RawRead reads the data lazily, and its constructor reported 19 traces and 691 points for the half file.
+- Seen: an empty file and either form cut inside its header (the first 300 or 601 bytes) were accepted. RawRead raised nothing, logged "End of file reached while reading the header" and returned an object with no traces and `nPoints` 0. `measure/rawfile.py` refuses all three ("is empty", "variable list ends early", "header ends early").
+- Decision: we keep `measure/rawfile.py`, and spicelib is not a requirement. A wrapper would have to add our own checks for an empty plot and force every trace to be read, which leaves little for spicelib to do.
