@@ -30,11 +30,21 @@ def test_missing_vector(sweeps):
 
 
 @pytest.mark.parametrize("name", ["sparam_hg.raw", "sparam_hg_ascii.raw"])
-@pytest.mark.parametrize("fraction", [0.5, 0.999])
+@pytest.mark.parametrize("fraction", [0, 0.5, 0.999])
 def test_truncated_file(sweeps, tmp_path, name, fraction):
     copy = tmp_path / name
     copy.write_bytes((sweeps / name).read_bytes())
     cut(copy, fraction)
+    with pytest.raises(rawfile.RawError):
+        rawfile.read(copy)
+
+
+@pytest.mark.parametrize("name", ["sparam_hg.raw", "sparam_hg_ascii.raw"])
+def test_file_cut_inside_its_header(sweeps, tmp_path, name):
+    blob = (sweeps / name).read_bytes()
+    copy = tmp_path / name
+    copy.write_bytes(blob[:200])
+    assert b"Variables:" in blob[200:]
     with pytest.raises(rawfile.RawError):
         rawfile.read(copy)
 

@@ -94,4 +94,9 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Tried: spicelib 1.6.4 from PyPI, `RawRead(path, dialect="ngspice")` and then `get_trace` on every trace, on the files that `tests/test_rawfile.py` builds from `tests/cases/pad_sp.sp` (binary `sparam_hg.raw` and ASCII `sparam_hg_ascii.raw`). The cases were the test's missing file, its cuts at 0.5 and 0.999 of the file and its four garbled header lines, each on both forms, and then cuts inside the header and an empty file. The trial script was kept outside the repository.
 - Seen: every case of the tests was refused with an exception. A cut binary file was refused only at the first `get_trace`, because RawRead reads the data lazily, and its constructor reported 19 traces and 691 points for the half file.
 - Seen: an empty file and either form cut inside its header (the first 300 or 601 bytes) were accepted. RawRead raised nothing, logged "End of file reached while reading the header" and returned an object with no traces and `nPoints` 0. `measure/rawfile.py` refuses all three ("is empty", "variable list ends early", "header ends early").
-- Decision: we keep `measure/rawfile.py`, and spicelib is not a requirement. A wrapper would have to add our own checks for an empty plot and force every trace to be read, which leaves little for spicelib to do.
+- Decision: an empty file and a file cut inside its header are truncated files, so `tests/test_rawfile.py` now demands that both are refused, and spicelib passes both. We keep `measure/rawfile.py`, and spicelib is not a requirement.
+
+## Ground mounting estimate without effect
+- Seen: `benches/mounting.sp` put 20 pH and 0.1 ohm between the IP's net gnd and node 0, and no figure moved with it. A three-resistor deck in ngspice 45 showed that net gnd is node 0, also when it is a subcircuit's port or a net inside it.
+- Cause: ngspice takes gnd as a name of the ground node everywhere, and the extracted core names its ground gnd, so no element can sit between the core's ground and node 0.
+- Fix: the two dead lines are removed. The ground return of the IP is ideal in every run, which the datasheet states. Only the supply feed carries a mounting estimate. No figure changed, because the lines never acted.
