@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 GDS := build/gds/lna_core.gds
 MODEL := build/model/lna.osdi
 
-.PHONY: sim check test signoff corners rules crossings layout plot-layout model
+.PHONY: sim check test signoff corners rules crossings layout plot-layout model iip3 wideband oppoint
 
 # every bench at typical, one table
 sim: $(MODEL)
@@ -62,3 +62,26 @@ model: $(MODEL)
 $(MODEL): model/lna.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# LONG SWEEPS, NEVER RUN BY CI
+# The model bench at every corner, kept in build/sweeps/model, then the model's
+# two-tone and 1 to 70 GHz sweeps, recorded in doc/sweeps.md with their plots.
+SWEEP_SOURCES := $(MODEL) $(GDS) measure/model.py measure/fit.py $(wildcard circuits/*.sp) benches/supply.sp benches/mounting.sp
+
+$(GDS): layout/lna_core.py circuits/lna_core.sp circuits/bias_mirror.sp
+	$(KLAYOUT_PYTHON) layout/lna_core.py
+
+build/sweeps/model.done: $(SWEEP_SOURCES)
+	@rm -f $@
+	$(PYTHON) -m measure.sweeps collect model
+	@touch $@
+
+iip3: build/sweeps/model.done
+	$(PYTHON) -m measure.sweeps iip3
+
+wideband: build/sweeps/model.done
+	$(PYTHON) -m measure.sweeps wideband
+
+# every HBT's operating point at every corner, kept in build/sweeps/oppoint
+oppoint: layout
+	$(PYTHON) -m measure.sweeps collect oppoint
