@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 GDS := build/gds/lna_core.gds
 
-.PHONY: sim check test signoff corners rules crossings layout plot-layout
+.PHONY: sim check test signoff corners rules crossings layout plot-layout touchstone
 
 # every bench at typical, one table
 sim:
@@ -46,6 +46,16 @@ crossings: layout
 		grep '^row ' build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no rows, see build/crossings/$$bench.$$corner.log"; status=1; }; \
 		cp build/signoff/lna_crossings.sim.$$bench/spec/$$bench/$$corner/post.log build/crossings/$$bench.$$corner.figures || status=1; \
 	done; done; exit $$status
+
+# S-parameters of the extracted core at every corner, both modes, in build/touchstone
+touchstone: layout
+	@rm -rf build/touchstone && mkdir -p build/touchstone
+	@for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) sparam --corner $$corner --samples 0 > build/touchstone/sparam.$$corner.log 2>&1 \
+			|| { tail -20 build/touchstone/sparam.$$corner.log; echo "sparam $$corner failed"; exit 1; }; \
+		$(PYTHON) -m measure.touchstone build/signoff/lna.sim.sparam/spec/sparam/$$corner --corner $$corner \
+			--config $(CONFIG) --out build/touchstone || exit 1; \
+	done
 
 # drawn core, build/gds/lna_core.gds
 layout:
