@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 GDS := build/gds/lna_core.gds
 
-.PHONY: sim check test signoff corners rules crossings layout plot-layout touchstone
+.PHONY: sim check test signoff corners rules crossings layout plot-layout touchstone plots
 
 # every bench at typical, one table
 sim:
@@ -56,6 +56,10 @@ touchstone: layout
 		$(PYTHON) -m measure.touchstone build/signoff/lna.sim.sparam/spec/sparam/$$corner --corner $$corner \
 			--config $(CONFIG) --out build/touchstone || exit 1; \
 	done
+
+# datasheet plots in doc/ from the folders of the last full signoff run
+plots:
+	$(PYTHON) doc/plot_datasheet.py build/signoff/lna/spec doc
 
 # drawn core, build/gds/lna_core.gds
 layout:
