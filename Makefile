@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 GDS := build/gds/lna_core.gds
 MODEL := build/model/lna.osdi
 
-.PHONY: sim check test signoff corners rules crossings layout plot-layout model iip3 wideband oppoint
+.PHONY: sim check test signoff corners rules crossings layout plot-layout model iip3 wideband oppoint touchstone plots
 
 # every bench at typical, one table
 sim: $(MODEL)
@@ -47,6 +47,20 @@ crossings: layout
 		grep '^row ' build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no rows, see build/crossings/$$bench.$$corner.log"; status=1; }; \
 		cp build/signoff/lna_crossings.sim.$$bench/spec/$$bench/$$corner/post.log build/crossings/$$bench.$$corner.figures || status=1; \
 	done; done; exit $$status
+
+# S-parameters of the extracted core at every corner, both modes, in build/touchstone
+touchstone: layout
+	@rm -rf build/touchstone && mkdir -p build/touchstone
+	@for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) sparam --corner $$corner --samples 0 > build/touchstone/sparam.$$corner.log 2>&1 \
+			|| { tail -20 build/touchstone/sparam.$$corner.log; echo "sparam $$corner failed"; exit 1; }; \
+		$(PYTHON) -m measure.touchstone build/signoff/lna.sim.sparam/spec/sparam/$$corner --corner $$corner \
+			--config $(CONFIG) --out build/touchstone || exit 1; \
+	done
+
+# datasheet plots in doc/ from the folders of the last full signoff run
+plots:
+	$(PYTHON) doc/plot_datasheet.py build/signoff/lna/spec doc
 
 # drawn core, build/gds/lna_core.gds
 layout:
