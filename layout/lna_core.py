@@ -1,8 +1,18 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
+
+# The kit's PCell library writes and deletes a fixed file in the temporary folder on
+# import, so two builds at once (planted faults run in parallel) break each other.
+# Each build gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="lna_core_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 

@@ -30,6 +30,8 @@ TWO_TONE_LEVELS = {"hg": (-40, -34), "lg": (-30, -24)}
 TWO_TONE_TRAN = "tran 1p 110n 0 1p"
 TWO_TONE_WINDOW = (10e-9, 110e-9)
 IM3_SLOPE_SLACK_DB = 1.5
+FIT_ERROR = 0.1                 # largest error of a linear fit, relative to the fitted impedance
+TANH_RMS_DB = 1.0               # largest rms error of a tanh fit
 
 # Ports of the cut blocks: the pair is taken off n1 and n2, and Ct off Q4's base
 PORTS = ("rfin", "rfout", "n1", "n2", "b4", "p1", "p2")
@@ -429,6 +431,9 @@ def fit_blocks(directory):
     gm_tran, imax_tran, notes["stage2_tanh_rms_db"] = fit.fit_tanh(drives, currents)
     p["imax2"] = p["gm2"] * imax_tran / gm_tran
 
+    for name, value in notes.items():
+        if value > (TANH_RMS_DB if name.endswith("_db") else FIT_ERROR):
+            raise ModelError(f"{name} is {value:.3g}, the fit does not describe the block")
     for name, value in p.items():
         if not math.isfinite(value) or value < 0 and name != "mcoil":
             raise ModelError(f"fitted {name} = {value:g}")

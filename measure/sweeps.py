@@ -67,11 +67,10 @@ def collect(bench):
         raise SweepError(f"{bench} failed at {', '.join(failures)}; see {SWEEPS}/{bench}/CORNER/signoff.log")
 
 
-def printed(corner, bench):
-    """The name = number lines of one kept run."""
-    path = os.path.join(folder(bench, corner), "command.log")
+def read_figures(path):
+    """The name = number lines of a bench's log."""
     if not os.path.isfile(path):
-        raise SweepError(f"{path} is missing; run the sweep's make target")
+        raise SweepError(f"{path} is missing")
     values = {}
     for line in open(path):
         if line.startswith("#") or " = " not in line:
@@ -81,6 +80,10 @@ def printed(corner, bench):
     if not values:
         raise SweepError(f"{path} holds no figure")
     return values
+
+
+def printed(corner, bench):
+    return read_figures(os.path.join(folder(bench, corner), "command.log"))
 
 
 def cards(corner):
@@ -111,7 +114,11 @@ def write_section(title, lines):
                 sections[current].append(line)
     if title not in sections:
         order.append(title)
-    sections[title] = [""] + lines + [""]
+    sections[title] = [""] + lines
+    for name in sections:
+        while sections[name] and not sections[name][-1].strip():
+            sections[name].pop()
+        sections[name].append("")
     text = ["# Long sweeps of the model", "",
             "Written by `measure/sweeps.py` (`make iip3`, `make wideband`), which keeps its runs in "
             "`build/sweeps/`. Each section names the date and commit of its run. Figures come from the "
@@ -127,7 +134,7 @@ def write_section(title, lines):
 # IIP3
 
 def sweep_tones(corner, osdi):
-    directory = os.path.join(folder("model", corner), "iip3")
+    directory = os.path.abspath(os.path.join(folder("model", corner), "iip3"))
     os.makedirs(directory, exist_ok=True)
     # temperature alone: the kit's libraries need signoff's start-up file, and the model needs none of them
     header = os.path.join(directory, "temperature.spice")

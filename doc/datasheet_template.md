@@ -1,0 +1,119 @@
+# Two-range 28 GHz LNA, datasheet
+
+The IP is a two-stage npn13G2 low-noise amplifier on IHP SG13G2 for the n257 band (26.5 to 29.5 GHz). A static pin selects a high-gain mode for weak signals or a low-gain mode about 13 dB lower for strong ones, with the input match held in both. A coupled-resonator interstage places its own transmission zero near 39 GHz, so the amplifier rejects the 37 to 40 GHz band without a separate trap. It is delivered as a drawn core with its lumped coils as a SPICE netlist, a Verilog-A model and Touchstone files.
+
+## Block diagram
+
+```
+ rfin --Lb--Cin--+--Q1--+--Q2-- n1 ==(L1 k=+0.36 L2, Rm, Cc)== n2 --Ct--+--Q4--Q5-- c5 --Cout-- rfout
+                 |      |                                              |          |
+          mirror 1    Le1, Q3 to vcc                            mirror 2         Lout to vout
+                        |
+ low_gain -- current switch (Qm, Qk, Qp, Qc) -- base of Q3
+```
+
+Q1 drives the cascode Q2 and the steering device Q3, whose emitters share Q1's collector. In high gain Q3's base is parked about 0.35 V below Q2's and Q2 carries the whole current into the interstage. In low gain both bases sit on the same line, and Q3 dumps about four fifths of the current into vcc. Q1's bias does not change with the mode. The coil pair returns through a common resistance Rm, which cancels the real residue that the coils' loss leaves in the pair's Y21 and so keeps the zero. Q4 is fed from n2 through the tap Ct, and Q5's collector is matched to 50 ohm by Lout and Cout.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| rfin | input | 50 ohm, DC-blocked by Cin |
+| rfout | output | 50 ohm, DC-blocked by Cout |
+| vcc | supply | 1.71 to 1.89 V |
+| gnd | supply | ground, taken as ideal in every simulation (see the notes) |
+| iref1, iref2 | input | 0.5 mA each into the pin. The pin sits near 2 Vbe (1.5 to 1.8 V), so the source needs compliance above vcc |
+| low_gain | input | static CMOS level, 0 V high gain, 1.2 V low gain, about 10 uA at 1.2 V, tolerates vcc |
+
+The core's other ports (in, e1, n1, n2, ret, e4, c5, vout) connect the lumped coils of `circuits/lna.sp`, each modelled with Q = 12 at 28 GHz.
+
+## Operating conditions
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vcc | 1.71 | 1.80 | 1.89 | V |
+| junction temperature | -20 | 27 | 85 | C |
+| reference currents iref1, iref2 | | 0.5 | | mA |
+| low_gain, high gain | | 0 | | V |
+| low_gain, low gain | | 1.2 | | V |
+
+Only 0 V and 1.2 V on low_gain were simulated. The five corners are tt (1.8 V, 27 C), slow_cold and slow_hot (ss, wcs resistors, capacitors and HBTs, 1.71 V, -20 and 85 C) and fast_cold and fast_hot (ff, bcs, 1.89 V, -20 and 85 C).
+
+## Electrical characteristics
+
+{{run}} Min and max are over the five corners, typ is tt. Mismatch was run at tt for the gain and the gain step only, over 30 samples, as the README records. "Extracted core" means the Magic extraction of the drawn core (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route and supply estimates of the benches. "Model" means the Verilog-A model with the parameters that the model bench fitted at that corner on the extracted core. "Mirror schematic" means the bias mirror alone with its wire estimates.
+
+{{electrical}}
+
+The rejection band figure has no limit in the specification and is given for the receiver's planning. The interstage zero moves with the cap_cmim corners, from the slow corners' low end to the fast corners' high end.
+
+## Noise
+
+The noise figure is 1 plus the amplifier's own noise over kT0 with a noiseless 50 ohm source, from `.noise` on the extracted core. Q1's NFmin is that of its two units alone at their high-gain operating point, with the emitter grounded, from `.noise` at nine source admittances and a fit of the noise parameters (`make oppoint`, run of the same commit). The gap between the two is the noise of the input match, the emitter coil, the bias ballast and the later stages, and the mismatch of the 50 ohm source to Q1's optimum.
+
+{{noise}}
+
+## Operating points
+
+Collector current (mA), Vce (V) and Vbe (V) of every HBT at every corner, summed over a device's units, from `.op` on the extracted core with its coils and 0.5 mA references (`make oppoint`, run of the same commit). q1 has two units, q2 two and q3 seventeen in the extraction. m1 and m2 are the bias mirrors of stage 1 and stage 2.
+
+High gain (low_gain at 0 V):
+
+{{oppoint_hg}}
+
+Low gain (low_gain at 1.2 V):
+
+{{oppoint_lg}}
+
+## Plots
+
+![S-parameters at the five corners](sparam_corners.png)
+
+![Noise figure over the band](noise_hg_corners.png)
+
+![Compression at 28 GHz](p1db_corners.png)
+
+These three are drawn by `doc/plot_datasheet.py` (`make plots`) from the folders of the full signoff run named above.
+
+![Model from 1 to 70 GHz](model_wideband.png)
+
+![Model two-tone products](model_iip3.png)
+
+These two are drawn by `measure/sweeps.py` (`make wideband`, `make iip3`), whose runs are recorded in `doc/sweeps.md` with their date and commit. The wideband plot shows the transistors' high-gain and low-gain S21 at tt beside the model.
+
+## Verilog-A model
+
+`model/lna.va` is compiled by OpenVAF (`make model`) and loaded in ngspice with `pre_osdi` or an `osdi` line in `.spiceinit`. The instance has three terminals (rfin, rfout, gnd) and no DC operating point, so it is used in AC, S-parameter, noise and transient benches with 50 ohm terminations. Every parameter is a model parameter.
+
+| group | equations |
+|---|---|
+| stage 1 | series r1, l1, c1 at the input. The current into n1 is share x imax1 tanh(gm1 v(c1) / imax1), with share 1 in high gain and lg_share in low gain |
+| interstage | shunts g1, cn1 at n1 and g2, cn2 at n2, Cc between them. The pair has Z11 = rcoil + s lcoil + Zc and Z12 = s mcoil + Zc, with the common return Zc = rm + s ldec + 1/(s cdec). Ct couples n2 to Q4's base |
+| stage 2 | series r4, l4, c4 at Q4's base. The current into c5 is imax2 tanh(gm2 v(c4) / imax2) |
+| output | shunts g5, cn5 and the coil lout with its loss rout at c5, then Cout to rfout |
+| noise | vn1 in series with the input and vn2 at Q4's base (V^2/Hz), thermal noise of rcoil, rm and g2 |
+
+The model bench (`measure/model.py`) cuts the extracted core apart at n1, n2 and Q4's base and simulates each stage, the pair, Lout, Ct and Cout alone at the corner being judged. It fits the input and Q4's base to series R, L and C from 24 to 32 GHz, the node shunts and the common return from 24 to 44 GHz, each stage's transconductance at 28 GHz, and the tanh limits from 28 GHz transients at five levels. The cards it fitted at tt in the run above:
+
+```
+{{model_card}}
+```
+
+Parameters for the other corners are written by the same bench into `lna_model.cards` in its run folder.
+
+## Layout
+
+The core is drawn by `layout/lna_core.py`. It holds both stages, the mode switch and both bias mirrors, and every coil terminal is a labelled TopMetal2 port at its edge. The coils and their routes are not drawn.
+
+| figure | value |
+|---|---|
+{{layout}}
+| DRC (kit deck) and LVS (Magic and netgen) | clean, in the same run |
+
+![Drawn core](layout_core.png)
+
+## Notes
+
+- ngspice takes the net gnd as its ground node, so the IP's ground return is ideal in every simulation. The receiver's ground must be low in inductance, because about 7 pH in Q1's emitter path uses up the low-gain S11 margin at fast_cold.
+- Magic extracts no inductance, so the routes that carry coil current are entered as estimates in `circuits/lna.sp` (15 pH on the common return, 5 pH on each emitter).
+- Touchstone files of the extracted core at every corner and mode are written by `make touchstone` into `build/touchstone/`.
