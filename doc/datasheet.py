@@ -127,7 +127,7 @@ def layout():
         raise DatasheetError(f"{CORE_REPORT} is missing")
     report = json.load(open(CORE_REPORT))
     found = report.get("figures", {})
-    if report.get("verdict") != "pass" or "lna_core.area_um2" not in found or "lna_core.wiring_fF" not in found:
+    if report.get("verdict") != "PASS" or "lna_core.area_um2" not in found or "lna_core.wiring_fF" not in found:
         raise DatasheetError(f"{CORE_REPORT} is not a passing run with the core's area and wiring")
     import klayout.db as db
     layout = db.Layout()

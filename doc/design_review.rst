@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by working concrete cases through it at the worst corner, and a second reading of the plan found three more cases. The table keeps each serious finding, its fix, and the run or test that covers it. Rows 16 to 21 are the findings of the review of the revised plan (its rows 13 to 18), which added the common return of the coil pair and the drawn core. Results are from the ``.ci/run`` of commit ce7749e named in the README, which simulates the core from its Magic extraction with the schematic's lumped coils, unless a row names another run. The mirror loop (row 9) is simulated on the mirror's schematic.
+The plan was reviewed before any design work, by working concrete cases through it at the worst corner, and a second reading of the plan found three more cases. The table keeps each serious finding, its fix, and the run or test that covers it. Rows 16 to 21 are the findings of the review of the revised plan (its rows 13 to 18), which added the common return of the coil pair and the drawn core. Results are from the ``make check`` of commit a148338 named in the README, which simulates the core from its Magic extraction with the schematic's lumped coils, unless a row names another run. The mirror loop (row 9) is simulated on the mirror's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -77,14 +77,14 @@ The plan was reviewed before any design work, by working concrete cases through 
      - The cap_cmim corners move the zero by 5 %.
      - medium
      - Cc fixed at 55 fF with L = 140 pH and k = 0.36. Until Rm was added the zero was claimed here but absent, and the rejection came from roll-off alone (row 16).
-     - rejection and the zero rows at every corner
-     - 51.4 dB at tt, worst 34.2 dB at fast_cold. Zero at 38.70 GHz at tt, 37.04 to 40.65 GHz over the corners
+     - rejection and the zero rows at every corner; the model's zero row and the fault cc_doubled
+     - 51.4 dB at tt, worst 34.2 dB at fast_cold. Zero at 38.70 GHz at tt, 37.04 to 40.65 GHz over the corners. The model's zero 37.04 to 40.62 GHz; with Cc doubled it falls to 26.3 to 28.7 GHz and the fault is caught
    * - 12
      - A long compression sweep takes about 19 minutes over five corners.
      - medium
      - Sixteen 8 ns transients per corner.
      - CI wall time in the README
-     - 177 s for the whole CI run of commit ce7749e, of which 142 s for the spec check of ``signoff/lna.toml``
+     - 358 s for the whole ``make check`` of commit a148338, of which 178 s for the spec check of ``signoff/lna.toml``
    * - 13
      - A strong signal in high gain takes Q5 above 1.5 V beyond the high-gain 1 dB point. Simulation showed Q2 worse, near 2 V at -10 dBm.
      - high
@@ -131,9 +131,9 @@ The plan was reviewed before any design work, by working concrete cases through 
    * - 20
      - A model whose interstage leaves out Rm and the vcoil decoupling puts its S21 5 to 6 dB high and its zero in the wrong place.
      - medium
-     - The model's pair will carry Rm and the decoupling, with r and Rm taken from block simulations.
-     - model_agreement
-     - not built; open in ``signoff/pending``
+     - The model's pair carries Rm and the decoupling as Z11 = r + sL + Rm + Zdec and Z12 = sM + Rm + Zdec, with r, Rm and Zdec fitted from block simulations of the extracted core, and Rm's noise included.
+     - model_agreement and model_zero_window at every corner
+     - 0.20 dB at tt, worst 0.37 dB at slow_hot; zero 38.68 GHz at tt
    * - 21
      - Rm and the larger Ct raised the noise figure past the 4.5 dB stretch at slow_hot, and the low shunts damped a pair that Rm already damps.
      - medium
@@ -141,4 +141,4 @@ The plan was reviewed before any design work, by working concrete cases through 
      - hg_noise and hg_noise_stretch at every corner; hg_gain; hg_overdrive_vce
      - 2.76 dB at tt, worst 4.34 dB at slow_hot; 14.3 dB at slow_hot; 1.36 V worst at slow_cold
 
-Every figure in the table except row 9's comes from the extracted core. The model bench is not built yet, so row 20 and the model's own zero cover nothing today.
+Every figure in the table except row 9's comes from the extracted core, and row 20's and the model's zero come from the model fitted on it at each corner.

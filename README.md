@@ -19,7 +19,7 @@ This hard IP is a two-stage npn13G2 low-noise amplifier for the n257 band (26.5 
 
 ## Results
 
-All figures are from one run, the `.ci/run` of a fresh clone of commit ce7749e (2026-12-25), whose `make check` calls `signoff run signoff/lna_core.toml` and then `signoff run signoff/lna.toml`. A `make signoff` on the working tree that became commit 44d5e5f gave the same value for every row. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the schematic's lumped coils, the route estimates of `circuits/lna.sp` and the mounting estimate of the sparam bench. The mirror rows simulate the mirror's schematic with its wire estimates, because the mirror benches drive the mirror alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
+All figures are from one run, `make check` on commit a148338 (2026-12-25), which calls `signoff run signoff/lna_core.toml` and then `signoff run signoff/lna.toml`. Both ended SIGNOFF PASS. Every transistor row has the same value as in the `.ci/run` of commit ce7749e, because no circuit has changed since. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the schematic's lumped coils, the route estimates of `circuits/lna.sp` and the supply-feed estimate of `benches/mounting.sp`. The ground return is ideal, because ngspice takes the net gnd as its ground node. The mirror rows simulate the mirror's schematic with its wire estimates, because the mirror benches drive the mirror alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
 
 | row | limit | netlist | tt | worst | at |
 |---|---|---|---|---|---|
@@ -40,15 +40,26 @@ All figures are from one run, the `.ci/run` of a fresh clone of commit ce7749e (
 | high-gain gain in transient | at least 11 dB | extracted core | 21.4 dB | 17.2 dB | slow_hot |
 | largest HBT Vce, supply ramp and mode changes | at most 1.5 V | extracted core | 1.41 V | 1.46 V | fast_hot |
 | supply power in high gain, references included | at most 26 mW | extracted core | 21.7 mW | | tt only |
-| model S21 at 28 GHz against transistors | within 1 dB | not built | | | |
+| model S21 at 28 GHz against transistors, both modes | within 1 dB | model on extracted core | 0.20 dB | 0.37 dB | slow_hot |
+| model's interstage zero (project row) | 35 to 43 GHz | model on extracted core | 38.68 GHz | 37.04 and 40.62 GHz | slow_hot and fast_cold |
 
-The zero was found at every corner and in all 30 mismatch samples (38.64 to 38.76 GHz at tt). The model row is open, and every open item is listed in `signoff/pending`. The project adds five rows of its own to the configuration: the two zero rows above, the largest Vce in high gain up to the strongest low-gain input (1.36 V worst, slow_cold), the depth to which Q3's base is parked after a return from low gain (0.35 V at tt, 0.28 V at slow_hot), and the largest Vce of the mirrors while both references rise slowly from zero (1.25 V at tt, 1.31 V at fast_hot). The same run is the source of these figures. The four crossings of the corner ranges are recorded in `doc/crossings.md`.
+The zero was found at every corner and in all 30 mismatch samples (38.64 to 38.76 GHz at tt). The project adds six rows of its own to the configuration: the two zero rows of high-gain S21 and the model's zero row above, the largest Vce in high gain up to the strongest low-gain input (1.36 V worst, slow_cold), the depth to which Q3's base is parked after a return from low gain (0.35 V at tt, 0.28 V at slow_hot), and the largest Vce of the mirrors while both references rise slowly from zero (1.25 V at tt, 1.31 V at fast_hot). The same run is the source of these figures. The four crossings of the corner ranges are recorded in `doc/crossings.md`.
+
+The datasheet, `doc/datasheet.md`, gives minimum, typical and maximum of every figure over the corners, the operating point of every HBT, Q1's NFmin, the model's IIP3 and its plots.
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
 ![Compression at tt](doc/p1db_tt.png)
 
-Both plots are written by `doc/plot_results.py` from the run folder of that CI run.
+Both plots are written by `doc/plot_results.py` from the run folder of that run.
+
+## Verilog-A model
+
+`model/lna.va` describes the LNA as two tanh transconductors around the coupled-resonator interstage. Stage 1 has its input match as series R, L and C, and the mode scales the current it delivers into n1. The pair is written as its Z-matrix, Z11 = r + sL + Rm + Zdec and Z12 = sM + Rm + Zdec, with Zdec the vcoil decoupling, Cc across it and Ct onto Q4's base. Stage 2 has Q4's input as series R, L and C and the output match behind it. White noise sources sized from the stages' own noise, and the thermal noise of the coils, Rm and the n2 shunt, give the noise figure. OpenVAF compiles it (`make model`) to `build/model/lna.osdi`, which `signoff/lna.toml` loads in every run.
+
+The model bench (`measure/model.py`, a command bench) cuts the extracted core apart at n1, n2 and Q4's base, simulates each stage, the coil pair, Lout, Ct and Cout alone at the corner being judged, and fits the parameters. It then runs the model and the transistors side by side and prints the largest difference of S21 at 28 GHz over both modes, the zero of the model's Y21, its S21 at 28 GHz in both modes, its two-tone IIP3 and its noise figure. Any failed simulation or fit makes it exit non-zero. The fitting code is tested in `tests/test_model.py` on a tanh stage and a coupled pair whose answers are known.
+
+The long sweeps run outside CI. `make iip3` sweeps two tones over 30 dB in both modes at every corner, and `make wideband` records the model's S21 and S11 from 1 to 70 GHz beside the transistors'. Both record their results in `doc/sweeps.md` with the date and commit of the run and draw `doc/model_iip3.png` and `doc/model_wideband.png`.
 
 ## Drawn core
 
@@ -90,6 +101,7 @@ The lumped coils (Lb, Le1, L1 and L2, Le2, Lout) lie outside the drawn core, as 
 | `circuits/coil.sp`, `circuits/coupled_coils.sp` | lumped coils, the pair with K = +0.36 |
 | `circuits/lna.sp` | top level with the coils and the route estimates |
 | `circuits/bias_mirror_wired.sp` | the mirror with its wire estimates, for the mirror benches alone |
+| `model/lna.va` | the Verilog-A model |
 | `layout/lna_core.py` | the drawn core |
 | `layout/rules.py` | our own measure of LU.b and the wide-line spacing on a GDS |
 
@@ -107,13 +119,19 @@ Q1 (two Nx=6 devices at 5.6 mA) drives the cascode Q2 (two Nx=2 units) and the s
 | `make corners` | every bench at every corner, one at a time, logs in `build/corners` |
 | `make rules` | LU.b and the wide-line spacing of `build/gds/lna_core.gds`, measured by `layout/rules.py` |
 | `make crossings` | the sparam and mirror benches at the four crossings in `crossings/lna.toml` on the extracted core, outside CI (`doc/crossings.md`) |
+| `make model` | compiles `model/lna.va` with OpenVAF |
+| `make iip3`, `make wideband` | the model bench at every corner, then the model's two-tone and 1 to 70 GHz sweeps, outside CI (`doc/sweeps.md`) |
+| `make oppoint` | every HBT's operating point and Q1's noise parameters at every corner, kept in `build/sweeps/oppoint` |
+| `make touchstone` | one `.s2p` per corner and mode of the extracted core, in `build/touchstone` |
+| `make plots` | the datasheet's plots from the folders of the last full run |
 
-Three faults are planted by the sign-off in a copy of the project, and each must fail a row that passes without it. A slip inside the core patches the schematic and the layout script alike and is rebuilt with `make layout`, because the rows simulate the extracted core.
+Four faults are planted by the sign-off in a copy of the project, and each must fail a row that passes without it. A slip inside the core patches the schematic and the layout script alike and is rebuilt with `make layout`, because the rows simulate the extracted core.
 
 | fault | patch | caught by |
 |---|---|---|
 | mode switch inputs swapped, so low_gain at 0 V gives low gain | `tests/faults/mode_inputs_swapped.patch` | hg_gain in `signoff/lna.toml` |
 | Rm shorted, so the coil pair returns straight to vcoil | `tests/faults/rm_dropped.patch` | hg_zero_found in `signoff/lna.toml` |
+| Cc entered at twice its area, in the schematic and so in the drawing | `tests/faults/cc_doubled.patch` | model_zero_window in `signoff/lna.toml` |
 | Q3's centre unit drawn with one emitter fewer | `tests/faults/q3_short_emitter.patch` | lvs in `signoff/lna_core.toml` |
 
 The benches are plain ngspice decks in `benches/`, and the Python measurements in `measure/` read the raw files they write. Each measurement fails on a missing or truncated raw file and has tests with known answers in `tests/`.
@@ -126,9 +144,11 @@ The benches are plain ngspice decks in `benches/`, and the Python measurements i
 | function | 220 ns transient: vcc ramp over 20 ns, references from 20 to 40 ns, -40 dBm tone from 40 ns, low gain from 100 to 160 ns | gain in each mode, power, largest Vce, Q3's park depth |
 | mirror | loop gain by Tian's method with and without the bench's 1 pF | phase margin |
 | mirror_ramp | both references from 0 to 0.5 mA over 2 us | largest Vce of the mirrors and output devices |
+| model | command: block simulations of the extracted core, fit, model and transistors side by side | S21 difference at 28 GHz, the model's zero, IIP3 and noise figure |
+| oppoint | command: `.op` in both modes and Q1's noise parameters; no row uses it, so it runs from `make oppoint` only | Ic, Vce and Vbe of every HBT, Q1's NFmin |
 
-CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. On a fresh clone of commit ce7749e it took 177 s from start to end on this machine (8 cores), of which the spec check of `signoff/lna.toml` took 142 s, the tests 16 s and the whole of `signoff/lna_core.toml` (DRC, LVS, extraction, its row and its fault) about 11 s.
+CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. The `make check` of commit a148338 took 358 s on this machine (8 cores), of which the spec check of `signoff/lna.toml` took 178 s, its planted faults 149 s, the tests 20 s and the whole of `signoff/lna_core.toml` about 11 s. The model bench alone takes 53 s at tt (`signoff sim`).
 
 ## Packages
 
-numpy, scikit-rf, pytest and klayout from PyPI (`requirements.txt`), installed by `.ci/run`. matplotlib is needed only to redraw the plots. The kit is IHP SG13G2 under `$PDK_ROOT`, with ngspice 45.
+numpy, scikit-rf, pytest and klayout from PyPI (`requirements.txt`), installed by `.ci/run`. matplotlib is needed only to redraw the plots and for the long sweeps. OpenVAF compiles the model. The kit is IHP SG13G2 under `$PDK_ROOT`, with ngspice 45.

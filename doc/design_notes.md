@@ -100,3 +100,13 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Seen: `benches/mounting.sp` put 20 pH and 0.1 ohm between the IP's net gnd and node 0, and no figure moved with it. A three-resistor deck in ngspice 45 showed that net gnd is node 0, also when it is a subcircuit's port or a net inside it.
 - Cause: ngspice takes gnd as a name of the ground node everywhere, and the extracted core names its ground gnd, so no element can sit between the core's ground and node 0.
 - Fix: the two dead lines are removed. The ground return of the IP is ideal in every run, which the datasheet states. Only the supply feed carries a mounting estimate. No figure changed, because the lines never acted.
+
+## Layout builds of the planted faults broke each other
+- Seen: `signoff run signoff/lna.toml --only faults` on the tree of commit 4d09bad reported that the fault rm_dropped was no catch, because its build failed. `layout/lna_core.py` stopped at the import of the kit's PCell library with "No such file or directory: '/tmp/via_stack_code_pre.py'".
+- Cause: the kit's library writes a preprocessed copy of one module to a fixed name in the temporary folder and deletes it after the import. Two builds at once (the faults are built in parallel, and a `make layout` ran beside them) delete each other's copy.
+- Fix: the layout script points Python's temporary folder at a folder of its own before the import and removes it at exit. The drawn core is unchanged.
+
+## The pair's Y21 keeps a shallow dip without Rm
+- Seen: the first test of the model's zero search expected no zero in the Y21 of the lossy pair without a common return, and found one at 38.8 GHz, 10 dB deep with a phase turn of 140 degrees (`tests/test_model.py`, first version).
+- Cause: the coils' loss leaves a real residue in Y21 that fills the zero, but the pair alone still dips by about 10 dB. In the LNA's S21 the tanks and the stages' own slopes hide that dip, which is why the sparam bench found no zero before Rm was added.
+- Fix: the test now asks that the computed Rm deepens the dip by more than 20 dB and brings it within 3 % of the lossless zero. The model's zero row does not tell whether Rm is present, and the fault rm_dropped stays with hg_zero_found on the transistors.
