@@ -4,7 +4,7 @@ Written by `measure/sweeps.py` (`make iip3`, `make wideband`), which keeps its r
 
 ## Two-tone IIP3
 
-Run of 2026-12-25, commit 4d09bad with uncommitted changes. Two tones of equal available power at 28.00 and 28.01 GHz, 100 ns analysed after 10 ns, levels from -50 to -20 dBm per tone in high gain and -40 to -10 dBm in low gain. IIP3 is the mean intercept of the 3 weakest levels, whose products must rise 1:1 and 3:1 within 1.5 dB. The model bench's own IIP3 (two levels) is beside it.
+Run of 2026-12-25, commit b07fcca. Two tones of equal available power at 28.00 and 28.01 GHz, 100 ns analysed after 10 ns, levels from -50 to -20 dBm per tone in high gain and -40 to -10 dBm in low gain. IIP3 is the mean intercept of the 3 weakest levels, whose products must rise 1:1 and 3:1 within 1.5 dB. The model bench's own IIP3 (two levels) is beside it.
 
 | corner | high gain IIP3 (dBm) | bench | low gain IIP3 (dBm) | bench |
 |---|---|---|---|---|
@@ -16,7 +16,7 @@ Run of 2026-12-25, commit 4d09bad with uncommitted changes. Two tones of equal a
 
 ## Wideband S-parameters
 
-Run of 2026-12-25, commit 4d09bad with uncommitted changes. S-parameters of the model from 1 to 70 GHz in 0.5 GHz steps. The difference to the transistors (the extracted core with its lumped coils, as the sparam bench) is the largest over the band named.
+Run of 2026-12-25, commit b07fcca with uncommitted changes. S-parameters of the model from 1 to 70 GHz in 0.5 GHz steps. The difference to the transistors (the extracted core with its lumped coils, as the sparam bench) is the largest over the band named.
 
 | corner | mode | S21 at 28 GHz (dB) | peak S21 (dB) at GHz | S21 at 39 GHz (dB) | S11 in band, highest (dB) | model less transistors, 24 to 32 GHz (dB) | same, 1 to 70 GHz (dB) |
 |---|---|---|---|---|---|---|---|
