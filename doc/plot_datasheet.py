@@ -23,9 +23,12 @@ def corner_label(corner):
     return f"{corner['name']}, {corner['vdd']:g} V, {corner['temp']:g} C"
 
 
-def caption(figure, spec):
+def finish(figure, spec, path):
     figure.text(0.01, 0.01, f"extracted core, from the signoff run folders {os.path.relpath(spec, ROOT)}, "
                 "drawn by doc/plot_datasheet.py", fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def mode_handles():
@@ -53,10 +56,7 @@ def sparam_plot(data, corner_list, spec, path):
     match_axis.add_artist(match_axis.legend(handles=mode_handles(), fontsize=6, loc="lower left"))
     match_axis.legend(*gain_axis.get_legend_handles_labels(), fontsize=6, loc="lower right")
     figure.suptitle("S21 and S11 in both modes at five corners, extracted core", fontsize=9)
-    caption(figure, spec)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, spec, path)
 
 
 def noise_plot(data, corner_list, spec, path):
@@ -72,10 +72,7 @@ def noise_plot(data, corner_list, spec, path):
     axis.grid(True, lw=0.3)
     axis.legend(fontsize=6, loc="upper left")
     axis.set_title("high-gain noise figure at five corners, extracted core", fontsize=9)
-    caption(figure, spec)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, spec, path)
 
 
 def p1db_plot(data, corner_list, spec, path):
@@ -96,10 +93,7 @@ def p1db_plot(data, corner_list, spec, path):
     axis.set_ylim(0, axis.get_ylim()[1] + 8)
     axis.legend(handles=handles, fontsize=6, loc="upper right", ncol=3)
     axis.set_title("single-tone compression in both modes at five corners, extracted core", fontsize=9)
-    caption(figure, spec)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path)
-    plt.close(figure)
+    finish(figure, spec, path)
 
 
 def main(argv=None):
