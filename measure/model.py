@@ -184,8 +184,10 @@ def stages_deck(decks):
 
 
 def passives_deck(decks):
-    pair = next(line for line in decks.wrapper_lines if line[0] in "xX"
-                and instance(line)[2].lower() == "coupled_coils")
+    pairs = [line for line in decks.wrapper_lines if line[0] in "xX" and instance(line)[2].lower() == "coupled_coils"]
+    if len(pairs) != 1:
+        raise ModelError(f"{len(pairs)} coupled_coils instances in circuits/lna.sp, one expected")
+    pair = pairs[0]
     output_coil = find_instance(decks.wrapper_lines, "coil", ("c5", "vout"))
     lines = decks.includes(cells=False) + [
         renamed(pair, "xpair", ["0", "q1", "q2"]),
@@ -308,8 +310,8 @@ def run(deck, directory):
                                 stderr=subprocess.STDOUT)
     with open(log) as handle:
         text = handle.read()
-    failed = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)
-              and "errors occurred" not in line.lower() or "simulation(s) aborted" in line.lower()]
+    failed = [line for line in text.splitlines()
+              if re.search(r"\berror\b", line, re.IGNORECASE) or "simulation(s) aborted" in line.lower()]
     if result.returncode != 0 or failed:
         detail = failed[0] if failed else f"exit code {result.returncode}"
         raise ModelError(f"{os.path.basename(deck)}: {detail} (see {log})")
@@ -514,7 +516,7 @@ def main(argv=None):
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise ModelError(f"{name} is {value}")
-    except (ModelError, rawfile.RawError, ValueError, OSError, StopIteration) as error:
+    except (ModelError, rawfile.RawError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
