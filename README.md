@@ -19,7 +19,7 @@ This hard IP is a two-stage npn13G2 low-noise amplifier for the n257 band (26.5 
 
 ## Results
 
-All figures are from one run, `make check` on commit a148338 (2026-12-25), which calls `signoff run signoff/lna_core.toml` and then `signoff run signoff/lna.toml`. Both ended SIGNOFF PASS. Every transistor row has the same value as in the `.ci/run` of commit ce7749e, because no circuit has changed since. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the schematic's lumped coils, the route estimates of `circuits/lna.sp` and the supply-feed estimate of `benches/mounting.sp`. The ground return is ideal, because ngspice takes the net gnd as its ground node. The mirror rows simulate the mirror's schematic with its wire estimates, because the mirror benches drive the mirror alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
+All figures are from one run, `make check` on commit a148338 (2026-12-25), which calls `signoff run signoff/lna_core.toml` and then `signoff run signoff/lna.toml`. Both ended SIGNOFF PASS. The `.ci/run` of a fresh clone of commit e6b19c6 with an empty HOME gave the same value for every row, and every transistor row has the same value as in the `.ci/run` of commit ce7749e, because no circuit has changed since. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the schematic's lumped coils, the route estimates of `circuits/lna.sp` and the supply-feed estimate of `benches/mounting.sp`. The ground return is ideal, because ngspice takes the net gnd as its ground node. The mirror rows simulate the mirror's schematic with its wire estimates, because the mirror benches drive the mirror alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
 
 | row | limit | netlist | tt | worst | at |
 |---|---|---|---|---|---|
@@ -147,7 +147,7 @@ The benches are plain ngspice decks in `benches/`, and the Python measurements i
 | model | command: block simulations of the extracted core, fit, model and transistors side by side | S21 difference at 28 GHz, the model's zero, IIP3 and noise figure |
 | oppoint | command: `.op` in both modes and Q1's noise parameters; no row uses it, so it runs from `make oppoint` only | Ic, Vce and Vbe of every HBT, Q1's NFmin |
 
-CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. The `make check` of commit a148338 took 358 s on this machine (8 cores), of which the spec check of `signoff/lna.toml` took 178 s, its planted faults 149 s, the tests 20 s and the whole of `signoff/lna_core.toml` about 11 s. The model bench alone takes 53 s at tt (`signoff sim`).
+CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. The `make check` of commit a148338 took 358 s on this machine (8 cores), of which the spec check of `signoff/lna.toml` took 178 s, its planted faults 149 s, the tests 20 s and the whole of `signoff/lna_core.toml` about 11 s. The model bench alone takes 53 s at tt (`signoff sim`). The whole `.ci/run` of commit e6b19c6 took 334 s.
 
 ## Packages
 
