@@ -1,13 +1,11 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
 
-from measure import fit, rawfile
+from measure import fit, rawfile, spice
 from measure.spectrum import fundamental
 
 Z0 = 50.0
@@ -43,31 +41,6 @@ class ModelError(Exception):
 
 # NETLISTS
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip():
-            lines.append(line.strip())
-    return lines
-
-
-def subckt(text, name):
-    """Ports and body lines of one subcircuit."""
-    body, ports = None, None
-    for line in logical_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1].lower() == name:
-            body, ports = [], [word for word in words[2:] if "=" not in word]
-        elif body is not None and words[0].lower() == ".ends":
-            return ports, body
-        elif body is not None and not line.startswith("*"):
-            body.append(line)
-    raise ModelError(f"no complete subcircuit {name}")
-
-
 def instance(line):
     """Name, nodes, model and parameters of an X line."""
     words = line.split()
@@ -89,17 +62,15 @@ def renamed(line, name, nodes):
     return " ".join([name, *nodes, model, *parameters])
 
 
-def cut_core(cells):
+def cut_core(ports, body):
     """The extracted core with Ct taken out and Q4's base b4 made a port."""
-    ports, body = subckt(cells, "lna_core")
     tap = find_instance(body, "cap_cmim", ("b4", "n2"))
     kept = [line for line in body if line is not tap]
     return "\n".join([f".subckt lna_core_cut {' '.join(ports)} b4", *kept, ".ends lna_core_cut", ""]), tap
 
 
-def cut_wrapper(wrapper):
+def cut_wrapper(body):
     """The body of lna.sp with the pair off n1 and n2 and the cut core in place."""
-    ports, body = subckt(wrapper, "lna")
     lines = []
     for line in body:
         if line[0] in "xX":
@@ -122,16 +93,14 @@ class Decks:
         self.header = header
         self.netlist = netlist
         with open(netlist) as handle:
-            cells = handle.read()
+            core_ports, core_body = spice.subckt(handle.read(), "lna_core", netlist)
         with open(os.path.join(root, "circuits", "lna.sp")) as handle:
-            wrapper = handle.read()
-        core_text, self.tap_line = cut_core(cells)
+            _, self.wrapper_lines = spice.subckt(handle.read(), "lna", "circuits/lna.sp")
+        core_text, self.tap_line = cut_core(core_ports, core_body)
         self.cut_path = os.path.join(directory, "cut.spice")
         with open(self.cut_path, "w") as handle:
             handle.write(core_text)
-        self.cut_lines = cut_wrapper(wrapper)
-        _, self.wrapper_lines = subckt(wrapper, "lna")
-        _, core_body = subckt(cells, "lna_core")
+        self.cut_lines = cut_wrapper(self.wrapper_lines)
         self.output_cap_line = find_instance(core_body, "cap_cmim", ("c5", "out"))
 
     def path(self, *parts):
@@ -152,11 +121,14 @@ class Decks:
                 "lfeed n1 ret_coil 1u"]
 
     def write(self, name, title, lines, control):
-        path = os.path.join(self.directory, name)
-        with open(path, "w") as handle:
-            handle.write("\n".join([title, *lines, ".control", "set num_threads=1", *control,
-                                    ".endc", ".end", ""]))
-        return path
+        return write_deck(self.directory, name, title, lines, control)
+
+
+def write_deck(directory, name, title, lines, control):
+    path = os.path.join(directory, name)
+    with open(path, "w") as handle:
+        handle.write("\n".join([title, *lines, ".control", "set num_threads=1", *control, ".endc", ".end", ""]))
+    return path
 
 
 def short(node, index):
@@ -264,7 +236,7 @@ def model_decks(decks, osdi, cards):
         control = [f"pre_osdi {osdi}", f"sp {SWEEP}", f"write model_{name}.raw {s_vectors(2)}"]
         paths.append(decks.write(f"model_{name}.sp", "Model S-parameters", lines, control))
 
-        paths.append(tones_deck(decks.write, decks.header, osdi, cards[name], name, TWO_TONE_LEVELS[name]))
+        paths.append(tones_deck(decks.directory, decks.header, osdi, cards[name], name, TWO_TONE_LEVELS[name]))
 
     lines = [f".include {decks.header}", cards["hg"], "nlna rfin rfout 0 hg",
              "vin rfemf 0 dc 0 ac 1", f"rsource rfemf rfin {Z0:g} noisy=0", f"rload rfout 0 {Z0:g} noisy=0"]
@@ -274,7 +246,7 @@ def model_decks(decks, osdi, cards):
     return paths
 
 
-def tones_deck(write, header, osdi, card, name, levels):
+def tones_deck(directory, header, osdi, card, name, levels):
     """Two tones of equal available power at each level in dBm, raw files NAME_tones_INDEX.raw."""
     lines = [f".include {header}", card, ".param amp=1m", f"nlna rfin rfout 0 {name}",
              f"vtone1 rfemf middle dc 0 sin(0 {{amp}} {TONES[0]:g})",
@@ -283,7 +255,7 @@ def tones_deck(write, header, osdi, card, name, levels):
     control = [f"pre_osdi {osdi}", "let index = 0", f"foreach level {' '.join(f'{level:g}' for level in levels)}",
                "let amplitude = sqrt(0.4*10^($level/10))", "alterparam amp=$&amplitude", "reset",
                TWO_TONE_TRAN, f"write model_{name}_tones_{{$&index}}.raw v(rfout)", "let index = index + 1", "end"]
-    return write(f"model_{name}_tones.sp", "Model two-tone intermodulation", lines, control)
+    return write_deck(directory, f"model_{name}_tones.sp", "Model two-tone intermodulation", lines, control)
 
 
 def tone_powers(path):
@@ -302,20 +274,6 @@ def tone_powers(path):
 
 
 # RUNS
-
-def run(deck, directory):
-    log = os.path.splitext(deck)[0] + ".log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    failed = [line for line in text.splitlines()
-              if re.search(r"\berror\b", line, re.IGNORECASE) or "simulation(s) aborted" in line.lower()]
-    if result.returncode != 0 or failed:
-        detail = failed[0] if failed else f"exit code {result.returncode}"
-        raise ModelError(f"{os.path.basename(deck)}: {detail} (see {log})")
-
 
 def s_matrix(path, count):
     vectors = ["frequency"] + [f"s_{row}_{column}" for row in range(1, count + 1) for column in range(1, count + 1)]
@@ -384,15 +342,14 @@ def fit_blocks(directory):
     p["gm1"], p["lg_share"] = gm_high, gm_low / gm_high
 
     # interstage nodes
-    p["cc"] = -float(np.mean(np.imag(y[:, n1, n2])[(frequency >= NODE_BAND[0]) & (frequency <= NODE_BAND[1])]
-                             / (2 * np.pi * frequency[(frequency >= NODE_BAND[0]) & (frequency <= NODE_BAND[1])])))
+    inside = (frequency >= NODE_BAND[0]) & (frequency <= NODE_BAND[1])
+    p["cc"] = -float(np.mean(np.imag(y[inside, n1, n2]) / (2 * np.pi * frequency[inside])))
     p["g1"], p["cn1"] = fit.shunt_gc(frequency, y[:, n1, n1] + y[:, n1, n2], *NODE_BAND)
     p["g2"], p["cn2"] = fit.shunt_gc(frequency, y[:, n2, n2] + y[:, n1, n2], *NODE_BAND)
 
     # common return: the pair's Z12 in place less its own mutual inductance
     p1, p2 = index["p1"], index["p2"]
     placed = np.linalg.inv(y[:, [p1, p2]][:, :, [p1, p2]])
-    inside = (frequency >= NODE_BAND[0]) & (frequency <= NODE_BAND[1])
     common = placed[:, 0, 1] - 2j * np.pi * frequency * p["mcoil"]
     p["rm"] = float(np.mean(common.real[inside]))
     _, p["ldec"], p["cdec"] = fit.series_rlc(frequency, common, *NODE_BAND)
@@ -487,7 +444,7 @@ def main(argv=None):
         decks = Decks(root, directory, header, netlist)
         for deck in (passives_deck(decks), stages_deck(decks), stage1_noise_deck(decks), stage2_noise_deck(decks),
                      stage1_tran_deck(decks), stage2_tran_deck(decks), chain_deck(decks)):
-            run(deck, directory)
+            spice.run(deck, directory)
 
         parameters, notes = fit_blocks(directory)
         cards = {}
@@ -496,7 +453,7 @@ def main(argv=None):
         with open(os.path.join(directory, "lna_model.cards"), "w") as handle:
             handle.write("\n".join(cards.values()) + "\n")
         for deck in model_decks(decks, osdi, cards):
-            run(deck, directory)
+            spice.run(deck, directory)
 
         figures = {}
         errors = []

@@ -1,13 +1,12 @@
 import math
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from measure import rawfile
+from measure import rawfile, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "ihp-sg13g2"
@@ -16,7 +15,6 @@ CELL = "lna_core"
 HBT = "npn13g2"
 GROUNDS = ("0", "gnd")
 MODES = (("hg", 0.0), ("lg", 1.2))
-ENVIRONMENT = {**os.environ, "OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -80,41 +78,13 @@ class Device:
 
 
 # NETLIST
-def logical_lines(path):
+def subcircuit(path, name):
+    """Ports and body lines of one .subckt in a netlist file."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise OperatingPointError(f"cannot read {path}: {error}") from error
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise OperatingPointError(f"{path}: continuation line before any statement")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subcircuit(path, name):
-    """Ports and body lines of one .subckt in a netlist."""
-    ports, body = None, []
-    for line in logical_lines(path):
-        tokens = line.split()
-        head = tokens[0].lower()
-        if ports is None:
-            if head == ".subckt" and len(tokens) > 1 and tokens[1].lower() == name:
-                ports = [token.lower() for token in tokens[2:] if "=" not in token]
-        elif head == ".ends":
-            return ports, body
-        else:
-            body.append(line)
-    if ports is None:
-        raise OperatingPointError(f"{path}: no .subckt {name}")
-    raise OperatingPointError(f"{path}: .subckt {name} has no .ends")
+    return spice.subckt(text, name, path)
 
 
 def read_hbts(path):
@@ -207,20 +177,9 @@ def write_spiceinit(directory):
 
 
 def run_ngspice(directory, deck_name, text):
-    directory = Path(directory)
-    (directory / deck_name).write_text(text)
-    log = directory / (Path(deck_name).stem + ".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=directory, capture_output=True,
-                                text=True, env=ENVIRONMENT)
-    except OSError as error:
-        raise OperatingPointError(f"ngspice did not start: {error}") from error
-    log.write_text(result.stdout + result.stderr)
-    # ngspice exits 0 after an error inside .control, so its output is searched as well.
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
-    if result.returncode != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise OperatingPointError(f"ngspice failed on {deck_name}: {detail} (see {log})")
+    deck = Path(directory) / deck_name
+    deck.write_text(text)
+    spice.run(deck, directory)
 
 
 def read_vectors(path, names):

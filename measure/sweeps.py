@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure import fit, model, rawfile
+from measure import fit, model, rawfile, spice
 
 CONFIG = "signoff/lna.toml"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
@@ -145,14 +145,8 @@ def sweep_tones(corner, osdi):
         handle.write("".join(line for line in open(source) if line.startswith((".temp", ".param"))))
     results = {}
     for name, card in cards(corner).items():
-        def write(file_name, title, lines, control):
-            path = os.path.join(directory, file_name)
-            with open(path, "w") as handle:
-                handle.write("\n".join([title, *lines, ".control", "set num_threads=1", *control,
-                                        ".endc", ".end", ""]))
-            return path
-        deck = model.tones_deck(write, os.path.abspath(header), osdi, card, name, IIP3_LEVELS[name])
-        model.run(deck, directory)
+        deck = model.tones_deck(directory, os.path.abspath(header), osdi, card, name, IIP3_LEVELS[name])
+        spice.run(deck, directory)
         rows = []
         for index, level in enumerate(IIP3_LEVELS[name]):
             rows.append((level, *model.tone_powers(os.path.join(directory, f"model_{name}_tones_{index}.raw"))))
