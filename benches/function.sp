@@ -4,8 +4,10 @@ LNA whole-circuit transient from supply ramp through both mode changes
 .include circuits/coupled_coils.sp
 .include circuits/lna.sp
 
+.param mount=1
+
 * SUPPLY RAMP, THEN REFERENCES
-vcc vcc 0 pwl(0 0 20n {vdd})
+vcc supply 0 pwl(0 0 20n {vdd})
 iref1 0 iref1_src pwl(0 0 20n 0 40n 0.5m)
 rref1 0 iref1_src 100k
 cref1 0 iref1_src 1p
@@ -24,17 +26,20 @@ vin rfemf 0 dc 0 sin(0 6.325m 28e9 40n)
 rsource rfemf rfin 50
 rload rfout 0 50
 
-xdut rfin rfout vcc 0 iref1 iref2 low_gain lna
+* MOUNTING
+.include benches/mounting.sp
+
+xdut rfin rfout vcc vss vss_le1 vss_le2 iref1 iref2 low_gain lna
 
 .control
 set num_threads=1
 * the core is simulated from its extraction, where the mirror's ref becomes xm1_ref
-save v(rfemf) v(rfout) v(vcc) v(iref1) v(iref2) v(xdut.e1) v(xdut.n1) v(xdut.e4) v(xdut.c5)
+save v(rfemf) v(rfout) v(supply) v(vcc) v(vss) v(iref1) v(iref2) v(xdut.e1) v(xdut.n1) v(xdut.e4) v(xdut.c5)
 + v(xdut.xcore.c1) v(xdut.xcore.c4) v(xdut.xcore.b3) v(xdut.xcore.park) v(xdut.xcore.bp) v(xdut.xcore.bk)
 + v(xdut.xcore.xm1_ref) v(xdut.xcore.line1) v(xdut.xcore.xm2_ref) v(xdut.xcore.line2)
 + v(xdut.xcore.b2) vcc#branch vsense1#branch vsense2#branch l.xdut.xle1.lcoil#branch l.xdut.xle2.lcoil#branch
 tran 1p 220n 0 1p
-let supply_v = v(vcc)
+let supply_v = v(supply)
 let supply_i = -i(vcc)
 let iref_i = i(vsense1)+i(vsense2)
 let vce_q1 = v(xdut.xcore.c1)-v(xdut.e1)
@@ -43,14 +48,14 @@ let vce_q3 = v(vcc)-v(xdut.xcore.c1)
 let vce_q4 = v(xdut.xcore.c4)-v(xdut.e4)
 let vce_q5 = v(xdut.c5)-v(xdut.xcore.c4)
 let vce_qc = v(xdut.xcore.b3)-v(xdut.xcore.park)
-let vce_qp = v(xdut.xcore.park)-0
-let vce_qk = v(xdut.xcore.bp)-0
-let vce_qm = v(xdut.xcore.bk)-0
+let vce_qp = v(xdut.xcore.park)-v(vss)
+let vce_qk = v(xdut.xcore.bp)-v(vss)
+let vce_qm = v(xdut.xcore.bk)-v(vss)
 let vce_qd1 = v(iref1)-v(xdut.xcore.xm1_ref)
-let vce_qr1 = v(xdut.xcore.xm1_ref)-0
+let vce_qr1 = v(xdut.xcore.xm1_ref)-v(vss)
 let vce_qh1 = v(vcc)-v(xdut.xcore.line1)
 let vce_qd2 = v(iref2)-v(xdut.xcore.xm2_ref)
-let vce_qr2 = v(xdut.xcore.xm2_ref)-0
+let vce_qr2 = v(xdut.xcore.xm2_ref)-v(vss)
 let vce_qh2 = v(vcc)-v(xdut.xcore.line2)
 write function.raw v(rfemf) v(rfout) supply_v supply_i iref_i vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_qc vce_qp vce_qk vce_qm vce_qd1 vce_qr1 vce_qh1 vce_qd2 vce_qr2 vce_qh2
 

@@ -4,10 +4,10 @@ LNA single-tone compression in low gain then high gain
 .include circuits/coupled_coils.sp
 .include circuits/lna.sp
 
-.param mode=1.2 amp=1m
+.param mode=1.2 amp=1m mount=1
 
 * SUPPLY AND REFERENCES
-vcc vcc 0 {vdd}
+vcc supply 0 {vdd}
 iref1 0 iref1 0.5m
 rref1 0 iref1 100k
 cref1 0 iref1 1p
@@ -22,12 +22,15 @@ vin rfemf 0 dc 0 sin(0 {amp} 28e9)
 rsource rfemf rfin 50
 rload rfout 0 50
 
-xdut rfin rfout vcc 0 iref1 iref2 low_gain lna
+* MOUNTING
+.include benches/mounting.sp
+
+xdut rfin rfout vcc vss vss_le1 vss_le2 iref1 iref2 low_gain lna
 
 .control
 set num_threads=1
 * the core is simulated from its extraction, where the mirror's ref becomes xm1_ref
-save v(rfemf) v(rfout) v(vcc) v(iref1) v(iref2) v(xdut.e1) v(xdut.n1) v(xdut.e4) v(xdut.c5)
+save v(rfemf) v(rfout) v(supply) v(vcc) v(vss) v(iref1) v(iref2) v(xdut.e1) v(xdut.n1) v(xdut.e4) v(xdut.c5)
 + v(xdut.xcore.c1) v(xdut.xcore.c4) v(xdut.xcore.b3) v(xdut.xcore.park) v(xdut.xcore.bp) v(xdut.xcore.bk)
 + v(xdut.xcore.xm1_ref) v(xdut.xcore.line1) v(xdut.xcore.xm2_ref) v(xdut.xcore.line2)
 
@@ -53,14 +56,14 @@ foreach mode 1.2 0
     let vce_q4 = v(xdut.xcore.c4)-v(xdut.e4)
     let vce_q5 = v(xdut.c5)-v(xdut.xcore.c4)
     let vce_qc = v(xdut.xcore.b3)-v(xdut.xcore.park)
-    let vce_qp = v(xdut.xcore.park)
-    let vce_qk = v(xdut.xcore.bp)
-    let vce_qm = v(xdut.xcore.bk)
+    let vce_qp = v(xdut.xcore.park)-v(vss)
+    let vce_qk = v(xdut.xcore.bp)-v(vss)
+    let vce_qm = v(xdut.xcore.bk)-v(vss)
     let vce_qd1 = v(iref1)-v(xdut.xcore.xm1_ref)
-    let vce_qr1 = v(xdut.xcore.xm1_ref)
+    let vce_qr1 = v(xdut.xcore.xm1_ref)-v(vss)
     let vce_qh1 = v(vcc)-v(xdut.xcore.line1)
     let vce_qd2 = v(iref2)-v(xdut.xcore.xm2_ref)
-    let vce_qr2 = v(xdut.xcore.xm2_ref)
+    let vce_qr2 = v(xdut.xcore.xm2_ref)-v(vss)
     let vce_qh2 = v(vcc)-v(xdut.xcore.line2)
     write p1db_{$name}_{$&index}.raw v(rfemf) v(rfout) vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_qc vce_qp vce_qk vce_qm vce_qd1 vce_qr1 vce_qh1 vce_qd2 vce_qr2 vce_qh2
     let index = index + 1

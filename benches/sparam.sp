@@ -4,7 +4,7 @@ LNA S-parameters in both modes
 .include circuits/coupled_coils.sp
 .include circuits/lna.sp
 
-.param mode=0
+.param mode=0 mount=1
 
 * SUPPLY AND REFERENCES
 .include benches/supply.sp
@@ -16,7 +16,7 @@ vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 * MOUNTING
 .include benches/mounting.sp
 
-xdut rfin rfout vcc gnd iref1 iref2 low_gain lna
+xdut rfin rfout vcc vss vss_le1 vss_le2 iref1 iref2 low_gain lna
 
 .control
 set num_threads=1

@@ -1,37 +1,37 @@
 * Drawn core of the two-range 28 GHz LNA
 .include bias_mirror.sp
 
-.subckt lna_core vcc gnd in e1 n1 n2 ret e4 c5 vout out iref1 iref2 low_gain
+.subckt lna_core vcc vss in e1 n1 n2 ret e4 c5 vout out iref1 iref2 low_gain
 
 * STAGE 1
 xcin in b1 cap_cmim w=18.2u l=18.2u             ; 500 fF, series tuning with Lb, kept small so b1 charges within the supply ramp
-xq1a c1 b1 e1 gnd npn13G2 Nx=6                  ; 3 mA each, 0.5 mA per emitter, a third of peak-fT density for noise
-xq1b c1 b1 e1 gnd npn13G2 Nx=6
-xrb1a line1 bias1 gnd rppd w=0.5u l=1.69u       ; 1 kohm, isolates the line from the decoupling node
-xcb1 bias1 gnd cap_cmim w=11.55u l=11.55u       ; 0.2 pF, small so the line precharges within the supply ramp
-xrb1b bias1 b1 gnd rppd w=0.5u l=3.66u          ; 2 kohm ballast, 0.07 dB of noise
+xq1a c1 b1 e1 vss npn13G2 Nx=6                  ; 3 mA each, 0.5 mA per emitter, a third of peak-fT density for noise
+xq1b c1 b1 e1 vss npn13G2 Nx=6
+xrb1a line1 bias1 vss rppd w=0.5u l=1.69u       ; 1 kohm, isolates the line from the decoupling node
+xcb1 bias1 vss cap_cmim w=11.55u l=11.55u       ; 0.2 pF, small so the line precharges within the supply ramp
+xrb1b bias1 b1 vss rppd w=0.5u l=3.66u          ; 2 kohm ballast, 0.07 dB of noise
 
 * CASCODE LINE VB1
-xrvb1 vcc vb1 gnd rppd w=4u l=2.04u             ; 150 ohm, 55 mV drop with the park current in high gain
-xcvb1 vb1 gnd cap_cmim w=36.51u l=36.51u        ; 2 pF beside Q2 and Q3
+xrvb1 vcc vb1 vss rppd w=4u l=2.04u             ; 150 ohm, 55 mV drop with the park current in high gain
+xcvb1 vb1 vss cap_cmim w=36.51u l=36.51u        ; 2 pF beside Q2 and Q3
 
 * CASCODE AND STEERING PAIR
 * Base feeds scale inversely with emitter area, so both base drops match in low gain.
-xrp2 vb1 b2 gnd rppd w=0.5u l=8.09u             ; 4.25 kohm, Q3's 1 kohm scaled by 17/4
-xcb2 b2 gnd cap_cmim w=25.82u l=25.82u          ; 1 pF, keeps Q2's base grounded to 60 GHz
-xrp3 vb1 b3 gnd rppd w=0.5u l=1.65u             ; 1 kohm, 0.3 V park drop at 0.35 mA
-xcb3 b3 gnd cap_cmim w=36.51u l=36.51u          ; 2 pF, 1 ns mode change
-xq2a n1 b2 c1 gnd npn13G2 Nx=2                  ; area A, 1.5 mA per emitter in high gain
-xq2b n1 b2 c1 gnd npn13G2 Nx=2
+xrp2 vb1 b2 vss rppd w=0.5u l=8.09u             ; 4.25 kohm, Q3's 1 kohm scaled by 17/4
+xcb2 b2 vss cap_cmim w=25.82u l=25.82u          ; 1 pF, keeps Q2's base grounded to 60 GHz
+xrp3 vb1 b3 vss rppd w=0.5u l=1.65u             ; 1 kohm, 0.3 V park drop at 0.35 mA
+xcb3 b3 vss cap_cmim w=36.51u l=36.51u          ; 2 pF, 1 ns mode change
+xq2a n1 b2 c1 vss npn13G2 Nx=2                  ; area A, 1.5 mA per emitter in high gain
+xq2b n1 b2 c1 vss npn13G2 Nx=2
 * Q3 has 17 emitters against Q2's 4. At 28 GHz Q2 takes more than its DC share of
 * the signal, so the step sits about 1 dB under 20 log(1 + 17/4).
-xq3a vcc b3 c1 gnd npn13G2 Nx=3                 ; ends and centre of the row at Nx=3, keeps it symmetric
-xq3b vcc b3 c1 gnd npn13G2 Nx=2
-xq3c vcc b3 c1 gnd npn13G2 Nx=2
-xq3d vcc b3 c1 gnd npn13G2 Nx=3
-xq3e vcc b3 c1 gnd npn13G2 Nx=2
-xq3f vcc b3 c1 gnd npn13G2 Nx=2
-xq3g vcc b3 c1 gnd npn13G2 Nx=3
+xq3a vcc b3 c1 vss npn13G2 Nx=3                 ; ends and centre of the row at Nx=3, keeps it symmetric
+xq3b vcc b3 c1 vss npn13G2 Nx=2
+xq3c vcc b3 c1 vss npn13G2 Nx=2
+xq3d vcc b3 c1 vss npn13G2 Nx=3
+xq3e vcc b3 c1 vss npn13G2 Nx=2
+xq3f vcc b3 c1 vss npn13G2 Nx=2
+xq3g vcc b3 c1 vss npn13G2 Nx=3
 
 * MODE SWITCH
 * Qp parks Q3's base in high gain and Qc holds Qp's collector low, so neither
@@ -39,53 +39,53 @@ xq3g vcc b3 c1 gnd npn13G2 Nx=3
 * pin current, mirrored by Qm and Qk, pulls Qp's base down. Qk is driven by a
 * set current rather than hard, because a deeply saturated npn13G2 stops the
 * transient at its first time point.
-xrcs1 vcc vcasc gnd rppd w=0.5u l=10.12u        ; 5.4 kohm, cascode line at 0.85 vcc
-xrcs2 vcasc gnd gnd rppd w=0.5u l=57.42u        ; 30 kohm
-xccs vcasc gnd cap_cmim w=18.26u l=18.26u       ; 0.5 pF
-xqc b3 vcasc park gnd npn13G2 Nx=1
-xqp park bp gnd gnd npn13G2 Nx=1                ; park current from mirror 1
-xrbp line1 bp gnd rppd w=0.5u l=111.27u         ; 58 kohm, sets the park current against mirror 1
-xrin low_gain bk gnd rppd w=0.5u l=76.7u        ; 40 kohm, 10 uA from a 1.2 V pin, 27 uA at vcc
-xqm bk bk gnd gnd npn13G2 Nx=1
-xqk bp bk gnd gnd npn13G2 Nx=1                  ; sinks 10 uA, 0.6 V below the line at Qp's base
+xrcs1 vcc vcasc vss rppd w=0.5u l=10.12u        ; 5.4 kohm, cascode line at 0.85 vcc
+xrcs2 vcasc vss vss rppd w=0.5u l=57.42u        ; 30 kohm
+xccs vcasc vss cap_cmim w=18.26u l=18.26u       ; 0.5 pF
+xqc b3 vcasc park vss npn13G2 Nx=1
+xqp park bp vss vss npn13G2 Nx=1                ; park current from mirror 1
+xrbp line1 bp vss rppd w=0.5u l=111.27u         ; 58 kohm, sets the park current against mirror 1
+xrin low_gain bk vss rppd w=0.5u l=76.7u        ; 40 kohm, 10 uA from a 1.2 V pin, 27 uA at vcc
+xqm bk bk vss vss npn13G2 Nx=1
+xqk bp bk vss vss npn13G2 Nx=1                  ; sinks 10 uA, 0.6 V below the line at Qp's base
 
 * INTERSTAGE
-xrcoil vcc vcoil gnd rppd w=10u l=1.65u         ; 50 ohm, drops the coil tap 0.3 V to keep Q2 under 1.5 V in overdrive
-xccoil vcoil gnd cap_cmim w=51.64u l=51.64u     ; 4 pF, RF ground of both coils
-xctr1 n1 gnd cap_cmim w=9.61u l=9.61u           ; 140 fF trim, band set with room for extracted wiring
-xctr2 n2 gnd cap_cmim w=9.95u l=9.95u           ; 150 fF trim
+xrcoil vcc vcoil vss rppd w=10u l=1.65u         ; 50 ohm, drops the coil tap 0.3 V to keep Q2 under 1.5 V in overdrive
+xccoil vcoil vss cap_cmim w=51.64u l=51.64u     ; 4 pF, RF ground of both coils
+xctr1 n1 vss cap_cmim w=9.61u l=9.61u           ; 140 fF trim, band set with room for extracted wiring
+xctr2 n2 vss cap_cmim w=9.95u l=9.95u           ; 150 fF trim
 xcc n1 n2 cap_cmim w=6.0u l=6.0u                ; 55 fF bridge, zero at 39 GHz at tt with the return route
-xrsh1 n1 vcoil gnd rppd w=1u l=7.47u            ; 2 kohm, Rm sets most of the damping, so the shunts are kept quiet
-xrsh2 n2 vcoil gnd rppd w=1u l=7.47u            ; 2 kohm
+xrsh1 n1 vcoil vss rppd w=1u l=7.47u            ; 2 kohm, Rm sets most of the damping, so the shunts are kept quiet
+xrsh2 n2 vcoil vss rppd w=1u l=7.47u            ; 2 kohm
 
 * COMMON RETURN OF THE COIL PAIR
 * Rm adds to Z21 and cancels the real residue that the coils' series loss leaves in Y21,
 * so the pair keeps its transmission zero. Rm = 2kr/(1-k)^2 = 3.6 ohm with r = 2.05 ohm
 * for the coils alone. The return route in lna.sp adds to Z21 too and moves the best Rm
 * up by about 0.1 ohm per pH.
-xrm1 ret vcoil gnd rppd w=20u l=1.24u           ; 19.6 ohm each, 4.9 ohm for the four, deepest zero over the corners with 15 pH of route
-xrm2 ret vcoil gnd rppd w=20u l=1.24u
-xrm3 ret vcoil gnd rppd w=20u l=1.24u
-xrm4 ret vcoil gnd rppd w=20u l=1.24u
+xrm1 ret vcoil vss rppd w=20u l=1.24u           ; 19.6 ohm each, 4.9 ohm for the four, deepest zero over the corners with 15 pH of route
+xrm2 ret vcoil vss rppd w=20u l=1.24u
+xrm3 ret vcoil vss rppd w=20u l=1.24u
+xrm4 ret vcoil vss rppd w=20u l=1.24u
 xct n2 b4 cap_cmim w=7.95u l=7.95u              ; 96 fF tap, wins back the gain that Rm's damping costs
 
 * STAGE 2
-xq4 c4 b4 e4 gnd npn13G2 Nx=10                  ; 5 mA, 0.5 mA per emitter
-xrb4a line2 bias2 gnd rppd w=0.5u l=1.69u       ; 1 kohm
-xcb4 bias2 gnd cap_cmim w=11.55u l=11.55u       ; 0.2 pF
-xrb4b bias2 b4 gnd rppd w=0.5u l=4.84u          ; 2.6 kohm ballast on the device side of Ct
+xq4 c4 b4 e4 vss npn13G2 Nx=10                  ; 5 mA, 0.5 mA per emitter
+xrb4a line2 bias2 vss rppd w=0.5u l=1.69u       ; 1 kohm
+xcb4 bias2 vss cap_cmim w=11.55u l=11.55u       ; 0.2 pF
+xrb4b bias2 b4 vss rppd w=0.5u l=4.84u          ; 2.6 kohm ballast on the device side of Ct
 
 * CASCODE LINE VB2 AND OUTPUT
-xrvb2 vcc vb2 gnd rppd w=0.5u l=1.65u           ; 1 kohm, small drop keeps Q5's Vce low
-xcvb2 vb2 gnd cap_cmim w=36.51u l=36.51u        ; 2 pF beside Q5
-xq5 c5 vb2 c4 gnd npn13G2 Nx=5                  ; 1 mA per emitter, near peak fT
-xrout vcc vout gnd rppd w=10u l=1.05u           ; 30 ohm, drops the output tap 0.15 V to keep Q5 under 1.5 V in overdrive
-xcvout vout gnd cap_cmim w=36.51u l=36.51u      ; 2 pF, RF ground of Lout and the damping resistor
-xrdamp c5 vout gnd rppd w=2u l=1.35u            ; 210 ohm, with the match sets about 90 ohm at the collector
+xrvb2 vcc vb2 vss rppd w=0.5u l=1.65u           ; 1 kohm, small drop keeps Q5's Vce low
+xcvb2 vb2 vss cap_cmim w=36.51u l=36.51u        ; 2 pF beside Q5
+xq5 c5 vb2 c4 vss npn13G2 Nx=5                  ; 1 mA per emitter, near peak fT
+xrout vcc vout vss rppd w=10u l=1.05u           ; 30 ohm, drops the output tap 0.15 V to keep Q5 under 1.5 V in overdrive
+xcvout vout vss cap_cmim w=36.51u l=36.51u      ; 2 pF, RF ground of Lout and the damping resistor
+xrdamp c5 vout vss rppd w=2u l=1.35u            ; 210 ohm, with the match sets about 90 ohm at the collector
 xcout c5 out cap_cmim w=6.93u l=6.93u           ; 72 fF, series arm of the output match
 
 * BIAS
-xm1 vcc gnd iref1 line1 line1 bias_mirror
-xm2 vcc gnd iref2 line2 line2 bias_mirror
-xcdec vcc gnd cap_cmim w=51.64u l=51.64u        ; 4 pF supply decoupling
+xm1 vcc vss iref1 line1 line1 bias_mirror
+xm2 vcc vss iref2 line2 line2 bias_mirror
+xcdec vcc vss cap_cmim w=51.64u l=51.64u        ; 4 pF supply decoupling
 .ends lna_core

@@ -675,7 +675,7 @@ corner = stack("Metal4", "TopMetal2", VCC1, bottom + 1.2)
 box("TopMetal2", corner.left, bottom, trunk.right, corner.top)
 path("Metal4", 0.6, (VCC1, mirror1[2].box.top + 0.5), (VCC1, corner.center().y))
 
-# gnd: the bottom plates of the decoupling capacitors joined on Metal5
+# vss: the bottom plates of the decoupling capacitors joined on Metal5
 def between(first, second):
     """Metal5 over the gap between two bottom plates; a strip of 8 um where the gap is wide (Slt.c)."""
     a, b = first.bot, second.bot
@@ -756,7 +756,7 @@ for name, metal, x, y in (("in", "TopMetal2", 0.5, in_y), ("e1", "TopMetal2", 0.
                           ("n2", "TopMetal2", middle(n2_port), -0.5), ("e4", "TopMetal2", edge - 0.5, e4_port.center().y),
                           ("c5", "TopMetal2", edge - 0.5, c5_port.center().y), ("vout", "TopMetal2", edge - 0.5, vout_y),
                           ("out", "TopMetal2", edge - 0.5, out_port.center().y), ("vcc", "TopMetal2", middle(trunk), bottom + 0.5),
-                          ("gnd", "Metal5", (cp1.box.right + cp2.box.left) / 2, bottom + 0.5),
+                          ("vss", "Metal5", (cp1.box.right + cp2.box.left) / 2, bottom + 0.5),
                           ("low_gain", "Metal3", 0.3, low_gain_port.center().y)):
     label(metal, name, x, y)
 for name, cap in (("iref1", cp1), ("iref2", cp2)):

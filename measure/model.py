@@ -114,7 +114,7 @@ class Decks:
                         f".include {self.path('circuits', 'coupled_coils.sp')}"]
 
     def biased(self, mode_volts=0.0):
-        return [f".param mode={mode_volts}",
+        return [f".param mode={mode_volts} mount=1",
                 f".include {self.path('benches', 'supply.sp')}",
                 f".include {self.path('benches', 'mounting.sp')}",
                 *self.cut_lines,
@@ -213,10 +213,10 @@ def stage2_tran_deck(decks):
 
 def chain_deck(decks):
     lines = decks.includes() + [
-        f".include {decks.path('circuits', 'lna.sp')}", ".param mode=0",
+        f".include {decks.path('circuits', 'lna.sp')}", ".param mode=0 mount=1",
         f".include {decks.path('benches', 'supply.sp')}", f".include {decks.path('benches', 'mounting.sp')}",
         f"vp1 rfin 0 dc 0 ac 1 portnum 1 z0 {Z0:g}", f"vp2 rfout 0 dc 0 ac 0 portnum 2 z0 {Z0:g}",
-        "xdut rfin rfout vcc gnd iref1 iref2 low_gain lna"]
+        "xdut rfin rfout vcc vss vss_le1 vss_le2 iref1 iref2 low_gain lna"]
     control = []
     for name, volts, _ in MODES:
         control += [f"alterparam mode={volts}", "reset", f"sp {SWEEP}", f"write chain_{name}.raw {s_vectors(2)}"]

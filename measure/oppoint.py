@@ -13,7 +13,8 @@ KIT = "ihp-sg13g2"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 CELL = "lna_core"
 HBT = "npn13g2"
-GROUNDS = ("0", "gnd")
+GROUNDS = ("0",)
+SUBSTRATE = "vss"
 MODES = (("hg", 0.0), ("lg", 1.2))
 
 BOLTZMANN = 1.380649e-23
@@ -32,7 +33,7 @@ SOURCE_ADMITTANCES = tuple(complex(g, b) for g in (0.01, 0.02, 0.04) for b in (-
 def mirror_roles(index):
     return {
         f"m{index}_diode": (f"iref{index}", f"iref{index}", f"xm{index}_ref"),
-        f"m{index}_ref": (f"xm{index}_ref", f"xm{index}_base", "gnd"),
+        f"m{index}_ref": (f"xm{index}_ref", f"xm{index}_base", "vss"),
         f"m{index}_helper": ("vcc", f"iref{index}", f"line{index}"),
     }
 
@@ -47,9 +48,9 @@ ROLES = {
     "q4": ("c4", "b4", "e4"),
     "q5": ("c5", "vb2", "c4"),
     "qc": ("b3", "vcasc", "park"),
-    "qp": ("park", "bp", "gnd"),
-    "qm": ("bk", "bk", "gnd"),
-    "qk": ("bp", "bk", "gnd"),
+    "qp": ("park", "bp", "vss"),
+    "qm": ("bk", "bk", "vss"),
+    "qk": ("bp", "bk", "vss"),
     **mirror_roles(1),
     **mirror_roles(2),
 }
@@ -120,7 +121,7 @@ def assign_roles(devices):
     strays = []
     for device in devices:
         fits = [name for name, nets in ROLES.items() if tuple(device.nets[:3]) == nets]
-        if len(fits) != 1 or device.nets[3] not in GROUNDS:
+        if len(fits) != 1 or device.nets[3] != SUBSTRATE:
             strays.append(f"{device.tokens[0]} (c {device.nets[0]}, b {device.nets[1]}, "
                           f"e {device.nets[2]}, substrate {device.nets[3]})")
         else:
@@ -217,7 +218,7 @@ def operating_point_deck(header, netlist, lna_ports, vectors):
 .include {ROOT / 'circuits' / 'coupled_coils.sp'}
 .include {ROOT / 'circuits' / 'lna.sp'}
 
-.param mode={MODES[0][1]}
+.param mode={MODES[0][1]} mount=1
 
 * SUPPLY AND REFERENCES
 vcc supply 0 {{vdd}}

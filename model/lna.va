@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lna_model(rfin, rfout, gnd);
-    inout rfin, rfout, gnd;
-    electrical rfin, rfout, gnd;
+module lna_model(rfin, rfout, vss);
+    inout rfin, rfout, vss;
+    electrical rfin, rfout, vss;
     electrical a1, pi1, n1, n2, ret, dec, top, b4, a4, pi4, c5;
 
     // MODE
@@ -59,7 +59,7 @@ module lna_model(rfin, rfout, gnd);
     branch (dec, top) route;
     branch (b4, a4) base;
     branch (a4, pi4) basecoil;
-    branch (c5, gnd) outcoil;
+    branch (c5, vss) outcoil;
 
     analog begin
         share = (mode > 0.5) ? lg_share : 1.0;
@@ -68,28 +68,28 @@ module lna_model(rfin, rfout, gnd);
         // STAGE 1
         V(source) <+ r1 * I(source) + white_noise(vn1, "stage1");
         V(inputcoil) <+ l1 * ddt(I(inputcoil));
-        I(pi1, gnd) <+ c1 * ddt(V(pi1, gnd));
-        I(n1, gnd) <+ share * imax1 * tanh(gm1 * V(pi1, gnd) / imax1);
+        I(pi1, vss) <+ c1 * ddt(V(pi1, vss));
+        I(n1, vss) <+ share * imax1 * tanh(gm1 * V(pi1, vss) / imax1);
 
         // INTERSTAGE
-        I(n1, gnd) <+ g1 * V(n1, gnd) + cn1 * ddt(V(n1, gnd)) + white_noise(fourkt * g1, "n1");
-        I(n2, gnd) <+ g2 * V(n2, gnd) + cn2 * ddt(V(n2, gnd)) + white_noise(fourkt * g2, "n2");
+        I(n1, vss) <+ g1 * V(n1, vss) + cn1 * ddt(V(n1, vss)) + white_noise(fourkt * g1, "n1");
+        I(n2, vss) <+ g2 * V(n2, vss) + cn2 * ddt(V(n2, vss)) + white_noise(fourkt * g2, "n2");
         I(n1, n2) <+ cc * ddt(V(n1, n2));
         V(coil1) <+ rcoil * I(coil1) + ddt(lcoil * I(coil1) + mcoil * I(coil2)) + white_noise(fourkt * rcoil, "coil1");
         V(coil2) <+ rcoil * I(coil2) + ddt(lcoil * I(coil2) + mcoil * I(coil1)) + white_noise(fourkt * rcoil, "coil2");
         V(common) <+ rm * I(common) + white_noise(fourkt * rm, "rm");
         V(route) <+ ldec * ddt(I(route));
-        I(top, gnd) <+ cdec * ddt(V(top, gnd));
+        I(top, vss) <+ cdec * ddt(V(top, vss));
         I(n2, b4) <+ ct * ddt(V(n2, b4));
 
         // STAGE 2
         V(base) <+ r4 * I(base) + white_noise(vn2, "stage2");
         V(basecoil) <+ l4 * ddt(I(basecoil));
-        I(pi4, gnd) <+ c4 * ddt(V(pi4, gnd));
-        I(c5, gnd) <+ imax2 * tanh(gm2 * V(pi4, gnd) / imax2);
+        I(pi4, vss) <+ c4 * ddt(V(pi4, vss));
+        I(c5, vss) <+ imax2 * tanh(gm2 * V(pi4, vss) / imax2);
 
         // OUTPUT MATCH
-        I(c5, gnd) <+ g5 * V(c5, gnd) + cn5 * ddt(V(c5, gnd));
+        I(c5, vss) <+ g5 * V(c5, vss) + cn5 * ddt(V(c5, vss));
         V(outcoil) <+ rout * I(outcoil) + lout * ddt(I(outcoil));
         I(c5, rfout) <+ cout * ddt(V(c5, rfout));
     end

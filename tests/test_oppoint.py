@@ -98,7 +98,8 @@ def test_core_nodes():
     assert node("e1") == "xdut.e1"
     assert node("out") == "rfout"
     assert node("vcc") == "vcc"
-    assert node("gnd") is None
+    assert node("vss") == "vss"
+    assert node("0") is None
 
 
 def test_stray_hbt_fails(tmp_path):
@@ -110,7 +111,7 @@ def test_stray_hbt_fails(tmp_path):
 def test_role_without_device(tmp_path):
     text = (CASES / "roles_cells.spice").read_text()
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(text.replace("Xq4 c4 b4 e4 gnd npn13g2 nx=10\n", ""))
+    netlist.write_text(text.replace("Xq4 c4 b4 e4 vss npn13g2 nx=10\n", ""))
     result = run_oppoint(tmp_path, netlist, tmp_path / "header.spice")
     assert_fails(result)
     assert "roles with no device: q4" in result.stderr
