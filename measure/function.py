@@ -4,10 +4,9 @@ import os
 import sys
 
 from measure import rawfile
-from measure.pick import worst_item
 from measure.spectrum import fundamental, mean, window_periods
+from measure.stress import VCE_PREFIX, largest
 
-VCE_PREFIX = "vce_"
 REQUIRED = ("time", "v(rfemf)", "v(rfout)", "supply_v", "supply_i", "iref_i")
 
 
@@ -23,9 +22,6 @@ def gain_db(time, plot, freq, window):
 def measure(directory, freq, high_window, low_window):
     path = os.path.join(directory, "function.raw")
     plot = rawfile.last_plot(path, REQUIRED)
-    devices = plot.names(VCE_PREFIX)
-    if not devices:
-        raise ValueError(f"{path}: no {VCE_PREFIX}* vectors")
     time = plot["time"].real
 
     # Power is averaged over the same whole periods as the high-gain tone.
@@ -35,14 +31,14 @@ def measure(directory, freq, high_window, low_window):
     if not power_mw > 0:
         raise ValueError(f"{path}: supply power is {power_mw:g} mW; supply_i and iref_i must be drawn currents")
 
-    vce_max, device = worst_item([plot[name].real.max() for name in devices], "max", devices)
+    vce_max, device = largest(plot, VCE_PREFIX, path)
     figures = {
         "hg_gain_db": gain_db(time, plot, freq, high_window),
         "lg_gain_db": gain_db(time, plot, freq, low_window),
         "power_mw": power_mw,
         "vce_max_v": vce_max,
     }
-    return figures, device[len(VCE_PREFIX):]
+    return figures, device
 
 
 def main(argv=None):
