@@ -9,13 +9,15 @@ MODEL := build/model/lna.osdi
 
 .PHONY: sim check test signoff corners rules crossings layout plot-layout model iip3 wideband oppoint touchstone plots
 
-# every bench at typical, one table
-sim: $(MODEL)
-	@mkdir -p build
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/sim_$$bench.log 2>&1 || { tail -20 build/sim_$$bench.log; exit 1; }; \
-	done
+# every bench at typical, side by side with one ngspice thread each, then one table
+sim: $(MODEL) $(GDS)
+	@rm -rf build/sim && mkdir -p build/sim
+	@$(MAKE) --no-print-directory -j $(words $(BENCHES)) $(BENCHES:%=build/sim/%.log)
 	@$(PYTHON) -m measure.table $(foreach bench,$(BENCHES),build/signoff/lna.sim.$(bench)/spec/table.md)
+
+build/sim/%.log:
+	@signoff sim $(CONFIG) $* --corner tt --samples 0 > $@.part 2>&1 || { tail -20 $@.part; echo "bench $* failed, see $@.part"; exit 1; }
+	@mv $@.part $@
 
 check: test layout rules model signoff
 
