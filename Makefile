@@ -1,5 +1,5 @@
 CONFIG := signoff/lna.toml
-BENCHES := sparam noise p1db function mirror mirror_ramp model
+BENCHES := sparam sparam_mount2x noise p1db function mirror mirror_ramp model
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 CROSSINGS := slow_cold_high fast_hot_low passives_slow passives_fast
 PYTHON ?= python3

@@ -29,7 +29,7 @@ rload rfout 0 50
 * MOUNTING
 .include benches/mounting.sp
 
-xdut rfin rfout vcc vss vss_le1 vss_le2 iref1 iref2 low_gain lna
+xdut rfin rfout vcc vss vss2 vss_le1 vss_le2 iref1 iref2 low_gain lna
 
 .control
 set num_threads=1

@@ -1,7 +1,14 @@
 * Drawn core of the two-range 28 GHz LNA
 .include bias_mirror.sp
 
-.subckt lna_core vcc vss in e1 n1 n2 ret e4 c5 vout out iref1 iref2 low_gain
+.subckt lna_core vcc vss vss2 in e1 n1 n2 ret e4 c5 vout out iref1 iref2 low_gain
+
+* GROUNDS
+* vss2 is a metal-only return with a strap of its own to the plane and no substrate tie,
+* so every device's substrate stays on vss. Stage 2's output decoupling, the supply
+* decoupling and both cascode bases of stage 1 return on it. On vss their current
+* crossed the strap that also grounds the interstage, which closed a loop from stage 2
+* back into n1 and n2 and leaked Q3's low-gain current into Q4's input.
 
 * STAGE 1
 xcin in b1 cap_cmim w=18.2u l=18.2u             ; 500 fF, series tuning with Lb, kept small so b1 charges within the supply ramp
@@ -18,9 +25,9 @@ xcvb1 vb1 vss cap_cmim w=36.51u l=36.51u        ; 2 pF beside Q2 and Q3
 * CASCODE AND STEERING PAIR
 * Base feeds scale inversely with emitter area, so both base drops match in low gain.
 xrp2 vb1 b2 vss rppd w=0.5u l=8.09u             ; 4.25 kohm, Q3's 1 kohm scaled by 17/4
-xcb2 b2 vss cap_cmim w=25.82u l=25.82u          ; 1 pF, keeps Q2's base grounded to 60 GHz
+xcb2 b2 vss2 cap_cmim w=25.82u l=25.82u         ; 1 pF, keeps Q2's base grounded to 60 GHz, off the interstage's return, which detuned the high-gain input
 xrp3 vb1 b3 vss rppd w=0.5u l=1.65u             ; 1 kohm, 0.3 V park drop at 0.35 mA
-xcb3 b3 vss cap_cmim w=36.51u l=36.51u          ; 2 pF, 1 ns mode change
+xcb3 b3 vss2 cap_cmim w=36.51u l=36.51u         ; 2 pF, 1 ns mode change, on the return of Q3's collector current
 xq2a n1 b2 c1 vss npn13G2 Nx=2                  ; area A, 1.5 mA per emitter in high gain
 xq2b n1 b2 c1 vss npn13G2 Nx=2
 * Q3 has 17 emitters against Q2's 4. At 28 GHz Q2 takes more than its DC share of
@@ -54,38 +61,38 @@ xrcoil vcc vcoil vss rppd w=10u l=1.65u         ; 50 ohm, drops the coil tap 0.3
 xccoil vcoil vss cap_cmim w=51.64u l=51.64u     ; 4 pF, RF ground of both coils
 xctr1 n1 vss cap_cmim w=9.61u l=9.61u           ; 140 fF trim, band set with room for extracted wiring
 xctr2 n2 vss cap_cmim w=9.95u l=9.95u           ; 150 fF trim
-xcc n1 n2 cap_cmim w=6.0u l=6.0u                ; 55 fF bridge, zero at 39 GHz at tt with the return route
+xcc n1 n2 cap_cmim w=5.8u l=5.8u                ; 51 fF bridge, zero at 38.6 GHz at tt on the schematic, extraction lowers it by about 0.25 GHz
 xrsh1 n1 vcoil vss rppd w=1u l=7.47u            ; 2 kohm, Rm sets most of the damping, so the shunts are kept quiet
 xrsh2 n2 vcoil vss rppd w=1u l=7.47u            ; 2 kohm
 
 * COMMON RETURN OF THE COIL PAIR
 * Rm adds to Z21 and cancels the real residue that the coils' series loss leaves in Y21,
 * so the pair keeps its transmission zero. Rm = 2kr/(1-k)^2 = 3.6 ohm with r = 2.05 ohm
-* for the coils alone. The return route in lna.sp adds to Z21 too and moves the best Rm
-* up by about 0.1 ohm per pH.
-xrm1 ret vcoil vss rppd w=20u l=1.24u           ; 19.6 ohm each, 4.9 ohm for the four, deepest zero over the corners with 15 pH of route
-xrm2 ret vcoil vss rppd w=20u l=1.24u
-xrm3 ret vcoil vss rppd w=20u l=1.24u
-xrm4 ret vcoil vss rppd w=20u l=1.24u
+* for the coils alone. The return route in lna.sp and the vss strap, which every return
+* of the interstage crosses, add to Z21 too and move the best Rm up by about 0.1 ohm per pH.
+xrm1 ret vcoil vss rppd w=20u l=2.1u            ; 30.8 ohm each, 7.7 ohm for the four, deepest zero over the corners with 15 pH of route and the mounting
+xrm2 ret vcoil vss rppd w=20u l=2.1u
+xrm3 ret vcoil vss rppd w=20u l=2.1u
+xrm4 ret vcoil vss rppd w=20u l=2.1u
 xct n2 b4 cap_cmim w=7.95u l=7.95u              ; 96 fF tap, wins back the gain that Rm's damping costs
 
 * STAGE 2
 xq4 c4 b4 e4 vss npn13G2 Nx=10                  ; 5 mA, 0.5 mA per emitter
 xrb4a line2 bias2 vss rppd w=0.5u l=1.69u       ; 1 kohm
-xcb4 bias2 vss cap_cmim w=11.55u l=11.55u       ; 0.2 pF
+xcb4 bias2 vss2 cap_cmim w=11.55u l=11.55u      ; 0.2 pF
 xrb4b bias2 b4 vss rppd w=0.5u l=4.84u          ; 2.6 kohm ballast on the device side of Ct
 
 * CASCODE LINE VB2 AND OUTPUT
 xrvb2 vcc vb2 vss rppd w=0.5u l=1.65u           ; 1 kohm, small drop keeps Q5's Vce low
-xcvb2 vb2 vss cap_cmim w=36.51u l=36.51u        ; 2 pF beside Q5
+xcvb2 vb2 vss2 cap_cmim w=36.51u l=36.51u       ; 2 pF beside Q5
 xq5 c5 vb2 c4 vss npn13G2 Nx=5                  ; 1 mA per emitter, near peak fT
 xrout vcc vout vss rppd w=10u l=1.05u           ; 30 ohm, drops the output tap 0.15 V to keep Q5 under 1.5 V in overdrive
-xcvout vout vss cap_cmim w=36.51u l=36.51u      ; 2 pF, RF ground of Lout and the damping resistor
+xcvout vout vss2 cap_cmim w=36.51u l=36.51u     ; 2 pF, RF ground of Lout and the damping resistor
 xrdamp c5 vout vss rppd w=2u l=1.35u            ; 210 ohm, with the match sets about 90 ohm at the collector
 xcout c5 out cap_cmim w=6.93u l=6.93u           ; 72 fF, series arm of the output match
 
 * BIAS
 xm1 vcc vss iref1 line1 line1 bias_mirror
 xm2 vcc vss iref2 line2 line2 bias_mirror
-xcdec vcc vss cap_cmim w=51.64u l=51.64u        ; 4 pF supply decoupling
+xcdec vcc vss2 cap_cmim w=51.64u l=51.64u       ; 4 pF supply decoupling, takes Q3's current in low gain
 .ends lna_core

@@ -216,7 +216,7 @@ def chain_deck(decks):
         f".include {decks.path('circuits', 'lna.sp')}", ".param mode=0 mount=1",
         f".include {decks.path('benches', 'supply.sp')}", f".include {decks.path('benches', 'mounting.sp')}",
         f"vp1 rfin 0 dc 0 ac 1 portnum 1 z0 {Z0:g}", f"vp2 rfout 0 dc 0 ac 0 portnum 2 z0 {Z0:g}",
-        "xdut rfin rfout vcc vss vss_le1 vss_le2 iref1 iref2 low_gain lna"]
+        "xdut rfin rfout vcc vss vss2 vss_le1 vss_le2 iref1 iref2 low_gain lna"]
     control = []
     for name, volts, _ in MODES:
         control += [f"alterparam mode={volts}", "reset", f"sp {SWEEP}", f"write chain_{name}.raw {s_vectors(2)}"]

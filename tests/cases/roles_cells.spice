@@ -1,5 +1,5 @@
 * Every HBT role of the core once, Q1 and Q3 in several units, with a few other devices
-.subckt lna_core vcc vss in e1 n1 n2 ret e4 c5 vout out iref1 iref2 low_gain
+.subckt lna_core vcc vss vss2 in e1 n1 n2 ret e4 c5 vout out iref1 iref2 low_gain
 X0 vout vss cap_cmim l=36.51u w=36.51u
 X1 b4 bias2 vss rppd l=4.84u w=0.5u b=0
 X10 c1 b1 e1 vss npn13g2 nx=6
