@@ -32,24 +32,55 @@ vcol2 col2 0 0.75
 
 .control
 set num_threads=1
-save v(vcc) v(pin1) v(xmirror1.xmirror.ref) v(line1) v(col1) vcol1#branch
-+ v(pin2) v(xmirror2.xmirror.ref) v(line2) v(col2) vcol2#branch
+save v(vcc) v(pin1) v(xmirror1.xmirror.sense) v(xmirror1.xmirror.gate) v(xmirror1.xmirror.arm) v(line1) v(col1) vcol1#branch
++ v(pin2) v(xmirror2.xmirror.sense) v(xmirror2.xmirror.gate) v(xmirror2.xmirror.arm) v(line2) v(col2) vcol2#branch
 tran 2n 2.2u 0 2n
 
 * COLLECTOR-EMITTER VOLTAGES
-let vce_diode1_v = vecmax(v(pin1) - v(xmirror1.xmirror.ref))
-let vce_reference1_v = vecmax(v(xmirror1.xmirror.ref))
-let vce_helper1_v = vecmax(v(vcc) - v(line1))
+let vce_reference1_v = vecmax(v(pin1))
+let vce_sense1_v = vecmax(v(xmirror1.xmirror.gate)-v(xmirror1.xmirror.sense))
+let vce_clamp1_v = vecmax(v(pin1)-v(line1))
 let vce_q1_v = vecmax(v(col1))
-let vce_diode2_v = vecmax(v(pin2) - v(xmirror2.xmirror.ref))
-let vce_reference2_v = vecmax(v(xmirror2.xmirror.ref))
-let vce_helper2_v = vecmax(v(vcc) - v(line2))
+let vce_reference2_v = vecmax(v(pin2))
+let vce_sense2_v = vecmax(v(xmirror2.xmirror.gate)-v(xmirror2.xmirror.sense))
+let vce_clamp2_v = vecmax(v(pin2)-v(line2))
 let vce_q4_v = vecmax(v(col2))
 
 * WORST OF ALL EIGHT
-let mirror_vce_max_v = vce_diode1_v
-foreach device reference1 helper1 q1 diode2 reference2 helper2 q4
+let mirror_vce_max_v = vce_reference1_v
+foreach device sense1 clamp1 q1 reference2 sense2 clamp2 q4
   let mirror_vce_max_v = (mirror_vce_max_v + vce_{$device}_v + abs(mirror_vce_max_v - vce_{$device}_v)) / 2
+end
+
+* SG13_LV TERMINAL PAIRS
+let h1_d = v(xmirror1.xmirror.sense)
+let h1_g = v(pin1)
+let h1_s = v(line1)
+let h1_b = v(line1)
+let p1_d = v(xmirror1.xmirror.arm)
+let p1_g = v(xmirror1.xmirror.gate)
+let p1_s = v(vcc)
+let p1_b = v(vcc)
+let h2_d = v(xmirror2.xmirror.sense)
+let h2_g = v(pin2)
+let h2_s = v(line2)
+let h2_b = v(line2)
+let p2_d = v(xmirror2.xmirror.arm)
+let p2_g = v(xmirror2.xmirror.gate)
+let p2_s = v(vcc)
+let p2_b = v(vcc)
+let mos_max_v = 0
+foreach device h1 p1 h2 p2
+  let vmos_{$device}_gs = {$device}_g-{$device}_s
+  let vmos_{$device}_gd = {$device}_g-{$device}_d
+  let vmos_{$device}_ds = {$device}_d-{$device}_s
+  let vmos_{$device}_gb = {$device}_g-{$device}_b
+  let vmos_{$device}_db = {$device}_d-{$device}_b
+  let vmos_{$device}_sb = {$device}_s-{$device}_b
+  foreach pair gs gd ds gb db sb
+    let pair_max = vecmax(abs(vmos_{$device}_{$pair}))
+    let mos_max_v = (mos_max_v + pair_max + abs(mos_max_v - pair_max)) / 2
+  end
 end
 
 * OUTPUT CURRENTS AT FULL REFERENCE
@@ -61,9 +92,9 @@ let iout2_ma = -vcol2#branch[last] * 1e3
 if time[last] < 2.199e-6
   echo error: transient stopped before the end of the hold
 else
-  print vce_diode1_v vce_reference1_v vce_helper1_v vce_q1_v
-  print vce_diode2_v vce_reference2_v vce_helper2_v vce_q4_v
-  print mirror_vce_max_v iout1_ma iout2_ma
+  print vce_reference1_v vce_sense1_v vce_clamp1_v vce_q1_v
+  print vce_reference2_v vce_sense2_v vce_clamp2_v vce_q4_v
+  print mirror_vce_max_v mos_max_v iout1_ma iout2_ma
 end
 .endc
 .end

@@ -1,18 +1,31 @@
 .subckt bias_mirror vcc vss iref drive line selft=1    ; selft=0 only in AC loop-gain benches
 
 * REFERENCE
-xqd iref iref ref vss npn13G2 Nx=1 selft={selft}      ; holds Qr near one Vbe at any reference current
-xqr ref base vss vss npn13G2 Nx=1 selft={selft}
-xrb line base vss rppd w=0.5u l=70.6u                 ; 36 kohm, same Ib drop as 3 kohm at 12x and 3.6 kohm at 10x the current
-xcp iref vss cap_cmim w=73u l=73u                     ; 8 pF, dominant pole, crossover near 80 MHz
+xqr iref base vss vss npn13G2 Nx=1 selft={selft}      ; collector on the pin, 1:12 to Q1 and 1:10 to Q4
+xrb line base vss rppd w=0.5u l=61.17u                ; 31.2 kohm, under the 36 kohm that matches the base drops, offsets Qr's low Vce
+xcp iref vss cap_cmim w=73u l=73u                     ; 8 pF, dominant pole
+xqlim iref iref drive vss npn13G2 Nx=1 selft={selft}  ; off in use, see below
 
 * HELPER
-xqh vcc iref drive vss npn13G2 Nx=1 selft={selft}
-xrpd drive vss vss rppd w=0.5u l=23.3u                ; 12 kohm, about 35 uA net of the pull-up
-xrpu vcc drive vss rppd w=0.5u l=52.9u                ; 27 kohm, see below
+* A PMOS follower puts the pin one Vgs below the line, about 0.4 V, and draws no
+* reference current. Its n-well is tied to its source, so no pair sees more than the line.
+* It is narrow so that in standby it drops enough to hold the line near 0.5 V. Q1 then
+* leaks enough to keep its collector, which nothing else holds, under 1.5 V at fast_hot.
+xmh sense iref drive drive sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xrs sense vss vss rppd w=0.5u l=14.5u                 ; 7.5 kohm, Qs opens once the helper carries under about 15 uA
 
-* With no reference current the helper is off and its emitter would sit at vss, so it would
-* see all of vcc. The pull-up holds drive at 0.3 vcc, and is strong enough to charge the
-* bias decoupling in the core within a 20 ns supply ramp.
+* PUSH
+* Qs opens the switch when the helper runs short, so the line is pushed only as hard
+* as its load needs. In standby the pin sits at 0 V and the helper is fully on, so
+* sense follows the line and Qs and the switch stay off.
+xqs gate drive sense vss npn13G2 Nx=1 selft={selft}
+xrg vcc gate vss rppd w=0.5u l=78.5u                  ; 40 kohm
+xrgd gate sense vss rppd w=0.5u l=236u                ; 120 kohm, holds Qs under 0.75 (vcc - sense) and the switch under 0.4 V off
+xmp arm gate vcc vcc sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; long, leaks a few uA at 0.4 V
+xrpu arm drive vss rppd w=0.5u l=23.36u               ; 12 kohm, up to 55 uA at slow_hot with the switch on
+xrkeep vcc arm vss rppd w=0.5u l=66.68u               ; 34 kohm, keeps the switch's drain within 1.1 V of vcc in standby
+
+* The pin has no DC path of its own while the helper's gate is high. Qlim holds it within
+* a Vbe of the line, which keeps the operating point from settling with the pin far above vcc.
 
 .ends bias_mirror

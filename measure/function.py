@@ -5,9 +5,12 @@ import sys
 
 from measure import rawfile
 from measure.spectrum import fundamental, mean, window_periods
-from measure.stress import VCE_PREFIX, largest
+from measure.pick import worst_item
+from measure.stress import MOS_PREFIX, VCE_PREFIX, largest
 
-REQUIRED = ("time", "v(rfemf)", "v(rfout)", "supply_v", "supply_i", "iref_i")
+PINS = ("iref1", "iref2")
+HEADROOM_PREFIX = "headroom_"       # vcc at the IP's pin less one reference pin
+REQUIRED = ("time", "v(rfemf)", "v(rfout)", "supply_v", "supply_i", "iref_i") + tuple(HEADROOM_PREFIX + pin for pin in PINS)
 
 
 def gain_db(time, plot, freq, window):
@@ -31,19 +34,25 @@ def measure(directory, freq, high_window, low_window):
     if not power_mw > 0:
         raise ValueError(f"{path}: supply power is {power_mw:g} mW; supply_i and iref_i must be drawn currents")
 
+    headrooms = [mean(time, plot[HEADROOM_PREFIX + pin].real, freq, start, periods) for pin in PINS]
+    headroom, pin = worst_item(headrooms, "min", PINS)
+
     vce_max, device = largest(plot, VCE_PREFIX, path)
+    mos_max, pair = largest(plot, MOS_PREFIX, path)
     figures = {
         "hg_gain_db": gain_db(time, plot, freq, high_window),
         "lg_gain_db": gain_db(time, plot, freq, low_window),
         "power_mw": power_mw,
         "vce_max_v": vce_max,
+        "mos_max_v": mos_max,
+        "pin_headroom_v": headroom,
     }
-    return figures, device
+    return figures, {"vce_max": device, "mos_max": pair, "pin_headroom": pin}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.function",
-                                     description="Gain in both modes, power and Vce from the function transient.")
+                                     description="Gain in both modes, power, stress and pin headroom from the function transient.")
     parser.add_argument("directory", help="folder holding function.raw")
     parser.add_argument("--hg-window", type=float, nargs=2, required=True, metavar=("START", "STOP"),
                         help="high-gain window in s")
@@ -53,7 +62,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        figures, device = measure(args.directory, args.freq, args.hg_window, args.lg_window)
+        figures, worst = measure(args.directory, args.freq, args.hg_window, args.lg_window)
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise ValueError(f"{name} is {value}")
@@ -63,7 +72,8 @@ def main(argv=None):
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    print(f"# vce_max at {device}")
+    for name, where in worst.items():
+        print(f"# {name} at {where}")
     return 0
 
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from conftest import assert_fails, cut, run_measure
+from conftest import assert_fails, cut, run_measure, run_ngspice
 
 WINDOWS = ["--hg-window", 2.6e-9, 3.5e-9, "--lg-window", 1.6e-9, 2.5e-9]
 
@@ -20,7 +20,30 @@ def test_linear_amplifier(function_run):
     assert values["lg_gain_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
     assert values["power_mw"] == pytest.approx(1.8 * (10 + 0.25), abs=0.01)
     assert values["vce_max_v"] == pytest.approx(1.8 + 2 * 6.3e-3, abs=1e-3)
-    assert comments == ["# vce_max at qa"]
+    assert values["mos_max_v"] == pytest.approx(0.55 * 1.8, abs=1e-3)
+    assert values["pin_headroom_v"] == pytest.approx(1.8 - 0.3, abs=1e-3)
+    assert comments == ["# vce_max at qa", "# mos_max at mb_gd", "# pin_headroom at iref2"]
+
+
+def test_worst_pin_and_pair_in_the_other_order(tmp_path):
+    """The larger reference on the first pin and the larger pair on the first device."""
+    folder = run_ngspice("linear_function.sp", tmp_path, replace=[
+        ("iref1 0 ref1a dc 100u", "iref1 0 ref1a dc 150u"),
+        ("iref2 0 ref2a dc 150u", "iref2 0 ref2a dc 100u"),
+        ("let vmos_ma_gs = 0.4 * v(vcc)", "let vmos_ma_gs = -0.6 * v(vcc)"),
+    ])
+    values, comments = read(run_measure("function", folder, *WINDOWS))
+    assert values["mos_max_v"] == pytest.approx(0.6 * 1.8, abs=1e-3)
+    assert values["pin_headroom_v"] == pytest.approx(1.8 - 0.3, abs=1e-3)
+    assert values["power_mw"] == pytest.approx(1.8 * (10 + 0.25), abs=0.01)
+    assert comments[1:] == ["# mos_max at ma_gs", "# pin_headroom at iref1"]
+
+
+@pytest.mark.parametrize("dropped", [" headroom_iref2 vmos", " vmos_ma_gs vmos_mb_gd\n"])
+def test_missing_vectors(tmp_path, dropped):
+    kept = " vmos" if dropped.endswith("vmos") else "\n"
+    folder = run_ngspice("linear_function.sp", tmp_path, replace=[(dropped, kept)])
+    assert_fails(run_measure("function", folder, *WINDOWS))
 
 
 def test_windows_swapped(function_run):

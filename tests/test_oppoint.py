@@ -87,6 +87,7 @@ def test_roles_of_case_netlist():
     assert counts["q3"] == 3
     assert sum(counts.values()) == 18
     assert [device.name for device in roles["m1_ref"]] == ["xm1_xqr"]
+    assert [device.name for device in roles["m2_sense"]] == ["xm2_xqs"]
     assert roles["q1"][1].line("out", "in", "0", "0") == "X11 out in 0 0 npn13g2 nx=6"
 
 

@@ -11,7 +11,7 @@ rload rfout 0 50
 * supply load: 10 mA at 1.8 V in high gain, 5 mA in low gain
 bload vcc 0 i=10m*v(vcc)/1.8*(v(ctl) > 1 ? 1 : 0.5)
 
-* reference currents of 100 uA and 150 uA from their own sources
+* reference currents of 100 uA and 150 uA from their own sources, so the pins sit at 0.2 V and 0.3 V
 iref1 0 ref1a dc 100u
 vsense1 ref1a ref1 dc 0
 rref1 ref1 0 2k
@@ -27,6 +27,10 @@ let supply_i = -i(vcc)
 let iref_i = i(vsense1) + i(vsense2)
 let vce_qa = v(vcc) - v(rfout)
 let vce_qb = 0.5 * v(vcc)
-write function.raw v(rfemf) v(rfout) supply_v supply_i iref_i vce_qa vce_qb
+let headroom_iref1 = v(vcc) - v(ref1)
+let headroom_iref2 = v(vcc) - v(ref2)
+let vmos_ma_gs = 0.4 * v(vcc)
+let vmos_mb_gd = -0.55 * v(vcc)
+write function.raw v(rfemf) v(rfout) supply_v supply_i iref_i vce_qa vce_qb headroom_iref1 headroom_iref2 vmos_ma_gs vmos_mb_gd
 .endc
 .end

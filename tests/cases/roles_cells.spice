@@ -15,11 +15,15 @@ Xqc b3 vcasc park vss npn13g2 nx=1
 Xqp park bp vss vss npn13g2 nx=1
 Xqm bk bk vss vss npn13g2 nx=1
 Xqk bp bk vss vss npn13g2 nx=1
-Xm1_xqd iref1 iref1 xm1_ref vss npn13g2 nx=1
-Xm1_xqr xm1_ref xm1_base vss vss npn13g2 nx=1
-Xm1_xqh vcc iref1 line1 vss npn13g2 nx=1
-Xm2_xqd iref2 iref2 xm2_ref vss npn13g2 nx=1
-Xm2_xqr xm2_ref xm2_base vss vss npn13g2 nx=1
-Xm2_xqh vcc iref2 line2 vss npn13g2 nx=1
+Xm1_xqr iref1 xm1_base vss vss npn13g2 nx=1
+Xm1_xqlim iref1 iref1 line1 vss npn13g2 nx=1
+Xm1_xqs xm1_gate line1 xm1_sense vss npn13g2 nx=1
+Xm1_xmh xm1_sense iref1 line1 line1 sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+Xm1_xmp xm1_arm xm1_gate vcc vcc sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+Xm2_xqr iref2 xm2_base vss vss npn13g2 nx=1
+Xm2_xqlim iref2 iref2 line2 vss npn13g2 nx=1
+Xm2_xqs xm2_gate line2 xm2_sense vss npn13g2 nx=1
+Xm2_xmh xm2_sense iref2 line2 line2 sg13_lv_pmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+Xm2_xmp xm2_arm xm2_gate vcc vcc sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Cw0 b1 vss 8.5e-15
 .ends lna_core
