@@ -31,18 +31,14 @@ rload rfout 0 50
 * MOUNTING
 .include benches/mounting.sp
 
-xdut rfin rfout vcc vss vss_le1 vss_le2 iref1 iref2 low_gain lna
-
-* The mirror's reference net is xm1.ref in the schematic and xm1_ref in the
-* extraction. Tying both names through 1 Tohm lets one probe read either netlist.
-rtie1 xdut.xcore.xm1.ref xdut.xcore.xm1_ref 1T
-rtie2 xdut.xcore.xm2.ref xdut.xcore.xm2_ref 1T
+xdut rfin rfout vcc vss vss2 vss_le1 vss_le2 iref1 iref2 low_gain lna
 
 .control
 set num_threads=1
 save v(rfemf) v(rfout) v(supply) v(vcc) v(vss) v(iref1) v(iref2) v(xdut.e1) v(xdut.n1) v(xdut.e4) v(xdut.c5)
 + v(xdut.xcore.c1) v(xdut.xcore.c4) v(xdut.xcore.b3) v(xdut.xcore.park) v(xdut.xcore.bp) v(xdut.xcore.bk)
-+ v(xdut.xcore.xm1_ref) v(xdut.xcore.line1) v(xdut.xcore.xm2_ref) v(xdut.xcore.line2)
++ v(xdut.xcore.pin1) v(xdut.xcore.xm1_sense) v(xdut.xcore.xm1_gate) v(xdut.xcore.xm1_arm) v(xdut.xcore.line1)
++ v(xdut.xcore.pin2) v(xdut.xcore.xm2_sense) v(xdut.xcore.xm2_gate) v(xdut.xcore.xm2_arm) v(xdut.xcore.line2)
 + vcc#branch vsense1#branch vsense2#branch
 * The run ends 64 ns after the step, so a turn-on of up to 60 ns is read against
 * a final gain from the last 4 ns.
@@ -53,30 +49,7 @@ let supply_i = -i(vcc)
 let iref1_i = i(vsense1)
 let iref2_i = i(vsense2)
 
-* HBT COLLECTOR-EMITTER VOLTAGES
-let vce_q1 = v(xdut.xcore.c1)-v(xdut.e1)
-let vce_q2 = v(xdut.n1)-v(xdut.xcore.c1)
-let vce_q3 = v(vcc)-v(xdut.xcore.c1)
-let vce_q4 = v(xdut.xcore.c4)-v(xdut.e4)
-let vce_q5 = v(xdut.c5)-v(xdut.xcore.c4)
-let vce_qc = v(xdut.xcore.b3)-v(xdut.xcore.park)
-let vce_qp = v(xdut.xcore.park)-v(vss)
-let vce_qk = v(xdut.xcore.bp)-v(vss)
-let vce_qm = v(xdut.xcore.bk)-v(vss)
-let vce_qd1 = v(iref1)-v(xdut.xcore.xm1_ref)
-let vce_qr1 = v(xdut.xcore.xm1_ref)-v(vss)
-let vce_qh1 = v(vcc)-v(xdut.xcore.line1)
-let vce_qd2 = v(iref2)-v(xdut.xcore.xm2_ref)
-let vce_qr2 = v(xdut.xcore.xm2_ref)-v(vss)
-let vce_qh2 = v(vcc)-v(xdut.xcore.line2)
-
-* SG13_LV TERMINAL PAIRS
-* Each pair is let as vmos_DEVICE_PAIR and named in mos_vectors, with its nodes on
-* the save line. Today's circuit has no sg13_lv device, so the measurement says so.
-set mos_vectors = ( )
-
-write standby.raw v(rfemf) v(rfout) supply_v supply_i iref1_i iref2_i
-+ vce_q1 vce_q2 vce_q3 vce_q4 vce_q5 vce_qc vce_qp vce_qk vce_qm vce_qd1 vce_qr1 vce_qh1 vce_qd2 vce_qr2 vce_qh2
-+ $mos_vectors
+.include benches/stress.sp
+write standby.raw v(rfemf) v(rfout) supply_v supply_i iref1_i iref2_i $stress_vectors
 .endc
 .end
