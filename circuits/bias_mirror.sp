@@ -20,7 +20,9 @@ xrs sense vss vss rppd w=0.5u l=14.5u                 ; 7.5 kohm, Qs opens once 
 * sense follows the line and Qs and the switch stay off.
 xqs gate drive sense vss npn13G2 Nx=1 selft={selft}
 xrg vcc gate vss rppd w=0.5u l=78.5u                  ; 40 kohm
-xrgd gate sense vss rppd w=0.5u l=236u                ; 120 kohm, holds Qs under 0.75 (vcc - sense) and the switch under 0.4 V off
+xrgd1 gate gd1 vss rppd w=0.5u l=78.5u               ; 120 kohm in three, holds Qs under 0.75 (vcc - sense) and the switch under 0.4 V off
+xrgd2 gd1 gd2 vss rppd w=0.5u l=78.5u
+xrgd3 gd2 sense vss rppd w=0.5u l=78.5u
 xmp arm gate vcc vcc sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; long, leaks a few uA at 0.4 V
 xrpu arm drive vss rppd w=0.5u l=23.36u               ; 12 kohm, up to 55 uA at slow_hot with the switch on
 xrkeep vcc arm vss rppd w=0.5u l=66.68u               ; 34 kohm, keeps the switch's drain within 1.1 V of vcc in standby

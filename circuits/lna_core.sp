@@ -5,10 +5,10 @@
 
 * GROUNDS
 * vss2 is a metal-only return with a strap of its own to the plane and no substrate tie,
-* so every device's substrate stays on vss. Stage 2's output decoupling, the supply
-* decoupling and both cascode bases of stage 1 return on it. On vss their current
-* crossed the strap that also grounds the interstage, which closed a loop from stage 2
-* back into n1 and n2 and leaked Q3's low-gain current into Q4's input.
+* so every device's substrate stays on vss. Stage 2's bias and output decoupling and the
+* supply decoupling return on it. On vss their current crossed the strap that also
+* grounds the interstage, which closed a loop from stage 2 back into n1 and n2 and leaked
+* Q3's low-gain current into Q4's input.
 
 * STAGE 1
 xcin in b1 cap_cmim w=19.7u l=19.7u             ; 500 fF, series tuning with Lb, kept small so b1 charges within the supply ramp
@@ -25,9 +25,9 @@ xcvb1 vb1 vss cap_cmim w=36.51u l=36.51u        ; 2 pF beside Q2 and Q3
 * CASCODE AND STEERING PAIR
 * Base feeds scale inversely with emitter area, so both base drops match in low gain.
 xrp2 vb1 b2 vss rppd w=0.5u l=8.09u             ; 4.25 kohm, Q3's 1 kohm scaled by 17/4
-xcb2 b2 vss2 cap_cmim w=25.82u l=25.82u         ; 1 pF, keeps Q2's base grounded to 60 GHz, off the interstage's return, which detuned the high-gain input
+xcb2 b2 vss cap_cmim w=25.82u l=25.82u          ; 1 pF, keeps Q2's base grounded to 60 GHz
 xrp3 vb1 b3 vss rppd w=0.5u l=1.65u             ; 1 kohm, 0.3 V park drop at 0.35 mA
-xcb3 b3 vss2 cap_cmim w=36.51u l=36.51u         ; 2 pF, 1 ns mode change, on the return of Q3's collector current
+xcb3 b3 vss cap_cmim w=36.51u l=36.51u          ; 2 pF, 1 ns mode change
 xq2a n1 b2 c1 vss npn13G2 Nx=2                  ; area A, 1.5 mA per emitter in high gain
 xq2b n1 b2 c1 vss npn13G2 Nx=2
 * Q3 has 17 emitters against Q2's 4. At 28 GHz Q2 takes more than its DC share of
