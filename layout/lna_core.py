@@ -20,7 +20,7 @@ OUT = "build/gds/lna_core.gds"
 
 # DEVICE SIZES
 def sizes(name):
-    """Nx of every npn13G2 and (w, l) in um of every rppd and cap_cmim in a deck."""
+    """Nx of every npn13G2 and (w, l) in um of every rppd, cap_cmim and MOS in a deck."""
     found = {}
     with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", name)) as deck:
         for line in deck:
@@ -40,6 +40,7 @@ MIRROR = sizes("bias_mirror.sp")          # drawn twice, as xm1.* and xm2.*
 
 # LAYERS
 LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
     "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
@@ -119,23 +120,37 @@ def wire(*points):
     for start, end in zip(points, points[1:]):
         path("Metal3" if start[1] == end[1] else "Metal4", 0.6, start, end)
     for corner in points[1:-1]:
-        stack("Metal3", "Metal4", corner[0], corner[1], 0.6, 0.6)
+        stack("Metal3", "Metal4", corner[0], corner[1])
 
 
-def stack(lower, upper, x, y, width=2.4, height=2.4):
+def spur(start, lane):
+    """Metal3 from start across to the Metal4 riser at x = lane, with the via onto the riser."""
+    path("Metal3", 0.6, start, (lane, start[1]))
+    stack("Metal3", "Metal4", lane, start[1])
+    return start[1]
+
+
+def stack(lower, upper, x, y, width=None, height=None):
+    """Via stack centred on (x, y), by default as small as the top layer allows."""
+    width = width or {"TopMetal1": 1.64, "TopMetal2": 2.4}.get(upper, 0.6)
+    height = height or width
     return via(lower, upper, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 def pad(pin, upper):
-    """Via stack over a Metal1 pin, as large as the top layer needs; returns its centre."""
-    size = {"TopMetal1": 1.64, "TopMetal2": 2.4}.get(upper, 0.6)
+    """Via stack over a Metal1 pin, at least as large as the pin; returns its centre."""
     centre = pin.center()
+    size = {"TopMetal1": 1.64, "TopMetal2": 2.4}.get(upper, 0.6)
     stack("Metal1", upper, centre.x, centre.y, max(pin.width(), size), max(pin.height(), size))
     return centre.x, centre.y
 
 
 def label(name, text, x, y):
     top.shapes(layer(name, 25)).insert(pya.DText(text, snap(x), snap(y)))
+
+
+def middle(area):
+    return area.center().x
 
 
 # DEVICES
@@ -152,15 +167,20 @@ def place(name, x, y, rot=0, mirror=False, anchor="nw"):
         cell = layout.create_cell("npn13G2", "SG13_dev", {"Nx": size})
     elif kind == "r":
         cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{size[0]}u", "l": f"{size[1]}u", "b": 0})
+    elif kind == "m":
+        cell = layout.create_cell("pmos", "SG13_dev", {"w": f"{size[0]}u", "l": f"{size[1]}u", "ng": 1})
     else:
         cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{size[0]}u", "l": f"{size[1]}u"})
 
     # The PCells derive one of R or C, w and l themselves and ignore unknown names, so a
     # size that the kit rounds or refuses is stopped here rather than found in LVS.
-    if kind != "q":
+    if kind == "m":
+        drawn = (cell.dbbox_per_layer(layer("Activ")).height(), cell.dbbox_per_layer(layer("GatPoly")).width())
+    elif kind != "q":
         body = cell.dbbox_per_layer(layout.layer(128, 0) if kind == "r" else layout.layer(36, 0))
-        if abs(body.width() - size[0]) > 1e-3 or abs(body.height() - size[1]) > 1e-3:
-            raise ValueError(f"{name} is drawn {body.width():g} x {body.height():g} um, not {size[0]:g} x {size[1]:g} um")
+        drawn = (body.width(), body.height())
+    if kind != "q" and (abs(drawn[0] - size[0]) > 1e-3 or abs(drawn[1] - size[1]) > 1e-3):
+        raise ValueError(f"{name} is drawn {drawn[0]:g} x {drawn[1]:g} um, not {size[0]:g} x {size[1]:g} um")
     turn = pya.DTrans(rot, mirror, 0, 0)
     outline = cell.dbbox().transformed(turn)
     corner = {"nw": (outline.left, outline.top), "ne": (outline.right, outline.top), "o": (0, 0)}[anchor]
@@ -168,8 +188,9 @@ def place(name, x, y, rot=0, mirror=False, anchor="nw"):
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
     def shapes(number, datatype):
-        found = [shape.dbbox() for shape in cell.shapes(layout.layer(number, datatype)).each()]
-        return [item.transformed(trans) for item in sorted(found, key=lambda item: (item.bottom, item.left))]
+        found = {(item.left, item.bottom, item.right, item.top): item
+                 for item in (shape.dbbox() for shape in cell.shapes(layout.layer(number, datatype)).each())}
+        return [item.transformed(trans) for item in sorted(found.values(), key=lambda item: (item.bottom, item.left))]
 
     device = Device()
     device.name, device.trans = name, trans
@@ -179,6 +200,9 @@ def place(name, x, y, rot=0, mirror=False, anchor="nw"):
         device.e = shapes(10, 0)[0]
     elif kind == "r":
         device.a, device.b = shapes(8, 2)
+    elif kind == "m":
+        device.strips = sorted(shapes(8, 0), key=lambda item: item.left)
+        device.gate = shapes(5, 0)[0]
     else:
         device.top = shapes(126, 0)[0]
         device.bot = shapes(67, 0)[0]
@@ -189,11 +213,148 @@ def hbt_pitch(nx):
     return HBT_PITCH * (nx - 1) + RING_SHARE
 
 
+def pmos(name, x, y):
+    """pmos with its Activ from (x, y), the left strip as drain and the right as source.
+
+    The kit draws a bare gate finger and no bulk tie, so the gate gets a poly pad with a
+    Cont and a Metal1 landing above it, and an ntap1 under the source ties the n-well to it.
+    Each strip gets a Metal1 landing on its own side. Returns the device with the centres
+    of the landings as d, s and g."""
+    device = place(name, x, y, anchor="o")
+    width, length = MIRROR[name.split(".")[-1]]
+    drain, source = device.strips
+    gate = middle(device.gate)
+    half = max(0.15, length / 2)
+    box("GatPoly", gate - half, y + width + 0.1, gate + half, y + width + 0.48)
+    box("Cont", gate - 0.08, y + width + 0.25, gate + 0.08, y + width + 0.41)
+    box("Metal1", gate - 0.3, y + width + 0.2, gate + 0.3, y + width + 1.1)
+    centre = y + width / 2
+    box("Metal1", drain.left - 1.0, centre - 0.3, drain.right, centre + 0.3)
+    box("Metal1", source.left, centre - 0.3, source.right + 1.0, centre + 0.3)
+
+    tap_x, tap_y = snap(middle(source) - 0.5), snap(y - 1.9)
+    cell = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(tap_x, tap_y)))
+    box("Metal1", source.left, y - 1.0, source.right, y)
+    well = device.box + pya.DBox(tap_x - 0.24, tap_y - 0.24, tap_x + 1.24, tap_y + 1.24)
+    box("NWell", well.left, well.bottom, well.right, well.top)
+
+    device.d = (drain.left - 0.7, centre)
+    device.s = (source.right + 0.7, centre)
+    device.g = (gate, y + width + 0.8)
+    device.bottom = well.bottom
+    return device
+
+
+# BIAS MIRRORS
+# Both mirrors are drawn alike: Qr, Qlim and Qs in a row, then below it the long rppd
+# upright in six columns with the two PMOS, and five risers on the right of the columns
+# that take the row's nets down to them.
+LANES = ("gate", "line", "sense", "vcc", "pin")
+BANK = 2.5                                      # pitch of the long rppd
+
+
+def mirror_bank(prefix, x, top_y):
+    """Long rppd of one mirror upright from (x, top_y), Mp beside them and Mh under them.
+
+    The columns hold Rg, Rgd1, Rgd2 and Rgd3 as one chain, Rb over Rs and Rkeep over Rpu.
+    Every net that leaves the columns joins its riser on Metal3."""
+    columns = [x + index * BANK for index in range(6)]
+    rg, rgd1, rgd2, rgd3 = [place(f"{prefix}.{name}", columns[index], top_y)
+                            for index, name in enumerate(("xrg", "xrgd1", "xrgd2", "xrgd3"))]
+    rb = place(prefix + ".xrb", columns[4], top_y)
+    rs = place(prefix + ".xrs", columns[4], rb.box.bottom - 1.0)
+    rkeep = place(prefix + ".xrkeep", columns[5], top_y)
+    rpu = place(prefix + ".xrpu", columns[5], rkeep.box.bottom - 1.0)
+    arm = (rkeep.a.center().y + rpu.b.center().y) / 2
+    mp = pmos(prefix + ".xmp", columns[5] + 2.7, snap(arm - MIRROR["xmp"][0] / 2))
+    mh = pmos(prefix + ".xmh", columns[3] + 0.9, snap(rgd3.a.bottom - 0.7 - MIRROR["xmh"][0] - 1.1))
+
+    parts = Device()
+    parts.prefix, parts.top, parts.rs, parts.columns = prefix, top_y, rs, columns
+    parts.lanes = {net: columns[5] + 5.3 + index for index, net in enumerate(LANES)}
+    parts.joins = {net: [] for net in LANES}
+    parts.right = parts.lanes["pin"] + 0.3
+    parts.bottom = min(rpu.box.bottom, mh.bottom)
+
+    # chain, arm and the PMOS
+    for first, second in ((rg.b, rgd1.b), (rgd1.a, rgd2.a), (rgd2.b, rgd3.b), (rgd3.a, rs.a), (rkeep.a, rpu.b)):
+        area = first + second
+        box("Metal1", area.left, area.bottom, area.right, area.top)
+    box("Metal1", middle(rpu.b), mp.d[1] - 0.3, mp.d[0], mp.d[1] + 0.3)
+    box("Metal1", mh.d[0] - 0.3, mh.d[1], mh.d[0] + 0.3, rgd3.a.top)
+    gap = columns[5] - 0.8
+    path("Metal1", 0.3, mh.s, (gap, mh.s[1]), (gap, rpu.a.center().y), (middle(rpu.a), rpu.a.center().y))
+
+    # joins to the risers
+    for point, net in (((middle(rkeep.b), rkeep.b.center().y), "vcc"), ((middle(rb.a), rb.a.center().y), "line"),
+                       ((middle(rg.a), rg.a.center().y), "vcc"), ((middle(rpu.a), rpu.a.center().y), "line"),
+                       (mp.g, "gate"), (mp.s, "vcc"), (mh.g, "pin"), (mh.d, "sense")):
+        stack("Metal1", "Metal3", *point)
+        parts.joins[net].append(spur(point, parts.lanes[net]))
+    x0, y0 = pad(rg.b, "Metal4")
+    wire((x0, y0), (x0, top_y + 4.0), (parts.lanes["gate"], top_y + 4.0))
+    stack("Metal3", "Metal4", parts.lanes["gate"], top_y + 4.0)
+    parts.joins["gate"].append(top_y + 4.0)
+    parts.base = pad(rb.b, "Metal4")
+    parts.vcc = (middle(rg.a), rg.a.center().y)
+    return parts
+
+
+def mirror_row(parts, x, y, side):
+    """Qr, Qlim and Qs of a mirror in a row from Qr's centre at (x, y) towards side, linked to its bank."""
+    prefix = parts.prefix
+    qr, qlim, qs = [place(f"{prefix}.{name}", x + index * side * hbt_pitch(1), y, anchor="o")
+                    for index, name in enumerate(("xqr", "xqlim", "xqs"))]
+    low = qr.box.bottom
+
+    # pin: Qr's collector and Qlim as a diode
+    box("Metal1", middle(qr.c), qr.c.bottom, middle(qlim.c), qr.c.top)
+    end = qlim.c.right if side > 0 else qlim.c.left
+    box("Metal1", end - 0.15 * side, qlim.b.bottom, end + 0.5 * side, qlim.c.top)
+
+    # line: Qlim's emitter to Qs's base under the row
+    emitter, base = middle(qlim.e) + 0.55 * side, middle(qs.b) - 0.55 * side
+    box("Metal2", emitter - 0.3, low - 1.0, emitter + 0.3, qlim.e.bottom + 0.3)
+    box("Metal1", base - 0.3, low - 1.0, base + 0.3, qs.b.top)
+    via("Metal1", "Metal2", base - 0.3, low - 1.0, base + 0.3, low - 0.4)
+    box("Metal2", emitter - 0.3, low - 1.0, base + 0.3, low - 0.4)
+    stack("Metal2", "Metal3", base, low - 0.7)
+
+    # exits on Metal3, each at its own level, along to the risers
+    exits = {"line": (base, low - 0.7), "pin": (middle(qlim.b) - 0.55 * side, low - 1.6),
+             "sense": (middle(qs.e) + 0.55 * side, low - 2.5), "gate": (middle(qs.c) + 4.0 * side, low - 3.4)}
+    x0, y0 = exits["pin"]
+    box("Metal1", x0 - 0.3, y0, x0 + 0.3, qlim.b.top)
+    stack("Metal1", "Metal3", x0, y0)
+    x0, y0 = exits["sense"]
+    box("Metal2", x0 - 0.3, y0, x0 + 0.3, qs.e.bottom + 0.3)
+    stack("Metal2", "Metal3", x0, y0)
+    x0, y0 = exits["gate"]
+    box("Metal1", middle(qs.c), qs.c.bottom, x0 + 0.3 * side, qs.c.top)
+    stack("Metal1", "Metal4", x0, qs.c.center().y)
+    path("Metal4", 0.6, (x0, qs.c.center().y), (x0, y0))
+    stack("Metal3", "Metal4", x0, y0)
+    for net, start in exits.items():
+        parts.joins[net].append(spur(start, parts.lanes[net]))
+    for net, lane in parts.lanes.items():
+        path("Metal4", 0.6, (lane, max(parts.joins[net])), (lane, min(parts.joins[net])))
+
+    # Qr's base down to Rb under all exits, its emitter on Metal2 left for the caller
+    x0 = middle(qr.b) - 0.55 * side
+    box("Metal1", x0 - 0.3, low - 4.3, x0 + 0.3, qr.b.top)
+    stack("Metal1", "Metal4", x0, low - 4.3)
+    wire((x0, low - 4.3), (x0, parts.top + 4.9), (parts.base[0], parts.top + 4.9), parts.base)
+    x0 = middle(qr.e) + 0.55 * side
+    box("Metal2", x0 - 0.3, low, x0 + 0.3, qr.e.bottom + 0.3)
+    parts.row, parts.exits = [qr, qlim, qs], dict(exits, vss=(x0, low))
+    return parts
+
+
 # PLACEMENT
 # The core is drawn from its top left corner (0, 0) downwards. The coil ports of the
 # interstage are on the top edge, stage 1 on the left edge and stage 2 on the right.
 GAP = 2.5                                       # between cap_cmim and other devices
-BANK = 2.5                                      # pitch of the long rppd in the resistor banks
 
 # stage 1: Q1 in a column on the left edge, emitters towards the e1 port, collectors right
 nx1 = CORE["xq1a"]
@@ -201,10 +362,14 @@ q1 = [place(name, 4.35, -6.35 - index * hbt_pitch(nx1), rot=3, anchor="o") for i
 c1_plate = pya.DBox(q1[0].box.right + 0.5, q1[1].box.bottom, q1[0].box.right + 3.5, -12.0)
 cin = place("xcin", 1.0, q1[1].box.bottom - GAP)
 rb1b = place("xrb1b", cin.box.right + 1.5, cin.box.top)
-mirror1 = [place("xm1." + name, 4.35 + index * hbt_pitch(1), cin.box.bottom - 1.0 - 3.78, anchor="o")
-           for index, name in enumerate(["xqr", "xqd", "xqh"])]
-cb1 = place("xcb1", 1.0, mirror1[0].box.bottom - GAP)
-rb1a = place("xrb1a", cb1.box.right + 1.5, cb1.box.top)
+
+# mirror 1 under Cin and Cb1 under its row; Rbp, Rin and Rcs2 left of the mirror's rppd
+row1_y = cin.box.bottom - 1.0 - 3.78
+cb1 = place("xcb1", 1.0, row1_y - 3.33 - 4.0)
+rb1a = place("xrb1a", cb1.box.right + 1.5, cb1.box.top - 2.0)
+bank_top = cb1.box.bottom - 5.5
+m1 = mirror_row(mirror_bank("xm1", 1.0 + 3 * BANK, bank_top), 4.35, row1_y, 1)
+bank = {name: place(name, 1.0 + column * BANK, bank_top) for column, name in enumerate(["xrbp", "xrin", "xrcs2"])}
 
 # cascode and steering row, common centroid, base feeds in a channel under it
 ROW = ["xq3a", "xq3b", "xq3c", "xq2a", "xq3d", "xq2b", "xq3e", "xq3f", "xq3g"]
@@ -216,7 +381,7 @@ for name in ROW:
 q2 = [device for device in row if device.name.startswith("xq2")]
 q3 = [device for device in row if device.name.startswith("xq3")]
 channel = row_y - 9.0                           # centre line of the base feeds
-cb3 = place("xcb3", rb1b.box.right + 4.5, channel - 5.0)
+cb3 = place("xcb3", max(rb1b.box.right + 4.5, m1.right + 4.0), channel - 5.0)
 cb2 = place("xcb2", cb3.box.right + GAP, cb3.box.top)
 cvb1 = place("xcvb1", cb3.box.left, cb3.box.bottom - GAP)
 rp3 = place("xrp3", cb3.box.left + 5.0, channel + 0.45, rot=1)
@@ -244,17 +409,11 @@ rcoil = place("xrcoil", rm[0].box.right - 10.0, cc.box.bottom - 1.5)
 ccoil = place("xccoil", ctr1.box.left, rcoil.box.bottom - GAP)
 cdec = place("xcdec", ccoil.box.left, ccoil.box.bottom - GAP)
 
-# mirror 2 resistors upright beside Cvcoil
-column2 = ccoil.box.right + 1.5
-bank = {"xm2.xrb": place("xm2.xrb", column2, ccoil.box.top),
-        "xm2.xrpu": place("xm2.xrpu", column2 + BANK, ccoil.box.top)}
-bank["xm2.xrpd"] = place("xm2.xrpd", column2, bank["xm2.xrb"].box.bottom - 1.0)
+# mirror 2's rppd beside Cvcoil
+m2 = mirror_bank("xm2", ccoil.box.right + 1.5, ccoil.box.top)
 
 # stage 2 on the right edge: Q4 above Q5, emitters and collectors towards the edge
-mirror2 = [place("xm2." + name, ctr2.box.right + GAP + 3.35 + index * hbt_pitch(1), -14.0, anchor="o")
-           for index, name in enumerate(["xqh", "xqd", "xqr"])]
-stage2 = 3.5 + 0.9 + 1.5 + CORE["xcb4"][0] + 1.2 + 3.0 + 0.9 + 2.0 + 7.11     # line2 lane to Q4
-edge = max(mirror2[-1].box.right + stage2, column2 + 2 * BANK + 4.0 + max(CORE["xcvb2"][0], CORE["xcvout"][0]) + 1.2)
+edge = m2.right + 4.0 + max(CORE["xcvb2"][0], CORE["xcvout"][0]) + 1.2
 x4 = edge - 0.5 - 3.78
 q4 = place("xq4", x4, -6.35, rot=3, anchor="o")
 q5 = place("xq5", x4, q4.box.bottom - 2.0 - 3.35, rot=3, anchor="o")
@@ -268,24 +427,17 @@ rdamp = place("xrdamp", cout.box.left - 2.0, cout.box.top, anchor="ne")
 rout = place("xrout", rdamp.box.left - 2.0, cout.box.top, anchor="ne")
 cvb2 = place("xcvb2", edge - 0.5, min(cout.box.bottom, rout.box.bottom) - GAP - 2.0, anchor="ne")
 cvout = place("xcvout", edge - 0.5, cvb2.box.bottom - GAP, anchor="ne")
+m2 = mirror_row(m2, rb4a.box.left - 6.35, -14.0, -1)          # Qr towards Q4, clear of the line2 riser
 
-# mirror capacitors along the bottom
+# mirror capacitors along the bottom, each reference pin's Riso beside its Cp
 bottom = min(cvout.box.bottom, cdec.box.bottom, cvb1.box.bottom, ccs.box.bottom) - GAP
 cp1 = place("xm1.xcp", cb3.box.left, bottom)
 cp2 = place("xm2.xcp", cp1.box.right + GAP, bottom)
-
-# resistor bank on the left edge, long rppd upright
-for column, names in enumerate([["xrbp"], ["xrin"], ["xm1.xrb", "xm1.xrpd"], ["xrcs2", "xm1.xrpu"]]):
-    y = cb1.box.bottom - GAP
-    for name in names:
-        bank[name] = place(name, 1.0 + column * BANK, y)
-        y = bank[name].box.bottom - 1.0
+riso1 = place("xriso1", cp1.box.left - 2.9, cp1.box.top + 4.0)
+riso2 = place("xriso2", cp2.box.right + 2.0, min(cp2.box.top + 4.0, cvout.box.bottom - 2.0))
 
 
 # WIRING
-def middle(area):
-    return area.center().x
-
 
 # Q1 emitters to the e1 port on the left edge
 for device in q1:
@@ -305,7 +457,7 @@ for metal in ("Metal3", "Metal4"):
 
 # b1: Q1 bases, Cin's bottom plate and Rb1b
 box("Metal1", q1[0].b.left, q1[1].b.bottom, q1[0].b.right, q1[0].b.top)
-b1_stack = stack("Metal1", "Metal5", middle(q1[1].b), q1[1].box.bottom - 0.7)
+b1_stack = stack("Metal1", "Metal5", middle(q1[1].b), q1[1].box.bottom - 0.7, 2.4)
 box("Metal1", q1[1].b.left, b1_stack.center().y, q1[1].b.right, q1[1].b.bottom)
 box("Metal5", b1_stack.left, cin.bot.top, b1_stack.right, b1_stack.top)
 x, y = pad(rb1b.b, "Metal5")
@@ -345,12 +497,12 @@ box("TopMetal2", n1_x - 2.0, N1_BAR[1] - 0.5, n1_x + 2.0, 0)
 box("Metal2", middle(row[0].b) - 0.3, B3_BUS[0], max(middle(row[-1].b), switch[0].box.right + 0.2) + 0.3, B3_BUS[1])
 
 # channel under the row: b3 to Cb3 and Rp3, b2 to Rp2 and Cb2, vb1 line to Rvb1 and Cvb1
-s3 = stack("Metal2", "TopMetal1", cb3.top.left + 1.5, channel)
+s3 = stack("Metal2", "TopMetal1", cb3.top.left + 1.5, channel, 2.4)
 box("Metal2", s3.left, s3.top - 0.1, s3.left + 0.6, B3_BUS[1])
 box("TopMetal1", s3.left, cb3.top.top - 1.0, s3.right, s3.top)
 x, y = pad(rp3.b, "Metal2")
 box("Metal2", s3.right - 0.1, y - 0.3, x, y + 0.3)
-s2 = stack("Metal2", "TopMetal1", cb2.top.left + 1.5, channel)
+s2 = stack("Metal2", "TopMetal1", cb2.top.left + 1.5, channel, 2.4)
 box("Metal2", middle(q2[0].b) - 0.3, B2_BUS[0], s2.right, B2_BUS[1])
 box("Metal2", s2.left, s2.top - 0.1, s2.right, B2_BUS[1])
 box("TopMetal1", s2.left, cb2.top.top - 1.0, s2.right, s2.top)
@@ -363,8 +515,8 @@ via("Metal1", "Metal3", rvb1.b.left, rvb1.b.bottom, rvb1.b.right, rvb1.b.top)
 for x, y in points:
     path("Metal3", 0.6, (x, y), (x, VB1))
 path("Metal3", 0.6, (vb1_x, VB1), (middle(rvb1.b), VB1), (middle(rvb1.b), rvb1.b.bottom + 0.3))
-stack("Metal3", "Metal4", vb1_x, VB1, 0.6, 0.6)
-s1 = stack("Metal4", "TopMetal1", vb1_x, cvb1.top.top - 2.0, 1.64, 1.64)
+stack("Metal3", "Metal4", vb1_x, VB1)
+s1 = stack("Metal4", "TopMetal1", vb1_x, cvb1.top.top - 2.0)
 path("Metal4", 0.6, (vb1_x, VB1), (vb1_x, s1.center().y))
 box("TopMetal1", s1.left, s1.bottom, cvb1.top.left + 1.0, s1.top)
 
@@ -383,7 +535,7 @@ via("Metal5", "TopMetal2", ret_plate.left, ret_plate.bottom, ret_plate.right, re
 ret_port = box("TopMetal2", ret_plate.left, ret_plate.bottom, ret_plate.right, 0)
 
 # vcoil: the spine to Rsh1, Rsh2 and Rcoil, down to Cvcoil
-vcoil_stack = stack("Metal2", "TopMetal1", spine - 0.7, cc.box.bottom + 0.5)
+vcoil_stack = stack("Metal2", "TopMetal1", spine - 0.7, cc.box.bottom + 0.5, 2.4)
 path("Metal2", 1.0, (spine, rm[0].a.top), (spine, rcoil.b.center().y))
 box("Metal2", rcoil.b.right - 1.0, rcoil.b.bottom, spine, rcoil.b.top)
 via("Metal1", "Metal2", rcoil.b.right - 1.0, rcoil.b.bottom, rcoil.b.right, rcoil.b.top)
@@ -421,7 +573,7 @@ box("Metal1", rb4b.b.left, rb4b.b.bottom, q4.b.right, rb4b.b.top)
 x, y = pad(rb4b.a, "Metal3")
 bias2_x = cb4.box.left - 2.6
 bias2_y = max(min(y, cb4.top.top - 0.82), cb4.top.bottom + 0.82)
-bias2_stack = stack("Metal3", "TopMetal1", bias2_x, bias2_y, 1.64, 1.64)
+bias2_stack = stack("Metal3", "TopMetal1", bias2_x, bias2_y)
 box("TopMetal1", bias2_stack.left, bias2_stack.bottom, cb4.top.left + 1.0, bias2_stack.top)
 path("Metal3", 0.6, (x, y), (bias2_x, y), (bias2_x, bias2_y), (bias2_x, rb4a.a.center().y))
 x, y = pad(rb4a.a, "Metal3")
@@ -471,109 +623,67 @@ box("TopMetal2", vout_x - 1.2, vout_y - 1.2, edge, vout_y + 1.2)
 path("Metal1", 0.3, (middle(rvb2.a), rvb2.a.center().y), (middle(q5.b), rvb2.a.center().y), (middle(q5.b), q5.b.top - 0.3))
 x, y = pad(rvb2.a, "Metal3")
 vb2_x = rout.box.left - 2.5
-vb2_stack = stack("Metal4", "TopMetal1", vb2_x, cvb2.box.top + 1.8, 1.64, 1.64)
+vb2_stack = stack("Metal4", "TopMetal1", vb2_x, cvb2.box.top + 1.8)
 wire((x, y), (vb2_x, y), (vb2_x, vb2_stack.center().y))
 box("TopMetal1", vb2_stack.left, cvb2.top.top - 1.0, vb2_stack.right, vb2_stack.top)
 
 
-# BIAS MIRRORS
-def mirror(devices):
-    """Diode, helper base and reference link inside one mirror; returns the stubs left for the outside."""
-    qr, qd, qh = (next(device for device in devices if device.name.endswith(key)) for key in ("xqr", "xqd", "xqh"))
-    side = 1 if qr.box.left > qd.box.left else -1          # towards Qr
-    end = qd.c.right if side == 1 else qd.c.left
-    box("Metal1", end - 0.15 * side, qd.b.bottom, end + 0.5 * side, qd.c.top)
-    box("Metal1", qh.b.right if side == 1 else qd.b.right, qd.b.bottom, qd.b.left if side == 1 else qh.b.left, qd.b.top)
-    link = qr.c.top + 1.6
-    x = middle(qr.c)
-    box("Metal1", x - 0.3, qr.c.bottom, x + 0.3, link + 0.3)
-    via("Metal1", "Metal2", x - 0.3, link - 0.3, x + 0.3, link + 0.3)
-    start = qd.e.right - 0.6 if side == 1 else qd.e.left
-    box("Metal2", start, qd.e.top - 0.2, start + 0.6, link + 0.3)
-    box("Metal2", min(start, x), link - 0.3, max(start + 0.6, x), link + 0.3)
-    low = qd.box.bottom
-    gnd_x = qr.e.right - 0.3 if side == 1 else qr.e.left + 0.3
-    base_x = middle(qr.b) - 0.55 * side
-    stubs = {"gnd": (gnd_x, low - 2.7), "base": (base_x, low - 1.5), "iref": (middle(qd.b), low - 0.6),
-             "line": (middle(qh.e), low - 1.8), "vcc": (middle(qh.c), qh.box.top + 0.5)}
-    box("Metal2", gnd_x - 0.3, stubs["gnd"][1], gnd_x + 0.3, qr.e.top)
-    box("Metal1", base_x - 0.3, stubs["base"][1], base_x + 0.3, qr.b.top)
-    box("Metal1", middle(qd.b) - 0.3, stubs["iref"][1], middle(qd.b) + 0.3, qd.b.top)
-    box("Metal2", middle(qh.e) - 0.3, stubs["line"][1], middle(qh.e) + 0.3, qh.e.top)
-    box("Metal1", middle(qh.c) - 0.3, qh.c.bottom, middle(qh.c) + 0.3, stubs["vcc"][1])
-    return stubs
+# BIAS LINES AND MIRRORS
+def reference(parts, riso, cap):
+    """A mirror's pin riser onto Cp's top plate and Riso, Riso's other end down to a port on the bottom edge."""
+    x, y = pad(riso.b, "TopMetal1")
+    lane = parts.lanes["pin"]
+    path("Metal4", 0.6, (lane, min(parts.joins["pin"])), (lane, y), (x, y))
+    box("TopMetal1", min(x - 0.82, cap.top.right - 2.0), min(y - 0.82, cap.top.top - 1.0), max(x + 0.82, cap.top.left + 2.0), y + 0.82)
+    x, y = pad(riso.a, "Metal3")
+    tab = stack("Metal3", "TopMetal1", x, cap.box.bottom + 1.5)
+    path("Metal3", 0.6, (x, y), (x, tab.center().y))
+    return box("TopMetal1", tab.left, cap.box.bottom, tab.right, tab.top)
 
 
-# mirror 1 beside Q1
-stub = mirror(mirror1)
-x, y = stub["gnd"]
-stack("Metal2", "Metal5", x, cb1.box.top - 0.3, 0.6, 0.6)
+# bias1: Rb1b, Cb1 and Rb1a on TopMetal1, clear of mirror 1's risers
+x, y = pad(rb1b.a, "TopMetal1")
+x_a, y_a = pad(rb1a.b, "TopMetal1")
+path("TopMetal1", 1.64, (x, y), (x, y_a), (cb1.top.right - 1.0, y_a))
+
+# mirror 1: Qr's emitter on Cb1, line1 to Rb1a and Rbp, the pin down to Cp1 and Riso1,
+# vcc over to the trunk between Cvb1 and Cp1
+x, y = m1.exits["vss"]
+stack("Metal2", "Metal5", x, cb1.box.top - 0.3)
 box("Metal2", x - 0.3, cb1.box.top - 0.3, x + 0.3, y)
-LINE1, VCC1 = 1.0 + 4 * BANK + 0.1, 1.0 + 4 * BANK + 1.6  # risers beside the bank
-x, y = stub["base"]
-stack("Metal1", "Metal4", x, y, 0.6, 0.6)
-rb_top = pad(bank["xm1.xrb"].b, "Metal4")
-path("Metal4", 0.6, (x, y), (x, rb_top[1] + 0.7), (rb_top[0], rb_top[1] + 0.7), rb_top)
-x, y = stub["iref"]
-IREF1 = rb1a.box.right + 1.9
-stack("Metal1", "Metal3", x, y, 0.6, 0.6)
-iref1_stack = stack("Metal4", "TopMetal1", IREF1, cp1.box.top - 1.4, 1.64, 1.64)
-wire((x, y), (IREF1, y), (IREF1, iref1_stack.center().y))
-box("TopMetal1", iref1_stack.left, iref1_stack.bottom, cp1.top.left + 1.0, iref1_stack.top)
-x, y = stub["line"]
-stack("Metal2", "Metal3", x, y, 0.6, 0.6)
-path("Metal2", 0.6, (x, y), (LINE1, y))
-stack("Metal2", "Metal4", LINE1, y, 0.6, 0.6)
-x, y = stub["vcc"]
-stack("Metal1", "Metal4", x, y, 0.6, 0.6)
-path("Metal4", 0.6, (x, y), (VCC1, y))
+line1 = m1.lanes["line"]
+for pin in (rb1a.a, bank["xrbp"].a):
+    spur(pad(pin, "Metal3"), line1)
+path("Metal4", 0.6, (line1, min(m1.joins["line"])), (line1, bank["xrbp"].a.center().y))
+plane = box("Metal5", 0.5, m1.rs.b.center().y - 1.0, m1.columns[5] + 1.2, cb1.box.bottom + 0.3)
+box("Metal5", plane.right - 1.0, plane.bottom, cp1.box.left + 0.3, plane.bottom + 4.0)
+for pin in (m1.rs.b, bank["xrcs2"].a):
+    pad(pin, "Metal5")
+iref1 = reference(m1, riso1, cp1)
+y = spur((m1.right + 1.7, (cvb1.box.bottom + cp1.box.top) / 2), m1.lanes["vcc"])
+branch1 = stack("Metal3", "TopMetal2", m1.right + 1.7, y)
 
-# bias1: Rb1b, Cb1 and Rb1a; line1 to Rb1a
-x, y = pad(rb1b.a, "Metal3")
-top_a = pad(rb1a.b, "Metal3")
-path("Metal3", 0.6, (x, y), (x, top_a[1]), top_a)
-bias1_stack = stack("Metal3", "TopMetal1", x, cin.box.bottom + 2.0, 1.64, 1.64)
-path("TopMetal1", 1.64, (x, bias1_stack.top - 0.82), (x, cb1.box.top + 1.0), (cb1.top.right - 0.82, cb1.box.top + 1.0),
-     (cb1.top.right - 0.82, cb1.top.top - 1.0))
-x, y = pad(rb1a.a, "Metal3")
-path("Metal3", 0.6, (LINE1, y), (x, y))
-stack("Metal3", "Metal4", LINE1, y, 0.6, 0.6)
-
-# mirror 2 beside Q4
-stub = mirror(mirror2)
-x, y = stub["gnd"]
-gnd2_x = cb4.box.left + 0.3
-box("Metal2", x - 0.3, y - 0.3, gnd2_x, y + 0.3)
-stack("Metal2", "Metal5", gnd2_x, y, 0.6, 0.6)
-IREF2, LINE2, BASE2 = column2 + 2 * BANK + 0.6, column2 + 2 * BANK + 1.85, column2 + 2 * BANK + 3.1
-x, y = stub["base"]
-stack("Metal1", "Metal3", x, y, 0.6, 0.6)
-rb_bottom = pad(bank["xm2.xrb"].a, "Metal3")
-wire((x, y), (BASE2, y), (BASE2, rb_bottom[1]), rb_bottom)
-x, y = stub["iref"]
-stack("Metal1", "Metal3", x, y, 0.6, 0.6)
-iref2_stack = stack("Metal4", "TopMetal1", IREF2, cvout.box.bottom + 1.5, 1.64, 1.64)
-wire((x, y), (IREF2, y), (IREF2, iref2_stack.center().y))
-box("TopMetal1", iref2_stack.left, cp2.top.top - 1.0, iref2_stack.right, iref2_stack.top)
-x, y = stub["line"]
-line2_y = y - 0.9
-box("Metal2", x - 0.3, line2_y, x + 0.3, y)
-stack("Metal2", "Metal3", x, line2_y, 0.6, 0.6)
+# mirror 2: Qr's emitter to Cvcoil and on Metal2 to the ties of stage 2, line2 to Rb4a,
+# vcc from Cdec, the pin down to Cp2 and over to Riso2
+x, y = m2.exits["vss"]
+ties, tie_x = y - 5.5, cb4.box.right + 1.2
+box("Metal2", x - 0.3, ties, x + 0.3, y)
+stack("Metal2", "Metal5", x, y - 4.3)
+path("Metal5", 1.0, (x, y - 4.3), (ccoil.box.right - 2.0, y - 4.3), (ccoil.box.right - 2.0, ccoil.box.top - 1.0))
+path("Metal2", 0.6, (m2.row[-1].box.left - 1.2, ties), (tie_x, ties))
+path("Metal2", 0.6, (tie_x, cb4.box.bottom + 0.8), (tie_x, cb4.box.top - 1.0))
+x, y = pad(m2.rs.b, "Metal5")
+box("Metal5", x - 0.5, y, x + 0.5, ccoil.box.bottom + 3.0)
+box("Metal5", ccoil.box.right - 2.0, ccoil.box.bottom + 2.0, x + 0.5, ccoil.box.bottom + 3.0)
 line2_x = rb4a.box.left - 2.0
-path("Metal3", 0.6, (x, line2_y), (line2_x, line2_y))
-stack("Metal3", "Metal4", line2_x, line2_y, 0.6, 0.6)
+if line2_x < m2.right + 1.0:
+    raise ValueError("no room for line2 between mirror 2 and Rb4a")
+y = spur((m2.lanes["line"], m2.exits["line"][1]), line2_x)
 rb4a_top = pad(rb4a.b, "Metal4")
-path("Metal4", 0.6, (line2_x, line2_y), (line2_x, rb4a_top[1] + 0.6), (rb4a_top[0], rb4a_top[1] + 0.6), rb4a_top)
-stack("Metal3", "Metal4", LINE2, line2_y, 0.6, 0.6)
-rpd_top = pad(bank["xm2.xrpd"].b, "Metal3")
-wire((LINE2, line2_y), (LINE2, rpd_top[1]), rpd_top)
-rb_top = pad(bank["xm2.xrb"].b, "Metal3")
-pad(bank["xm2.xrpu"].b, "Metal3")                       # on the same line as Rb
-path("Metal3", 0.6, rb_top, (LINE2, rb_top[1]))
-stack("Metal3", "Metal4", LINE2, rb_top[1], 0.6, 0.6)
-x, y = stub["vcc"]
-vcc2_stack = stack("Metal1", "TopMetal2", x, y + 1.0)
-box("Metal1", x - 0.3, y, x + 0.3, y + 1.0)
+path("Metal4", 0.6, (line2_x, y), (line2_x, rb4a_top[1] + 0.6), (rb4a_top[0], rb4a_top[1] + 0.6), rb4a_top)
+tab = stack("Metal1", "TopMetal1", m2.vcc[0], m2.vcc[1])
+box("TopMetal1", cdec.top.right - 1.0, tab.bottom, tab.right, tab.top)
+iref2 = reference(m2, riso2, cp2)
 
 # MODE SWITCH
 qc, qp, qk, qm = switch
@@ -583,59 +693,44 @@ via("Metal1", "Metal2", middle(qp.c) - 0.3, link - 0.3, middle(qp.c) + 0.3, link
 box("Metal2", qc.e.right - 0.6, qc.e.top - 0.2, qc.e.right, link + 0.3)
 box("Metal2", qc.e.right - 0.6, link - 0.3, middle(qp.c) + 0.3, link + 0.3)
 gnd_x = min(qm.box.right + 1.0, cb2.bot.right - 0.6)             # under Cb2 also when it shrinks
-switch_gnd = stack("Metal2", "Metal5", gnd_x, qm.e.center().y, 0.6, 0.6)
+switch_gnd = stack("Metal2", "Metal5", gnd_x, qm.e.center().y)
 box("Metal2", qp.e.left, qp.e.bottom, qm.box.right + 1.3, qp.e.top)
 box("Metal5", switch_gnd.left, switch_gnd.bottom, switch_gnd.right, cb2.box.bottom + 0.3)
 box("Metal1", qk.b.right - 0.1, qk.b.bottom, qm.b.left + 0.1, qk.b.top)
 box("Metal1", qm.c.left - 0.5, qm.b.bottom, qm.c.left + 0.15, qm.c.top)
 LOW = qc.box.bottom - 1.2
-BP, BK, VCASC = cb1.box.bottom - 1.6, cb1.box.bottom - 0.6, cb1.box.bottom + 0.4
+BP, BK, VCASC = bank_top + 1.3, bank_top + 2.2, bank_top + 3.1    # under the gate and base runs of mirror 1
 for device, level in ((qc, VCASC), (qp, BP), (qm, BK)):
     x = middle(device.b)
     box("Metal1", x - 0.3, LOW, x + 0.3, device.b.top)
-    stack("Metal1", "Metal4", x, LOW, 0.6, 0.6)
+    stack("Metal1", "Metal4", x, LOW)
     path("Metal4", 0.6, (x, LOW), (x, level))
-    stack("Metal3", "Metal4", x, level, 0.6, 0.6)
+    stack("Metal3", "Metal4", x, level)
 x = middle(qk.c)
 box("Metal1", x - 0.3, qk.c.bottom, x + 0.3, link + 0.3)
-stack("Metal1", "Metal4", x, link, 0.6, 0.6)
+stack("Metal1", "Metal4", x, link)
 path("Metal4", 0.6, (x, link), (x, BP))
-stack("Metal3", "Metal4", x, BP, 0.6, 0.6)
+stack("Metal3", "Metal4", x, BP)
 x = middle(qc.c)
 b3_x = qc.box.right + 0.2
 box("Metal1", x - 0.3, qc.c.bottom, x + 0.3, qc.box.top + 0.6)
-stack("Metal1", "Metal4", x, qc.box.top + 0.6, 0.6, 0.6)
+stack("Metal1", "Metal4", x, qc.box.top + 0.6)
 path("Metal4", 0.6, (x, qc.box.top + 0.6), (b3_x, qc.box.top + 0.6), (b3_x, middle_b3 := (B3_BUS[0] + B3_BUS[1]) / 2))
 stack("Metal2", "Metal4", b3_x, middle_b3, 0.6, 0.8)
 
 # vcasc: Rcs1, Ccs, Qc's base and Rcs2 in the bank
-ccs_stack = stack("Metal3", "TopMetal1", ccs_x, VCASC, 1.64, 1.64)
-box("TopMetal1", ccs.top.right - 1.0, ccs_stack.bottom, ccs_stack.right, ccs_stack.top)
+ccs_stack = stack("Metal3", "TopMetal1", ccs_x, VCASC)
+y = max(VCASC, ccs.top.bottom + 1.5)
+box("TopMetal1", ccs.top.right - 1.0, y - 0.82, ccs_stack.right, y + 0.82)
+box("TopMetal1", ccs_stack.left, ccs_stack.bottom, ccs_stack.right, y + 0.82)
 x, y = pad(rcs1.a, "Metal3")
 path("Metal3", 0.6, (x, y), (x, VCASC), (ccs_stack.center().x, VCASC))
 
 x, y = pad(bank["xrcs2"].b, "Metal4")
 wire((x, y), (x, VCASC), (ccs_stack.center().x, VCASC))
 
-# RESISTOR BANK
-# line1 junction of Rb and Rpd, Rpu and Rbp; risers to mirror 1
-box("Metal1", bank["xm1.xrpd"].b.left, bank["xm1.xrpd"].b.bottom, bank["xm1.xrpd"].b.right, bank["xm1.xrb"].a.top)
-for pin in (bank["xm1.xrb"].a, bank["xm1.xrpu"].b):
-    x, y = pad(pin, "Metal3")
-    path("Metal3", 0.6, (x, y), (LINE1, y))
-    stack("Metal3", "Metal4", LINE1, y, 0.6, 0.6)
-junction = bank["xm1.xrb"].a.center().y
-path("Metal4", 0.6, (LINE1, mirror1[2].box.bottom - 1.8), (LINE1, junction))
-for pin in (bank["xm1.xrpd"].a, bank["xrcs2"].a):
-    pad(pin, "Metal5")
-x, y = pad(bank["xm1.xrpu"].a, "Metal3")
-path("Metal3", 0.6, (x, y), (VCC1, y))
-stack("Metal3", "Metal4", VCC1, y, 0.6, 0.6)
-
 # MODE-SWITCH INPUTS
-# Rbp from line1 (the bank junction) to bp, Rin from the low_gain port to bk
-x, y = pad(bank["xrbp"].a, "Metal4")
-wire((x, y), (x, junction), (middle(bank["xm1.xrb"].a), junction))
+# Rbp from line1 to bp, Rin from the low_gain port to bk
 x, y = pad(bank["xrin"].a, "Metal3")
 low_gain_port = box("Metal3", 0, y - 0.3, x, y + 0.3)
 for name, level, end in (("xrbp", BP, middle(qk.c)), ("xrin", BK, middle(qm.b))):
@@ -644,18 +739,18 @@ for name, level, end in (("xrbp", BP, middle(qk.c)), ("xrin", BK, middle(qm.b)))
 
 # SUPPLY
 # vcc: the Q3 bus feeds a TopMetal2 trunk down to Cdec and the vcc port on the bottom edge,
-# a rail on the right for the interstage and stage 2, and a branch along the bottom for mirror 1
+# a rail on the right for the interstage and stage 2, and a branch over to mirror 1
 bottom = min(cp1.box.bottom, cp2.box.bottom)
 trunk = box("TopMetal2", vcc_bus_right - 2.7, bottom, vcc_bus_right, VCC_BUS[1])
 via("Metal3", "TopMetal2", trunk.left, VCC_BUS[0], trunk.right, VCC_BUS[1])
 via("TopMetal1", "TopMetal2", cdec.top.left, cdec.top.top - 5.0, cdec.top.left + 5.0, cdec.top.top - 2.0)
 box("TopMetal2", trunk.right - 1.0, cdec.top.top - 5.0, cdec.top.left + 5.0, cdec.top.top - 2.0)
+box("TopMetal2", branch1.left, branch1.bottom, trunk.left + 1.0, branch1.top)
 x, y = middle(rcs1.b), rcs1.b.center().y
 stack("Metal1", "TopMetal2", x, y)
 box("TopMetal2", x, y - 1.2, trunk.left + 1.0, y + 1.2)
 RAIL = (ret_plate.bottom - 6.0, ret_plate.bottom - 4.0)
 box("TopMetal2", trunk.left, RAIL[0], q4.box.left - 0.7, RAIL[1])
-box("TopMetal2", vcc2_stack.left, RAIL[0], vcc2_stack.right, vcc2_stack.top)
 for pin, x in ((rvb2.b, middle(rvb2.b)), (rout.b, max(rout.b.left + 1.4, cb4.bot.left + 3.4))):
     riser = via("Metal1", "TopMetal2", x - 1.2, pin.bottom, x + 1.2, pin.bottom + 2.4)
     box("TopMetal2", riser.left, riser.bottom, riser.right, RAIL[1])
@@ -663,19 +758,13 @@ via("Metal1", "Metal3", rcoil.a.left, rcoil.a.bottom, rcoil.a.left + 1.0, rcoil.
 riser = stack("Metal3", "TopMetal2", rcoil.box.left - 1.5, rcoil.a.center().y)
 box("Metal3", riser.center().x, rcoil.a.bottom, rcoil.a.left + 1.0, rcoil.a.top)
 box("TopMetal2", riser.left, riser.bottom, riser.right, RAIL[1])
-x, y = pad(bank["xm2.xrpd"].a, "Metal5")
-box("Metal5", cdec.bot.right - 0.3, y - 0.3, x, y + 0.3)
 via("Metal1", "Metal3", rvb1.a.left, rvb1.a.bottom, rvb1.a.right, rvb1.a.top)
 x, y = middle(rvb1.a), rvb1.a.center().y
 path("Metal3", 0.6, (x, y), (middle(trunk), y))
 stack("Metal3", "TopMetal2", middle(trunk), y)
-x, y = pad(bank["xm2.xrpu"].a, "TopMetal1")
-path("TopMetal1", 1.64, (x, y), (x, cdec.top.top - 1.5), (cdec.top.right - 1.0, cdec.top.top - 1.5))
-corner = stack("Metal4", "TopMetal2", VCC1, bottom + 1.2)
-box("TopMetal2", corner.left, bottom, trunk.right, corner.top)
-path("Metal4", 0.6, (VCC1, mirror1[2].box.top + 0.5), (VCC1, corner.center().y))
 
-# vss: the bottom plates of the decoupling capacitors joined on Metal5
+
+# GROUNDS
 def between(first, second):
     """Metal5 over the gap between two bottom plates; a strip of 8 um where the gap is wide (Slt.c)."""
     a, b = first.bot, second.bot
@@ -692,23 +781,34 @@ def between(first, second):
     box("Metal5", x1, y1, x2, y2)
 
 
-for first, second in ((cb3, cb2), (cb3, cvb1), (cvb1, cp1), (ccs, cp1), (cvb1, ccs), (ccoil, cdec), (cp1, cp2),
-                      (cvb2, cvout)):
+# vss: the plates of stage 1, the interstage and the mirrors, the port between Cp1 and Cp2.
+# Cvcoil returns down a strip beside Cdec, which is on vss2.
+for first, second in ((cb3, cb2), (cb3, cvb1), (cvb1, cp1), (ccs, cp1), (cvb1, ccs), (cp1, cp2), (cb2, ccoil)):
     between(first, second)
-box("Metal5", cdec.bot.left, cp1.bot.top, cdec.bot.right, cdec.bot.bottom)
-box("Metal5", iref2_stack.right + 0.7, cp2.bot.top, cp2.bot.right, cvout.bot.bottom)
 for left, right, cap in ((ctr1.bot.left, min(ctr1.bot.left + 5.0, n1_pad.left - 0.7), ctr1),
                          (max(n2_pad.right + 0.7, min(ctr2.bot.right, ccoil.bot.right) - 5.0), min(ctr2.bot.right, ccoil.bot.right), ctr2)):
     if right - left < 1.0:
         raise ValueError(f"no room to ground {cap.name} beside its shunt resistor")
     box("Metal5", left, ccoil.bot.top, right, cap.bot.bottom)
+strip = box("Metal5", max(cdec.bot.left - 7.0, ccs_stack.right + 1.0), cp1.bot.top - 1.0, cdec.bot.left - 1.0, ccoil.bot.bottom + 8.0)
+box("Metal5", strip.left, ccoil.bot.bottom + 2.0, ccoil.bot.left + 1.0, strip.top)
+if strip.left < cp1.bot.left or strip.right > cp2.bot.right:
+    raise ValueError("the return strip of Cvcoil misses Cp1 and Cp2")
+
+# vss2: Cdec, Cb4, Cvb2 and Cvout, the port on Cvout at the right edge
+between(cvb2, cvout)
+top_y = min(cdec.bot.top, cvout.bot.top, m2.vcc[1] - 1.5)         # under mirror 2's vcc stack
+bottom_y = max(top_y - 8.0, cdec.bot.bottom + 0.5, cvout.bot.bottom + 0.5)
+if top_y - bottom_y < 2.0:
+    raise ValueError("no room for the vss2 strip from Cdec across mirror 2 to Cvout")
+box("Metal5", cdec.bot.right - 1.0, bottom_y, cvout.bot.left + 1.0, top_y)
 box("Metal5", cb4.bot.left + 0.05, cvb2.bot.top, cb4.bot.left + 1.55, cb4.bot.bottom)
-bank_gnd = box("Metal5", 0.5, bottom + 7.0, cb1.bot.right + 2.2, cb1.bot.bottom + 0.3)
-box("Metal5", bank_gnd.right, bank_gnd.bottom, cp1.bot.left + 0.3, bank_gnd.bottom + 2.0)
+vss2_port = box("Metal5", cvout.bot.right - 1.0, cvout.bot.bottom, edge, cvout.bot.top)
+
 
 # SUBSTRATE TIES
 # Every HBT collector must lie within 20 um of a contacted ptap1 (LU.b), so each group of
-# HBTs gets a tie stacked to a ground plate nearby.
+# HBTs gets a tie stacked to a vss plate or line nearby. vss2 has none.
 def tie(x, y, upper="Metal5"):
     cell = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x - 0.5), snap(y - 0.5))))
@@ -716,7 +816,7 @@ def tie(x, y, upper="Metal5"):
 
 
 # row, under Cb3 and Cb2
-for x in (cb3.box.left + 10.0, cb3.box.left + 25.0, cb3.box.right - 3.0, cb2.box.right - 10.0):
+for x in (cb3.box.left + 1.5, cb3.box.left + 18.0, cb3.box.right - 3.0, cb2.box.right - 10.0):
     tie(x, cb3.box.top + 0.6)
     box("Metal5", x - 0.42, cb3.box.top - 0.3, x + 0.42, cb3.box.top + 0.6)
 
@@ -724,13 +824,13 @@ for x in (cb3.box.left + 10.0, cb3.box.left + 25.0, cb3.box.right - 3.0, cb2.box
 x, y = c1_plate.center().x, q1[1].box.bottom - 1.7
 tie(x, y, "Metal3")
 path("Metal3", 0.6, (x, y), (cb3.box.left + 0.3, y))
-stack("Metal3", "Metal5", cb3.box.left + 0.3, y, 0.6, 0.6)
+stack("Metal3", "Metal5", cb3.box.left + 0.3, y)
 x3 = row[0].box.left + 1.0
 tie(x3, row[0].box.bottom - 1.0, "Metal3")
 path("Metal3", 0.6, (x3, row[0].box.bottom - 1.0), (x3, y))
 
 # mirror 1 above Cb1
-x, y = mirror1[0].box.left + 5.5, cb1.box.top + 0.6
+x, y = m1.row[0].box.left + 5.5, cb1.box.top + 0.6
 tie(x, y)
 box("Metal5", x - 0.42, cb1.box.top - 0.3, x + 0.42, y)
 
@@ -742,13 +842,10 @@ x, y = cb2.box.left - 1.25, qc.e.center().y
 tie(x, y)
 box("Metal5", cb3.bot.right - 0.3, y - 0.42, x + 0.42, y + 0.42)
 
-# stage 2 and mirror 2, beside Cb4
-for y in (cb4.box.top - 1.0, cb4.box.bottom + 0.8):
-    x = cb4.box.right + 1.2
-    tie(x, y)
-    box("Metal5", cb4.bot.right - 0.3, y - 0.42, x + 0.42, y + 0.42)
-x, y = mirror2[2].box.right + 1.2, stub["gnd"][1]
-tie(x, y, "Metal2")
+# stage 2 beside Cb4 and mirror 2, on the Metal2 line from Qr's emitter
+for x, y in ((tie_x, cb4.box.top - 1.0), (tie_x, cb4.box.bottom + 0.8), (m2.row[0].box.right + 1.2, ties),
+             (m2.row[-1].box.left - 1.2, ties)):
+    tie(x, y, "Metal2")
 
 # PORTS
 for name, metal, x, y in (("in", "TopMetal2", 0.5, in_y), ("e1", "TopMetal2", 0.5, e1_port.center().y),
@@ -757,11 +854,10 @@ for name, metal, x, y in (("in", "TopMetal2", 0.5, in_y), ("e1", "TopMetal2", 0.
                           ("c5", "TopMetal2", edge - 0.5, c5_port.center().y), ("vout", "TopMetal2", edge - 0.5, vout_y),
                           ("out", "TopMetal2", edge - 0.5, out_port.center().y), ("vcc", "TopMetal2", middle(trunk), bottom + 0.5),
                           ("vss", "Metal5", (cp1.box.right + cp2.box.left) / 2, bottom + 0.5),
+                          ("vss2", "Metal5", edge - 0.3, vss2_port.center().y),
+                          ("iref1", "TopMetal1", middle(iref1), bottom + 0.5), ("iref2", "TopMetal1", middle(iref2), bottom + 0.5),
                           ("low_gain", "Metal3", 0.3, low_gain_port.center().y)):
     label(metal, name, x, y)
-for name, cap in (("iref1", cp1), ("iref2", cp2)):
-    tab = box("TopMetal1", cap.top.left + 2.0, bottom, cap.top.left + 4.0, cap.top.bottom + 1.0)
-    label("TopMetal1", name, middle(tab), bottom + 0.5)
 
 # OUTPUT
 size = top.dbbox()
