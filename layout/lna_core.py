@@ -165,12 +165,10 @@ def place(name, x, y, rot=0, mirror=False, anchor="nw"):
     kind = key[1]
     if kind == "q":
         cell = layout.create_cell("npn13G2", "SG13_dev", {"Nx": size})
-    elif kind == "r":
-        cell = layout.create_cell("rppd", "SG13_dev", {"w": f"{size[0]}u", "l": f"{size[1]}u", "b": 0})
-    elif kind == "m":
-        cell = layout.create_cell("pmos", "SG13_dev", {"w": f"{size[0]}u", "l": f"{size[1]}u", "ng": 1})
     else:
-        cell = layout.create_cell("cmim", "SG13_dev", {"w": f"{size[0]}u", "l": f"{size[1]}u"})
+        extra = {"r": {"b": 0}, "m": {"ng": 1}}.get(kind, {})
+        cell = layout.create_cell({"r": "rppd", "m": "pmos"}.get(kind, "cmim"), "SG13_dev",
+                                  {"w": f"{size[0]}u", "l": f"{size[1]}u", **extra})
 
     # The PCells derive one of R or C, w and l themselves and ignore unknown names, so a
     # size that the kit rounds or refuses is stopped here rather than found in LVS.
