@@ -8,7 +8,9 @@
 * so every device's substrate stays on vss. Stage 2's bias and output decoupling and the
 * supply decoupling return on it. On vss their current crossed the strap that also
 * grounds the interstage, which closed a loop from stage 2 back into n1 and n2 and leaked
-* Q3's low-gain current into Q4's input.
+* Q3's low-gain current into Q4's input. In the extracted core every net also reaches vss
+* through its wiring capacitance to the substrate, so Cgg joins the two grounds at RF and
+* halves the strap inductance that the substrate and the interstage see.
 
 * STAGE 1
 xcin in b1 cap_cmim w=19.7u l=19.7u             ; 500 fF, series tuning with Lb, kept small so b1 charges within the supply ramp
@@ -97,4 +99,5 @@ xm1 vcc vss pin1 line1 line1 bias_mirror
 xriso2 iref2 pin2 vss rppd w=0.5u l=1.69u       ; 1 kohm
 xm2 vcc vss pin2 line2 line2 bias_mirror
 xcdec vcc vss2 cap_cmim w=51.64u l=51.64u       ; 4 pF supply decoupling, takes Q3's current in low gain
+xcgg vss2 vss cap_cmim w=51.64u l=51.64u        ; 4 pF, joins both grounds at RF, so the substrate and the interstage see both straps in parallel
 .ends lna_core
