@@ -1,5 +1,6 @@
 import numpy as np
 
+from measure import network
 from measure.zero import zeros
 
 DF_POINTS = 512
@@ -20,10 +21,11 @@ def _band(frequency, low, high):
     return inside
 
 
-def series_rlc(frequency, impedance, low, high):
+def series_rlc(frequency, impedance, low, high, allow_zero_inductance=False):
     """R, L and C of Z = R + jwL + 1/(jwC), least squares over [low, high].
 
-    Fails unless both L and C come out positive, because the model's elements must be.
+    Fails unless both L and C come out positive, because the model's elements must be. With
+    allow_zero_inductance, a negative L is refitted as L = 0, the least squares under that bound.
     """
     inside = _band(frequency, low, high)
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)[inside]
@@ -31,6 +33,11 @@ def series_rlc(frequency, impedance, low, high):
     centre = np.sqrt(omega[0] * omega[-1])
     design = np.column_stack((omega / centre, -centre / omega))
     (reactance_l, reactance_c), *_ = np.linalg.lstsq(design, z.imag, rcond=None)
+    if reactance_l <= 0 and allow_zero_inductance:
+        reactance_l = 0.0
+        reactance_c = float(np.dot(design[:, 1], z.imag) / np.dot(design[:, 1], design[:, 1]))
+        if reactance_c > 0:
+            return float(np.mean(z.real)), 0.0, float(1 / (reactance_c * centre))
     inductance, elastance = reactance_l / centre, reactance_c * centre
     if not inductance > 0 or not elastance > 0:
         raise ValueError(f"series fit gives L = {inductance:g} H and 1/C = {elastance:g} 1/F")
@@ -58,6 +65,13 @@ def shunt_gc(frequency, admittance, low, high):
     return conductance, capacitance
 
 
+def relative_error(model, data, axis=0):
+    """Largest |model - data| relative to the largest |data|, along axis (the frequency)."""
+    model = np.asarray(model, dtype=complex)
+    data = np.asarray(data, dtype=complex)
+    return float(np.max(np.abs(model - data).max(axis=axis) / np.abs(data).max(axis=axis)))
+
+
 def at(frequency, values, target):
     """Complex value at one frequency, linear between samples."""
     frequency = np.asarray(frequency, dtype=float)
@@ -65,6 +79,73 @@ def at(frequency, values, target):
     if target < frequency[0] * (1 - 1e-9) or target > frequency[-1] * (1 + 1e-9):
         raise ValueError(f"{target:g} Hz is outside the sweep")
     return complex(np.interp(target, frequency, values.real) + 1j * np.interp(target, frequency, values.imag))
+
+
+# NONLINEAR LEAST SQUARES
+
+def levenberg(residual, start, lower, upper, iterations=300, tolerance=1e-8):
+    """Positive parameters within [lower, upper] that minimise the sum of |residual(x)|^2.
+
+    The search runs on log(x). residual returns a complex array. Returns the parameters and the
+    final rms residual.
+    """
+    u = np.log(np.asarray(start, dtype=float))
+    lowest, highest = np.log(np.asarray(lower, dtype=float)), np.log(np.asarray(upper, dtype=float))
+    if not np.all(np.isfinite(u)) or np.any(u < lowest) or np.any(u > highest):
+        raise ValueError("levenberg needs positive start values within the bounds")
+
+    def stacked(values):
+        r = np.ravel(residual(np.exp(values)))
+        return np.concatenate((r.real, r.imag))
+
+    r = stacked(u)
+    cost = float(r @ r)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((r.size, u.size))
+        for column in range(u.size):
+            step = np.zeros(u.size)
+            step[column] = 1e-6
+            jacobian[:, column] = (stacked(u + step) - r) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        while True:
+            update = np.clip(u + np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), -gradient),
+                             lowest, highest) - u
+            trial = stacked(u + update)
+            trial_cost = float(trial @ trial)
+            if trial_cost < cost:
+                break
+            damping *= 4
+            if damping > 1e12:
+                return np.exp(u), float(np.sqrt(cost / r.size))
+        gain = cost - trial_cost
+        u, r, cost = u + update, trial, trial_cost
+        damping = max(damping / 3, 1e-12)
+        if gain < tolerance * cost:
+            break
+    return np.exp(u), float(np.sqrt(cost / r.size))
+
+
+def complex_newton(residual, start, scale, iterations=50, tolerance=1e-9):
+    """Complex values x with residual(x) = 0, residual analytic in each value.
+
+    Done when every residual is below tolerance times scale, and fails when that takes more
+    steps than given.
+    """
+    x = np.array(start, dtype=complex)
+    for _ in range(iterations):
+        r = np.asarray(residual(x), dtype=complex)
+        if np.max(np.abs(r)) < tolerance * scale:
+            return x
+        jacobian = np.empty((r.size, x.size), dtype=complex)
+        for column in range(x.size):
+            step = 1e-7 * max(abs(x[column]), 1e-6)
+            moved = x.copy()
+            moved[column] += step
+            jacobian[:, column] = (np.asarray(residual(moved)) - r) / step
+        x = x + np.linalg.lstsq(jacobian, -r, rcond=None)[0]
+    raise ValueError(f"couplings did not settle in {iterations} steps")
 
 
 # TANH TRANSCONDUCTOR
@@ -163,6 +244,18 @@ def pair_zero(inductance, mutual, resistance, common_r, common_l, common_c, brid
     frequency = np.linspace(low, high, points)
     y21 = pair_y21(frequency, inductance, mutual, resistance,
                    common_return(frequency, common_r, common_l, common_c), bridge)
+    found = zeros(frequency, y21, low, high)
+    return found[0][0] if found else None
+
+
+def interstage_zero(parameters, low=5e9, high=70e9, points=6501):
+    """Frequency of the deepest zero in [low, high] of the Y21 of the model's interstage, or None.
+
+    The interstage is the pair with its common return, Cc, the shunts of n1 and n2 and the core's
+    vss strap that they share, as the model holds them, with both stages' ports grounded.
+    """
+    frequency = np.linspace(low, high, points)
+    y21 = network.lna(parameters, frequency, "hg", "interstage")[:, 1, 0]
     found = zeros(frequency, y21, low, high)
     return found[0][0] if found else None
 

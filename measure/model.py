@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from measure import fit, rawfile, spice
+from measure import fit, network, rawfile, spice
 from measure.spectrum import fundamental
 
 Z0 = 50.0
@@ -14,7 +14,8 @@ T0 = 290.0
 CENTRE = 28e9
 SWEEP = "lin 139 1e9 70e9"
 MATCH_BAND = (24e9, 32e9)       # input and output fits
-NODE_BAND = (24e9, 44e9)        # interstage fits, passband to zero
+NODE_BAND = (20e9, 50e9)        # interstage fits, passband to zero
+PASSBAND = (26.5e9, 29.5e9)
 MODES = (("hg", 0.0, 0), ("lg", 1.2, 1))    # name, low_gain pin in V, model parameter
 OSDI = "build/model/lna.osdi"
 
@@ -28,11 +29,26 @@ TWO_TONE_LEVELS = {"hg": (-40, -34), "lg": (-30, -24)}
 TWO_TONE_TRAN = "tran 1p 110n 0 1p"
 TWO_TONE_WINDOW = (10e-9, 110e-9)
 IM3_SLOPE_SLACK_DB = 1.5
+STEP_TRAN = "tran 1p 20n 0 1p"
+STEP_WINDOW = (15e-9, 20e-9)    # the model's impulse response must have died away here
+SETTLE_RATIO = 1e-3             # largest output there, relative to the response's peak
 FIT_ERROR = 0.1                 # largest error of a linear fit, relative to the fitted impedance
 TANH_RMS_DB = 1.0               # largest rms error of a tanh fit
+# The interstage is resonant at 28 GHz, so 5 % more n1 capacitance moves S21 there by about
+# 0.3 dB. An in-place interstage worse than this would use up the 0.5 dB aimed at.
+INTERSTAGE_FIT_ERROR = 0.05
+SWEEPS = 30                     # rounds of the block fits, each using the others' last values
+SETTLED = 1e-4                  # largest change of the model's admittances at 28 GHz in the last round
+REACH = 1e6                     # a fitted element stays within this factor of its start
+# Every coupling is rolled off by a pole at 100 GHz. Without it the s X_c terms of the loop
+# through vss2 grew without bound and the fitted model oscillated near 180 GHz in transients.
+TAU_COUPLING = 1 / (2 * np.pi * 100e9)
 
-# Ports of the cut blocks: the pair is taken off n1 and n2, and Ct off Q4's base
-PORTS = ("rfin", "rfout", "n1", "n2", "b4", "p1", "p2")
+# Ports of the cut blocks: the pair is taken off n1 and n2, Ct off Q4's base, and the core's
+# vss2 gets a port beside its strap, so its couplings are seen directly.
+PORTS = ("rfin", "rfout", "n1", "n2", "b4", "p1", "p2", "vss2")
+BLOCKING = 1e-6                 # series capacitor of each cut port
+MOUNT_PORTS = ("vcc", "vss", "vss2")
 
 
 class ModelError(Exception):
@@ -132,11 +148,12 @@ def write_deck(directory, name, title, lines, control):
 
 
 def short(node, index):
-    return [f"cb{index} {node} t{index} 1u", f"vs{index} t{index} 0 0"]
+    return [f"cb{index} {node} t{index} {BLOCKING:g}", f"vs{index} t{index} 0 0"]
 
 
 def port(node, number):
-    return [f"cb{number} {node} t{number} 1u", f"vp{number} t{number} 0 dc 0 ac 0 portnum {number} z0 {Z0:g}"]
+    return [f"cb{number} {node} t{number} {BLOCKING:g}",
+            f"vp{number} t{number} 0 dc 0 ac 0 portnum {number} z0 {Z0:g}"]
 
 
 def s_vectors(count):
@@ -166,11 +183,14 @@ def passives_deck(decks):
         renamed(output_coil, "xlout", ["q3", "0"]),
         renamed(decks.tap_line, "xct", ["q4", "0"]),
         renamed(decks.output_cap_line, "xcout", ["q5", "0"]),
+        ".param mount=1", f".include {decks.path('benches', 'mounting.sp')}", "vfeed supply 0 0",
     ]
-    for number in range(1, 6):
-        lines.append(f"vp{number} q{number} 0 dc 0 ac {1 if number == 1 else 0} portnum {number} z0 {Z0:g}")
-    control = [f"sp {SWEEP}", f"write passives.raw {s_vectors(5)}"]
-    return decks.write("passives.sp", "Model blocks: the coil pair, the output coil, Ct and Cout alone", lines, control)
+    nodes = [f"q{number}" for number in range(1, 6)] + list(MOUNT_PORTS)
+    for number, node in enumerate(nodes, start=1):
+        lines.append(f"vp{number} {node} 0 dc 0 ac {1 if number == 1 else 0} portnum {number} z0 {Z0:g}")
+    control = [f"sp {SWEEP}", f"write passives.raw {s_vectors(len(nodes))}"]
+    return decks.write("passives.sp", "Model blocks: the coil pair, the output coil, Ct, Cout and the mounting alone",
+                       lines, control)
 
 
 def stage1_noise_deck(decks):
@@ -237,6 +257,11 @@ def model_decks(decks, osdi, cards):
         paths.append(decks.write(f"model_{name}.sp", "Model S-parameters", lines, control))
 
         paths.append(tones_deck(decks.directory, decks.header, osdi, cards[name], name, TWO_TONE_LEVELS[name]))
+
+        lines = [f".include {decks.header}", cards[name], f"nlna rfin rfout 0 {name}",
+                 "vin rfemf 0 dc 0 pulse(0 1m 0 1p 1p 1p 1)", f"rsource rfemf rfin {Z0:g}", f"rload rfout 0 {Z0:g}"]
+        control = [f"pre_osdi {osdi}", STEP_TRAN, f"write model_{name}_step.raw v(rfout)"]
+        paths.append(decks.write(f"model_{name}_step.sp", "Model impulse response", lines, control))
 
     lines = [f".include {decks.header}", cards["hg"], "nlna rfin rfout 0 hg",
              "vin rfemf 0 dc 0 ac 1", f"rsource rfemf rfin {Z0:g} noisy=0", f"rload rfout 0 {Z0:g} noisy=0"]
@@ -307,96 +332,283 @@ def tone(path, drive, response, frequency=CENTRE, periods=TRAN_PERIODS):
 
 # FITS
 
-def fit_blocks(directory):
-    """Model parameters of both modes from the block simulations, and notes on the fits."""
-    frequency, s = s_matrix(os.path.join(directory, "stages_hg.raw"), len(PORTS))
-    _, s_low = s_matrix(os.path.join(directory, "stages_lg.raw"), len(PORTS))
+# Cut-block ports in the joined frame, the coil pair back on n1 and n2
+RFIN, RFOUT, N1, N2, B4, VSS2 = range(6)
+P1, P2 = 5, 6                   # the pair's far ends among the cut blocks' ports
+CUT = (2, 3, 5, 6)              # n1, n2, p1, p2
+
+# Start values of the fitted elements, near the design
+START = {"g1": 1e-3, "cn1": 110e-15, "g2": 1e-3, "cn2": 90e-15, "cp1": 20e-15, "cp2": 10e-15, "cc": 50e-15,
+         "rm": 4.0, "lroute": 15e-12, "ccoil": 3e-12, "rtap": 50.0, "lg_dg1": 0.0, "lg_dc1": 0.0,
+         "g5": 5e-3, "cn5": 20e-15, "cs5": 20e-15, "cvout": 2e-12, "rvout": 30.0, "rsupply": 0.5, "csupply": 4e-12,
+         "r4": 30.0, "l4": 5e-12, "c4": 100e-15, "gb4": 0.5e-3, "gm2": 0.1, "tau2": 0.0}
+INTERSTAGE = ("g1", "cn1", "g2", "cn2", "cp1", "cp2", "cc", "rm", "lroute", "ccoil", "rtap", "rstrap", "lstrap")
+OUTPUT = ("g5", "cn5", "cs5", "cvout", "rvout", "rsupply", "csupply")
+
+# Couplings through the core's grounds and supply and the stages' reverse paths, each fitted at
+# 28 GHz to the joined blocks' admittance that it sets: name, mode, row (into), column (from)
+COUPLINGS = (("input", "hg", RFIN, VSS2), ("reverse1", "hg", RFIN, N1), ("cascode", "hg", N1, VSS2),
+             ("steer", "lg", N1, VSS2), ("base1", "hg", VSS2, RFIN), ("lg_base1", "lg", VSS2, RFIN),
+             ("q4", "hg", B4, VSS2), ("base2", "hg", VSS2, B4), ("substrate2", "hg", N1, B4),
+             ("reverse2", "hg", B4, RFOUT), ("feedback1", "hg", N1, RFOUT), ("feedback2", "hg", N2, RFOUT))
+SIGNED = {"mcoil", "lg_dg1", "lg_dc1"} | {f"{name}_{part}" for name, *_ in COUPLINGS for part in "gc"}
+
+
+def block_admittances(path):
+    """Admittances of the stage deck's cut blocks, the series capacitors of the cut ports taken out."""
+    frequency, s = s_matrix(path, len(PORTS))
+    z = np.linalg.inv(fit.y_from_s(s))
+    for number in range(2, len(PORTS)):
+        z[:, number, number] -= 1 / (2j * np.pi * frequency * BLOCKING)
+    return frequency, np.linalg.inv(z)
+
+
+def matrix_at(frequency, y, target):
+    return np.array([[fit.at(frequency, y[:, row, column], target) for column in range(y.shape[2])]
+                     for row in range(y.shape[1])])[np.newaxis]
+
+
+def lag(tau, frequency=CENTRE):
+    return 1 / (1 + 2j * np.pi * frequency * tau)
+
+
+def lag_and_gain(value, stage):
+    """Transit lag and gain of a transadmittance measured against the model's unlagged one."""
+    phase = np.angle(value)
+    if not -np.pi / 2 < phase <= 0:
+        raise ModelError(f"{stage} turns its phase by {np.degrees(phase):+.1f} degrees at 28 GHz, "
+                         f"which a lag cannot describe")
+    tau = float(np.tan(-phase) / (2 * np.pi * CENTRE))
+    return tau, float(abs(value) / abs(lag(tau)))
+
+
+def series_control(r, l, c, frequency=CENTRE):
+    """Voltage on the series C per volt across the series R, L and C."""
+    s = 2j * np.pi * frequency
+    return 1 / (s * c) / (r + s * l + 1 / (s * c))
+
+
+def fit_passives(directory, p):
+    frequency, s = s_matrix(os.path.join(directory, "passives.raw"), 5 + len(MOUNT_PORTS))
     y = fit.y_from_s(s)
-    y_low = fit.y_from_s(s_low)
-    index = {name: number for number, name in enumerate(PORTS)}
     omega = 2 * np.pi * CENTRE
-    p = {}
-    notes = {}
-
-    # passives alone
-    passive_frequency, passive_s = s_matrix(os.path.join(directory, "passives.raw"), 5)
-    passive_y = fit.y_from_s(passive_s)
-    pair_z = np.linalg.inv(passive_y[:, :2, :2])
-    z11 = fit.at(passive_frequency, pair_z[:, 0, 0], CENTRE)
-    z12 = fit.at(passive_frequency, pair_z[:, 0, 1], CENTRE)
+    pair_z = np.linalg.inv(y[:, :2, :2])
+    z11 = fit.at(frequency, pair_z[:, 0, 0], CENTRE)
+    z12 = fit.at(frequency, pair_z[:, 0, 1], CENTRE)
     p["rcoil"], p["lcoil"], p["mcoil"] = z11.real, z11.imag / omega, z12.imag / omega
-    coil = 1 / fit.at(passive_frequency, passive_y[:, 2, 2], CENTRE)
+    coil = 1 / fit.at(frequency, y[:, 2, 2], CENTRE)
     p["rout"], p["lout"] = coil.real, coil.imag / omega
-    p["ct"] = fit.at(passive_frequency, passive_y[:, 3, 3], CENTRE).imag / omega
-    p["cout"] = fit.at(passive_frequency, passive_y[:, 4, 4], CENTRE).imag / omega
+    p["ct"] = fit.at(frequency, y[:, 3, 3], CENTRE).imag / omega
+    p["cout"] = fit.at(frequency, y[:, 4, 4], CENTRE).imag / omega
 
-    # stage 1: input match and current into n1 in both modes
-    rfin, n1, n2, b4, rfout = (index[name] for name in ("rfin", "n1", "n2", "b4", "rfout"))
-    z_in = 1 / y[:, rfin, rfin]
-    p["r1"], p["l1"], p["c1"] = fit.series_rlc(frequency, z_in, *MATCH_BAND)
-    notes["input_fit_error"] = fit.series_lc_error(frequency, z_in, *MATCH_BAND, p["r1"], p["l1"], p["c1"])
-    model_in = p["r1"] + 1j * omega * p["l1"] + 1 / (1j * omega * p["c1"])
-    control = 1 / (1j * omega * p["c1"]) / model_in     # volts on c1 per volt at rfin
-    gm_high = abs(fit.at(frequency, y[:, n1, rfin], CENTRE)) / abs(control)
-    gm_low = abs(fit.at(frequency, y_low[:, n1, rfin], CENTRE)) / abs(control)
-    p["gm1"], p["lg_share"] = gm_high, gm_low / gm_high
+    # The vss strap is refitted with the interstage, where it also carries the rest of the core's vss.
+    for name, number in (("feed", 5), ("strap", 6), ("strap2", 7)):
+        z = 1 / fit.at(frequency, y[:, number, number], CENTRE)
+        p[f"r{name}"], p[f"l{name}"] = z.real, z.imag / omega
 
-    # interstage nodes
-    inside = (frequency >= NODE_BAND[0]) & (frequency <= NODE_BAND[1])
-    p["cc"] = -float(np.mean(np.imag(y[inside, n1, n2]) / (2 * np.pi * frequency[inside])))
-    p["g1"], p["cn1"] = fit.shunt_gc(frequency, y[:, n1, n1] + y[:, n1, n2], *NODE_BAND)
-    p["g2"], p["cn2"] = fit.shunt_gc(frequency, y[:, n2, n2] + y[:, n1, n2], *NODE_BAND)
 
-    # common return: the pair's Z12 in place less its own mutual inductance
-    p1, p2 = index["p1"], index["p2"]
-    placed = np.linalg.inv(y[:, [p1, p2]][:, :, [p1, p2]])
-    common = placed[:, 0, 1] - 2j * np.pi * frequency * p["mcoil"]
-    p["rm"] = float(np.mean(common.real[inside]))
-    _, p["ldec"], p["cdec"] = fit.series_rlc(frequency, common, *NODE_BAND)
-    notes["common_fit_error"] = fit.series_lc_error(frequency, common, *NODE_BAND, p["rm"], p["ldec"], p["cdec"])
+def bounds(starts, names):
+    """Bounds of fitted elements, fixed by their starts, so that an element without effect stops at one."""
+    return [starts[name] / REACH for name in names], [starts[name] * REACH for name in names]
 
-    # stage 2: Q4's input and current into rfout
-    z4 = 1 / y[:, b4, b4]
-    p["r4"], p["l4"], p["c4"] = fit.series_rlc(frequency, z4, *MATCH_BAND)
-    notes["stage2_input_fit_error"] = fit.series_lc_error(frequency, z4, *MATCH_BAND, p["r4"], p["l4"], p["c4"])
-    z_out = 1 / y[:, rfout, rfout]
-    output_coil = 1 / (p["rout"] + 2j * np.pi * frequency * p["lout"])
-    y_c5 = 1 / (z_out - 1 / (2j * np.pi * frequency * p["cout"])) - output_coil
-    p["g5"], p["cn5"] = fit.shunt_gc(frequency, y_c5, *MATCH_BAND)
-    model_c5 = p["g5"] + 1j * omega * p["cn5"] + 1 / (p["rout"] + 1j * omega * p["lout"])
-    outcoupling = 1j * omega * p["cout"] / (1j * omega * p["cout"] + model_c5)
-    model_q4 = p["r4"] + 1j * omega * p["l4"] + 1 / (1j * omega * p["c4"])
-    control2 = 1 / (1j * omega * p["c4"]) / model_q4
-    p["gm2"] = abs(fit.at(frequency, y[:, rfout, b4], CENTRE)) / abs(control2 * outcoupling)
+
+def fit_input(p, frequency, blocks, errors):
+    for name, _, _ in MODES:
+        prefix = "lg_" if name == "lg" else ""
+        z = 1 / blocks[name][:, RFIN, RFIN]
+        r, l, c = fit.series_rlc(frequency, z, *MATCH_BAND)
+        p[f"{prefix}r1"], p[f"{prefix}l1"], p[f"{prefix}c1"] = r, l, c
+        errors[f"{prefix}input_fit_error"] = fit.series_lc_error(frequency, z, *MATCH_BAND, r, l, c)
+
+
+def fit_stage1(p, frequency, blocks):
+    high = fit.at(frequency, blocks["hg"][:, N1, RFIN], CENTRE) / series_control(p["r1"], p["l1"], p["c1"])
+    low = fit.at(frequency, blocks["lg"][:, N1, RFIN], CENTRE) / series_control(p["lg_r1"], p["lg_l1"], p["lg_c1"])
+    p["tau1"], p["gm1"] = lag_and_gain(high, "stage 1")
+    p["lg_share"] = float(abs(low) / abs(high))
+
+
+def fit_interstage(p, frequency, blocks, errors, starts):
+    inside = fit._band(frequency, *NODE_BAND)
+    band = frequency[inside]
+    cut = blocks["hg"][inside][:, CUT][:, :, CUT]
+    joined = network.pair_frame_ports(blocks["hg"][inside])[:, N1:N2 + 1, N1:N2 + 1]
+    upper = np.triu_indices(len(CUT))
+
+    def model(values):
+        y = network.lna({**p, **dict(zip(INTERSTAGE, values))}, band, "hg", "blocks")
+        return y[:, CUT][:, :, CUT], network.pair_frame_ports(y)[:, N1:N2 + 1, N1:N2 + 1]
+
+    def residual(values):
+        model_cut, model_joined = model(values)
+        e_joined = (model_joined - joined) / np.abs(joined).max(axis=0)
+        e_cut = (model_cut - cut) / np.abs(cut).max(axis=0)
+        return np.concatenate((e_joined[:, 0, 0], e_joined[:, 1, 1], 2 * e_joined[:, 1, 0],
+                               0.3 * e_cut[:, upper[0], upper[1]].ravel()))
+
+    values, _ = fit.levenberg(residual, [p[name] for name in INTERSTAGE], *bounds(starts, INTERSTAGE))
+    p.update(zip(INTERSTAGE, map(float, values)))
+    _, model_joined = model(values)
+    errors["interstage_fit_error"] = max(fit.relative_error(model_joined[:, row, column], joined[:, row, column])
+                                         for row, column in ((0, 0), (1, 1), (1, 0)))
+
+
+def fit_low_gain_n1(p, frequency, blocks):
+    """The change of stage 1's output admittance at n1 in low gain."""
+    q = {**p, "lg_dg1": 0.0, "lg_dc1": 0.0}
+    change = (blocks["lg"][:, N1, N1] - blocks["hg"][:, N1, N1]) - (
+        network.lna(q, frequency, "lg", "blocks")[:, N1, N1] - network.lna(q, frequency, "hg", "blocks")[:, N1, N1])
+    inside = fit._band(frequency, *MATCH_BAND)
+    omega = 2 * np.pi * frequency[inside]
+    p["lg_dg1"] = float(np.mean(change[inside].real))
+    p["lg_dc1"] = float(np.dot(omega, change[inside].imag) / np.dot(omega, omega))
+
+
+def fit_stage2_input(p, frequency, blocks, errors):
+    # Q4's bias feed and base, at the lowest frequency of the sweep, hold b4 at DC in the model
+    p["gb4"] = float(blocks["hg"][0, B4, B4].real)
+    s = 2j * np.pi * frequency
+    own = p["gb4"] + 1 / (p["r4"] + s * p["l4"] + 1 / (s * p["c4"]))
+    rest = network.lna(p, frequency, "hg", "blocks")[:, B4, B4] - own
+    z4 = 1 / (blocks["hg"][:, B4, B4] - rest)
+    p["r4"], p["l4"], p["c4"] = fit.series_rlc(frequency, z4, *MATCH_BAND, allow_zero_inductance=True)
+    errors["stage2_input_fit_error"] = fit.series_lc_error(frequency, z4, *MATCH_BAND, p["r4"], p["l4"], p["c4"])
+
+
+def fit_output(p, frequency, blocks, errors, starts):
+    inside = fit._band(frequency, *MATCH_BAND)
+    band = frequency[inside]
+    entries = ((RFOUT, RFOUT), (RFOUT, 7), (7, RFOUT), (7, 7))
+    data = [blocks["hg"][inside, row, column] for row, column in entries]
+
+    def residual(values):
+        y = network.lna({**p, **dict(zip(OUTPUT, values))}, band, "hg", "blocks")
+        return np.concatenate([(y[:, row, column] - measured) / np.abs(measured).max()
+                               for (row, column), measured in zip(entries, data)])
+
+    values, _ = fit.levenberg(residual, [p[name] for name in OUTPUT], *bounds(starts, OUTPUT))
+    p.update(zip(OUTPUT, map(float, values)))
+    y = network.lna(p, band, "hg", "blocks")
+    errors["output_fit_error"] = fit.relative_error(y[:, RFOUT, RFOUT], data[0])
+
+
+def fit_stage2(p, frequency, blocks):
+    unit = network.lna({**p, "gm2": 1.0, "tau2": 0.0}, [CENTRE], "hg", "blocks")[0, RFOUT, B4]
+    p["tau2"], p["gm2"] = lag_and_gain(fit.at(frequency, blocks["hg"][:, RFOUT, B4], CENTRE) / unit, "stage 2")
+
+
+def set_coupling(p, name, value):
+    """Sets coupling name to value at 28 GHz, through its roll-off."""
+    s = 2j * np.pi * CENTRE
+    unrolled = value * (1 + s * p["tau_coupling"])
+    p[f"{name}_g"] = float(unrolled.real)
+    p[f"{name}_c"] = float(unrolled.imag / (2 * np.pi * CENTRE))
+
+
+def fit_couplings(p, frequency, blocks):
+    data = {name: network.pair_frame_ports(matrix_at(frequency, blocks[name], CENTRE))[0] for name, _, _ in MODES}
+
+    def residual(values):
+        q = dict(p)
+        for (name, *_), value in zip(COUPLINGS, values):
+            set_coupling(q, name, value)
+        model = {mode: network.pair_frame_ports(network.lna(q, [CENTRE], mode, "blocks"))[0] for mode, _, _ in MODES}
+        return np.array([model[mode][row, column] - data[mode][row, column] for _, mode, row, column in COUPLINGS])
+
+    start = [network.coupling(p, name, 2j * np.pi * CENTRE) for name, *_ in COUPLINGS]
+    scale = max(abs(data[mode][row, column]) for _, mode, row, column in COUPLINGS)
+    try:
+        values = fit.complex_newton(residual, start, scale)
+    except ValueError as error:
+        raise ModelError(str(error)) from error
+    for (name, *_), value in zip(COUPLINGS, values):
+        set_coupling(p, name, value)
+
+
+def coupling_error(p, frequency, blocks):
+    """Largest error over the passband of the admittances that the couplings were fitted to."""
+    inside = fit._band(frequency, *PASSBAND)
+    worst = 0.0
+    for mode, _, _ in MODES:
+        data = network.pair_frame_ports(blocks[mode][inside])
+        model = network.pair_frame_ports(network.lna(p, frequency[inside], mode, "blocks"))
+        for _, target_mode, row, column in COUPLINGS:
+            if target_mode == mode:
+                worst = max(worst, fit.relative_error(model[:, row, column], data[:, row, column]))
+    return worst
+
+
+def fit_blocks(directory):
+    """Model parameters of both modes from the block simulations, fit errors and notes."""
+    p = {}
+    errors = {}
+    notes = {}
+    omega = 2 * np.pi * CENTRE
+    fit_passives(directory, p)
+
+    blocks = {}
+    for name, _, _ in MODES:
+        frequency, blocks[name] = block_admittances(os.path.join(directory, f"stages_{name}.raw"))
+        # the blocks' frame holds the core's vss2 at the plane, so its strap is taken out
+        blocks[name][:, 7, 7] -= 1 / (p["rstrap2"] + 2j * np.pi * frequency * p["lstrap2"])
+    p.update(START)
+    p["tau_coupling"] = TAU_COUPLING
+    for name, *_ in COUPLINGS:
+        p[f"{name}_g"] = p[f"{name}_c"] = 0.0
+    starts = {name: p[name] for name in INTERSTAGE + OUTPUT}
+
+    # Each fit sees every other part of the model at its last value, so the rounds repeat until
+    # the model's admittances at 28 GHz stop moving. Elements that barely act may still drift.
+    previous = None
+    for _ in range(SWEEPS):
+        fit_input(p, frequency, blocks, errors)
+        fit_stage1(p, frequency, blocks)
+        fit_interstage(p, frequency, blocks, errors, starts)
+        fit_low_gain_n1(p, frequency, blocks)
+        fit_stage2_input(p, frequency, blocks, errors)
+        fit_output(p, frequency, blocks, errors, starts)
+        fit_stage2(p, frequency, blocks)
+        fit_couplings(p, frequency, blocks)
+        current = np.concatenate([network.lna(p, [CENTRE], mode, "blocks").ravel() for mode, _, _ in MODES])
+        if previous is not None and np.max(np.abs(current - previous)) < SETTLED * np.max(np.abs(current)):
+            break
+        previous = current
+    else:
+        raise ModelError(f"the block fits still moved after {SWEEPS} rounds")
+    notes["coupling_passband_error"] = coupling_error(p, frequency, blocks)
 
     # noise
     p["vn1"] = input_noise(os.path.join(directory, "stage1_noise.raw"), CENTRE)
     p["vn2"] = input_noise(os.path.join(directory, "stage2_noise.raw"), CENTRE)
 
-    # compression
+    # compression, against the lagged stage currents
+    model_in = p["r1"] + 1j * omega * p["l1"] + 1 / (1j * omega * p["c1"])
     drives, currents = [], []
     for number in range(len(STAGE1_LEVELS)):
         emf, current = tone(os.path.join(directory, f"stage1_tran_{number}.raw"), "v(rfemf)", "i(vsh)")
         drives.append(emf * abs(1 / (1j * omega * p["c1"]) / (Z0 + model_in)))
         currents.append(current)
-    gm_tran, imax_tran, notes["stage1_tanh_rms_db"] = fit.fit_tanh(drives, currents)
-    p["imax1"] = p["gm1"] * imax_tran / gm_tran
+    gm_tran, imax_tran, errors["stage1_tanh_rms_db"] = fit.fit_tanh(drives, currents)
+    p["imax1"] = p["gm1"] * abs(lag(p["tau1"])) * imax_tran / gm_tran
 
+    control2 = series_control(p["r4"], p["l4"], p["c4"])
     drives, currents = [], []
     for number in range(len(STAGE2_DRIVES)):
         drive, output = tone(os.path.join(directory, f"stage2_tran_{number}.raw"), "v(t5)", "v(rfout)")
         drives.append(drive * abs(control2))
         currents.append(output / Z0)
-    gm_tran, imax_tran, notes["stage2_tanh_rms_db"] = fit.fit_tanh(drives, currents)
-    p["imax2"] = p["gm2"] * imax_tran / gm_tran
+    gm_tran, imax_tran, errors["stage2_tanh_rms_db"] = fit.fit_tanh(drives, currents)
+    p["imax2"] = p["gm2"] * abs(lag(p["tau2"])) * imax_tran / gm_tran
 
-    for name, value in notes.items():
-        if value > (TANH_RMS_DB if name.endswith("_db") else FIT_ERROR):
-            raise ModelError(f"{name} is {value:.3g}, the fit does not describe the block")
+    limits = {"interstage_fit_error": INTERSTAGE_FIT_ERROR}
+    for name, value in errors.items():
+        limit = TANH_RMS_DB if name.endswith("_db") else limits.get(name, FIT_ERROR)
+        if not value <= limit:
+            raise ModelError(f"{name} is {value:.3g} against {limit:g}, the fit does not describe the block")
     for name, value in p.items():
-        if not math.isfinite(value) or value < 0 and name != "mcoil":
+        if not math.isfinite(value) or value < 0 and name not in SIGNED:
             raise ModelError(f"fitted {name} = {value:g}")
-    return p, notes
+    return p, {**errors, **notes}
 
 
 def two_tone(directory, name, levels):
@@ -409,6 +621,17 @@ def two_tone(directory, name, levels):
         raise ModelError(f"{name}: two-tone products rise {fund_b - fund_a:.2f} and {im_b - im_a:.2f} dB "
                          f"for {step:g} dB more input, not 1:3, so the level is outside the intercept's range")
     return fit.iip3_dbm(level_a, fund_a, im_a)
+
+
+def settles(path):
+    """True when the model's response to a 3 ps pulse has died away by the end of the run."""
+    plot = rawfile.last_plot(path, ("time", "v(rfout)"))
+    time = np.real(plot["time"]).astype(float)
+    output = np.abs(np.real(plot["v(rfout)"]))
+    late = (time >= STEP_WINDOW[0]) & (time <= STEP_WINDOW[1])
+    if not np.any(late) or not output.max() > 0:
+        raise ModelError(f"{path}: no response in the window")
+    return bool(output[late].max() < SETTLE_RATIO * output.max())
 
 
 def s21_db(path, frequency=CENTRE):
@@ -455,6 +678,9 @@ def main(argv=None):
         for deck in model_decks(decks, osdi, cards):
             spice.run(deck, directory)
 
+        for name, _, _ in MODES:
+            if not settles(os.path.join(directory, f"model_{name}_step.raw")):
+                raise ModelError(f"the fitted model grows after a pulse in {name}, so it is unstable")
         figures = {}
         errors = []
         for name, _, _ in MODES:
@@ -464,8 +690,7 @@ def main(argv=None):
             figures[f"{name}_transistor_s21_28ghz_db"] = transistors
             errors.append(abs(model - transistors))
         figures["s21_error_db"] = max(errors)
-        zero = fit.pair_zero(parameters["lcoil"], parameters["mcoil"], parameters["rcoil"], parameters["rm"],
-                             parameters["ldec"], parameters["cdec"], parameters["cc"])
+        zero = fit.interstage_zero(parameters)
         figures["zero_ghz"] = 0.0 if zero is None else zero / 1e9
         for name, _, _ in MODES:
             figures[f"{name}_iip3_dbm"] = two_tone(directory, name, TWO_TONE_LEVELS[name])
@@ -482,7 +707,7 @@ def main(argv=None):
     for name, value in notes.items():
         print(f"# {name} {value:.4f}")
     if zero is None:
-        print("# no zero in the model's Y21 from 5 to 70 GHz, zero_ghz set to 0")
+        print("# no zero in the model's interstage Y21 from 5 to 70 GHz, zero_ghz set to 0")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
