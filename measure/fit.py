@@ -13,7 +13,8 @@ def y_from_s(s, z0=50.0):
     return np.linalg.solve((identity + s).transpose(0, 2, 1), (identity - s).transpose(0, 2, 1)).transpose(0, 2, 1) / z0
 
 
-def _band(frequency, low, high):
+def band(frequency, low, high):
+    """Samples inside [low, high], at least three."""
     frequency = np.asarray(frequency, dtype=float)
     inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
     if np.count_nonzero(inside) < 3:
@@ -27,7 +28,7 @@ def series_rlc(frequency, impedance, low, high, allow_zero_inductance=False):
     Fails unless both L and C come out positive, because the model's elements must be. With
     allow_zero_inductance, a negative L is refitted as L = 0, the least squares under that bound.
     """
-    inside = _band(frequency, low, high)
+    inside = band(frequency, low, high)
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)[inside]
     z = np.asarray(impedance, dtype=complex)[inside]
     centre = np.sqrt(omega[0] * omega[-1])
@@ -46,23 +47,11 @@ def series_rlc(frequency, impedance, low, high, allow_zero_inductance=False):
 
 def series_lc_error(frequency, impedance, low, high, resistance, inductance, capacitance):
     """Largest error of a series R, L, C fit over [low, high], relative to |Z|."""
-    inside = _band(frequency, low, high)
+    inside = band(frequency, low, high)
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)[inside]
     z = np.asarray(impedance, dtype=complex)[inside]
     fitted = resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance)
     return float(np.max(np.abs(fitted - z) / np.abs(z)))
-
-
-def shunt_gc(frequency, admittance, low, high):
-    """G and C of Y = G + jwC, averaged over [low, high]."""
-    inside = _band(frequency, low, high)
-    omega = 2 * np.pi * np.asarray(frequency, dtype=float)[inside]
-    y = np.asarray(admittance, dtype=complex)[inside]
-    conductance = float(np.mean(y.real))
-    capacitance = float(np.dot(omega, y.imag) / np.dot(omega, omega))
-    if conductance < 0 or capacitance < 0:
-        raise ValueError(f"shunt fit gives G = {conductance:g} S and C = {capacitance:g} F")
-    return conductance, capacitance
 
 
 def relative_error(model, data, axis=0):

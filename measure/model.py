@@ -334,8 +334,8 @@ def tone(path, drive, response, frequency=CENTRE, periods=TRAN_PERIODS):
 
 # Cut-block ports in the joined frame, the coil pair back on n1 and n2
 RFIN, RFOUT, N1, N2, B4, VSS2 = range(6)
-P1, P2 = 5, 6                   # the pair's far ends among the cut blocks' ports
-CUT = (2, 3, 5, 6)              # n1, n2, p1, p2
+CUT = (2, 3, 5, 6)              # n1, n2 and the pair's far ends p1, p2 among the cut blocks' ports
+CUT_VSS2 = 7                    # the core's vss2 among the cut blocks' ports
 
 # Start values of the fitted elements, near the design
 START = {"g1": 1e-3, "cn1": 110e-15, "g2": 1e-3, "cn2": 90e-15, "cp1": 20e-15, "cp2": 10e-15, "cc": 50e-15,
@@ -354,13 +354,18 @@ COUPLINGS = (("input", "hg", RFIN, VSS2), ("reverse1", "hg", RFIN, N1), ("cascod
 SIGNED = {"mcoil", "lg_dg1", "lg_dc1"} | {f"{name}_{part}" for name, *_ in COUPLINGS for part in "gc"}
 
 
+def without_blocking(frequency, y, ports):
+    """Admittances with the series capacitor BLOCKING of each listed port taken out."""
+    z = np.linalg.inv(y)
+    for number in ports:
+        z[:, number, number] -= 1 / (2j * np.pi * np.asarray(frequency, dtype=float) * BLOCKING)
+    return np.linalg.inv(z)
+
+
 def block_admittances(path):
-    """Admittances of the stage deck's cut blocks, the series capacitors of the cut ports taken out."""
+    """Admittances of the stage deck's cut blocks; rfin and rfout are its only ports without a capacitor."""
     frequency, s = s_matrix(path, len(PORTS))
-    z = np.linalg.inv(fit.y_from_s(s))
-    for number in range(2, len(PORTS)):
-        z[:, number, number] -= 1 / (2j * np.pi * frequency * BLOCKING)
-    return frequency, np.linalg.inv(z)
+    return frequency, without_blocking(frequency, fit.y_from_s(s), range(2, len(PORTS)))
 
 
 def matrix_at(frequency, y, target):
@@ -429,7 +434,7 @@ def fit_stage1(p, frequency, blocks):
 
 
 def fit_interstage(p, frequency, blocks, errors, starts):
-    inside = fit._band(frequency, *NODE_BAND)
+    inside = fit.band(frequency, *NODE_BAND)
     band = frequency[inside]
     cut = blocks["hg"][inside][:, CUT][:, :, CUT]
     joined = network.pair_frame_ports(blocks["hg"][inside])[:, N1:N2 + 1, N1:N2 + 1]
@@ -458,7 +463,7 @@ def fit_low_gain_n1(p, frequency, blocks):
     q = {**p, "lg_dg1": 0.0, "lg_dc1": 0.0}
     change = (blocks["lg"][:, N1, N1] - blocks["hg"][:, N1, N1]) - (
         network.lna(q, frequency, "lg", "blocks")[:, N1, N1] - network.lna(q, frequency, "hg", "blocks")[:, N1, N1])
-    inside = fit._band(frequency, *MATCH_BAND)
+    inside = fit.band(frequency, *MATCH_BAND)
     omega = 2 * np.pi * frequency[inside]
     p["lg_dg1"] = float(np.mean(change[inside].real))
     p["lg_dc1"] = float(np.dot(omega, change[inside].imag) / np.dot(omega, omega))
@@ -476,9 +481,9 @@ def fit_stage2_input(p, frequency, blocks, errors):
 
 
 def fit_output(p, frequency, blocks, errors, starts):
-    inside = fit._band(frequency, *MATCH_BAND)
+    inside = fit.band(frequency, *MATCH_BAND)
     band = frequency[inside]
-    entries = ((RFOUT, RFOUT), (RFOUT, 7), (7, RFOUT), (7, 7))
+    entries = ((RFOUT, RFOUT), (RFOUT, CUT_VSS2), (CUT_VSS2, RFOUT), (CUT_VSS2, CUT_VSS2))
     data = [blocks["hg"][inside, row, column] for row, column in entries]
 
     def residual(values):
@@ -527,7 +532,7 @@ def fit_couplings(p, frequency, blocks):
 
 def coupling_error(p, frequency, blocks):
     """Largest error over the passband of the admittances that the couplings were fitted to."""
-    inside = fit._band(frequency, *PASSBAND)
+    inside = fit.band(frequency, *PASSBAND)
     worst = 0.0
     for mode, _, _ in MODES:
         data = network.pair_frame_ports(blocks[mode][inside])
@@ -536,6 +541,15 @@ def coupling_error(p, frequency, blocks):
             if target_mode == mode:
                 worst = max(worst, fit.relative_error(model[:, row, column], data[:, row, column]))
     return worst
+
+
+def check_fits(errors):
+    """Stops on the first fit error above its limit."""
+    for name, value in errors.items():
+        limit = TANH_RMS_DB if name.endswith("_db") else INTERSTAGE_FIT_ERROR if name.startswith("interstage") \
+            else FIT_ERROR
+        if not value <= limit:
+            raise ModelError(f"{name} is {value:.3g} against {limit:g}, the fit does not describe the block")
 
 
 def fit_blocks(directory):
@@ -550,7 +564,7 @@ def fit_blocks(directory):
     for name, _, _ in MODES:
         frequency, blocks[name] = block_admittances(os.path.join(directory, f"stages_{name}.raw"))
         # the blocks' frame holds the core's vss2 at the plane, so its strap is taken out
-        blocks[name][:, 7, 7] -= 1 / (p["rstrap2"] + 2j * np.pi * frequency * p["lstrap2"])
+        blocks[name][:, CUT_VSS2, CUT_VSS2] -= 1 / (p["rstrap2"] + 2j * np.pi * frequency * p["lstrap2"])
     p.update(START)
     p["tau_coupling"] = TAU_COUPLING
     for name, *_ in COUPLINGS:
@@ -600,11 +614,7 @@ def fit_blocks(directory):
     gm_tran, imax_tran, errors["stage2_tanh_rms_db"] = fit.fit_tanh(drives, currents)
     p["imax2"] = p["gm2"] * abs(lag(p["tau2"])) * imax_tran / gm_tran
 
-    limits = {"interstage_fit_error": INTERSTAGE_FIT_ERROR}
-    for name, value in errors.items():
-        limit = TANH_RMS_DB if name.endswith("_db") else limits.get(name, FIT_ERROR)
-        if not value <= limit:
-            raise ModelError(f"{name} is {value:.3g} against {limit:g}, the fit does not describe the block")
+    check_fits(errors)
     for name, value in p.items():
         if not math.isfinite(value) or value < 0 and name not in SIGNED:
             raise ModelError(f"fitted {name} = {value:g}")

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import subprocess
@@ -6,8 +7,8 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ENVIRONMENT, ROOT, assert_fails, run_ngspice
-from measure import fit, rawfile
+from conftest import CASES, ENVIRONMENT, ROOT, assert_fails, cut, run_ngspice
+from measure import fit, model, network, rawfile
 from measure.model import tone
 from measure.zero import find_zero
 
@@ -161,3 +162,195 @@ def test_bench_needs_signoff(tmp_path):
     result = subprocess.run([sys.executable, "-m", "measure.model"], cwd=ROOT, capture_output=True, text=True,
                             env={key: value for key, value in ENVIRONMENT.items() if not key.startswith("SIGNOFF_")})
     assert_fails(result)
+
+
+# NETWORK
+
+def test_network_reduces_a_divider():
+    net = network.Network([1e9], ["a", "m"])
+    net.impedance("a", "m", 30.0 + 0j)
+    net.impedance("m", "0", 20.0 + 0j)
+    assert net.ports(["a"])[0, 0, 0] == pytest.approx(1 / 50)
+
+
+def test_network_grounds_named_nodes():
+    net = network.Network([1e9], ["a"], grounded=("b",))
+    net.impedance("a", "b", 10.0 + 0j)
+    net.impedance("a", "0", 40.0 + 0j)
+    assert net.ports(["a"])[0, 0, 0] == pytest.approx(0.125)
+
+
+def test_network_source_pulls_current_out_of_its_node():
+    # as I(out, vss) <+ g V(in) in Verilog-A: the port at out must feed the source
+    net = network.Network([1e9], ["in", "out"])
+    net.source("out", "0", "in", 0.1 + 0j)
+    y = net.ports(["in", "out"])[0]
+    assert y[1, 0] == pytest.approx(0.1)
+    assert y[0, 1] == 0 and y[0, 0] == 0
+
+
+def test_coupled_branches_follow_the_pair_equations():
+    frequency = np.linspace(20e9, 50e9, 31)
+    net = network.Network(frequency, ["n1", "n2", "ret"])
+    common = fit.common_return(frequency, *RETURN)
+    net.coupled(("n1", "ret"), ("n2", "ret"), LOSS + net.s * INDUCTANCE, net.s * COUPLING * INDUCTANCE)
+    net.impedance("ret", "0", common)
+    net.admittance("n1", "n2", net.s * BRIDGE)
+    expected = fit.pair_y21(frequency, INDUCTANCE, COUPLING * INDUCTANCE, LOSS, common, BRIDGE)
+    assert net.ports(["n1", "n2"])[:, 1, 0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_pair_frame_joins_the_far_ends():
+    y = np.zeros((1, 8, 8), dtype=complex)
+    y[0, 2, 2] = 2      # n1
+    y[0, 5, 5] = 1      # p1
+    y[0, 6, 3] = 4      # into p2 from n2
+    y[0, 7, 5] = 8      # into vss2 from p1
+    joined = network.pair_frame_ports(y)[0]
+    assert joined[2, 2] == 3
+    assert joined[3, 3] == 4
+    assert joined[5, 2] == 8
+    assert np.count_nonzero(joined) == 3
+
+
+def quiet_interstage(shunt, strap):
+    """Model parameters with only the lossless pair, Cc, equal shunts to the core's vss and its strap."""
+    parameters = json.loads((CASES / "model_parameters.json").read_text())
+    parameters.update({name: 0.0 for name in parameters if name.endswith(("_g", "_c"))})
+    parameters.update(rcoil=0.0, lcoil=INDUCTANCE, mcoil=COUPLING * INDUCTANCE, cc=BRIDGE, g1=0.0, g2=0.0,
+                      cn1=shunt, cn2=shunt, cp1=0.0, cp2=0.0, lg_dg1=0.0, lg_dc1=0.0, ct=0.0, cs5=0.0,
+                      rm=1e-9, lroute=0.0, ccoil=1.0, rtap=1e12, rstrap=1e-9, lstrap=strap)
+    return parameters
+
+
+def shared_strap_zero(shunt, strap):
+    # Even mode L(1+k) with C plus 2 Ls of strap, odd mode L(1-k) with C + 2 Cc: Z21 = 0 where
+    # both mode impedances agree, a quadratic in w^2.
+    even, odd, bridged = INDUCTANCE * (1 + COUPLING), INDUCTANCE * (1 - COUPLING), shunt + 2 * BRIDGE
+    a, b = even + 2 * strap, 2 * strap * even * shunt
+    roots = np.roots([b * odd * bridged, -(a * odd * bridged + b - odd * even * shunt), a - odd])
+    omega = np.sqrt(roots[np.isreal(roots) & (roots.real > 0)].real)
+    return omega / (2 * np.pi)
+
+
+def test_interstage_zero_of_the_lossless_pair():
+    found = fit.interstage_zero(quiet_interstage(150e-15, 0.0))
+    assert found == pytest.approx(LOSSLESS_ZERO_HZ, rel=1e-3)
+
+
+def test_shared_strap_moves_the_interstage_zero():
+    # Near 20 pH the two roots meet and the zero is gone, so a small strap is used.
+    strap = 5e-12
+    expected = shared_strap_zero(150e-15, strap)
+    expected = expected[np.argmin(abs(expected - LOSSLESS_ZERO_HZ))]
+    assert expected / LOSSLESS_ZERO_HZ - 1 > 0.01
+    assert fit.interstage_zero(quiet_interstage(150e-15, strap)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_model_network_matches_the_compiled_model(tmp_path):
+    osdi = ROOT / "build" / "model" / "lna.osdi"
+    assert osdi.is_file(), "build/model/lna.osdi is missing; make model compiles it"
+    parameters = json.loads((CASES / "model_parameters.json").read_text())
+    for name, _, mode in model.MODES:
+        card = model.model_card(name, {"mode": mode, **parameters})
+        deck = model.write_deck(tmp_path, f"model_{name}.sp", "Model S-parameters", [
+            f".include {CASES / 'model_header.spice'}", card, f"nlna rfin rfout 0 {name}",
+            "vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50"],
+            [f"pre_osdi {osdi}", f"sp {model.SWEEP}", f"write model_{name}.raw {model.s_vectors(2)}"])
+        result = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True, text=True, env=ENVIRONMENT)
+        assert result.returncode == 0, result.stdout[-2000:]
+        frequency, s = model.s_matrix(str(tmp_path / f"model_{name}.raw"), 2)
+        expected = network.s_from_y(network.lna(parameters, frequency, name, "lna"))
+        assert np.max(np.abs(s - expected)) < 1e-6
+
+
+# FITS OF THE BLOCKS
+
+def test_levenberg_finds_a_series_rc():
+    s = 2j * np.pi * np.linspace(20e9, 40e9, 21)
+    data = 12 + 1 / (s * 80e-15)
+    values, rms = fit.levenberg(lambda x: (x[0] + 1 / (s * x[1]) - data) / abs(data).max(),
+                                [30.0, 200e-15], [1e-3, 1e-18], [1e3, 1e-9])
+    assert values == pytest.approx([12, 80e-15], rel=1e-6)
+    assert rms < 1e-9
+
+
+def test_levenberg_leaves_an_idle_element_at_its_bound():
+    s = 2j * np.pi * np.linspace(20e9, 40e9, 21)
+    data = 1 / (s * 80e-15)
+    values, _ = fit.levenberg(lambda x: (x[0] + 1 / (s * x[1]) - data) / abs(data).max(),
+                              [30.0, 200e-15], [1e-3, 1e-18], [1e3, 1e-9])
+    assert values[0] == pytest.approx(1e-3, rel=1e-6)
+    assert values[1] == pytest.approx(80e-15, rel=1e-4)
+
+
+def test_complex_newton_solves_and_gives_up():
+    def residual(x):
+        return np.array([x[0] ** 2 - (1 + 2j), x[0] * x[1] + 0.5j])
+
+    x = fit.complex_newton(residual, [1 + 1j, 0.1], scale=1.0)
+    assert x[0] ** 2 == pytest.approx(1 + 2j, rel=1e-8)
+    assert x[0] * x[1] == pytest.approx(-0.5j, rel=1e-8)
+    with pytest.raises(ValueError, match="settle"):
+        fit.complex_newton(residual, [1 + 1j, 0.1], scale=1.0, iterations=2)
+
+
+def test_series_fit_bounds_a_negative_inductance():
+    frequency = np.linspace(20e9, 36e9, 33)
+    s = 2j * np.pi * frequency
+    impedance = 30 - s * 5e-12 + 1 / (s * 100e-15)
+    with pytest.raises(ValueError):
+        fit.series_rlc(frequency, impedance, 24e9, 32e9)
+    resistance, inductance, capacitance = fit.series_rlc(frequency, impedance, 24e9, 32e9,
+                                                         allow_zero_inductance=True)
+    assert (resistance, inductance) == (pytest.approx(30), 0.0)
+    # the least-squares capacitance with L = 0 lies a few per cent under the true one
+    assert 0.9 < capacitance / 100e-15 < 1.0
+
+
+def test_relative_error_takes_the_worst_sample():
+    data = np.array([1.0, 2.0, 4.0])
+    assert fit.relative_error(data + [0.0, 0.4, 0.0], data) == pytest.approx(0.1)
+    assert fit.relative_error(data + [0.0, 0.0, 0.4], data) == pytest.approx(0.1)
+    assert fit.relative_error(data + [0.8, 0.0, 0.0], data) == pytest.approx(0.2)
+
+
+def test_lag_and_gain_of_a_lagging_stage():
+    value = 0.1 / (1 + 2j * np.pi * 28e9 * 2.5e-12)
+    assert model.lag_and_gain(value, "stage") == pytest.approx((2.5e-12, 0.1))
+    with pytest.raises(model.ModelError, match="lag"):
+        model.lag_and_gain(np.conj(value), "stage")
+
+
+def test_blocking_capacitor_is_taken_out():
+    # 5.7 mohm of the 1 uF in series with 100 ohm, so only a tight tolerance tells
+    s = 2j * np.pi * 28e9
+    y = np.array([[[1 / (100 + 1 / (s * model.BLOCKING))]]])
+    assert model.without_blocking([28e9], y, [0])[0, 0, 0] == pytest.approx(0.01, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, value, passes", [
+    ("interstage_fit_error", 0.04, True), ("interstage_fit_error", 0.06, False),
+    ("input_fit_error", 0.09, True), ("input_fit_error", 0.11, False),
+    ("output_fit_error", 0.11, False), ("stage1_tanh_rms_db", 0.9, True), ("stage1_tanh_rms_db", 1.1, False)])
+def test_fit_limits(name, value, passes):
+    errors = {"input_fit_error": 0.01, name: value, "stage2_tanh_rms_db": 0.1}
+    if passes:
+        model.check_fits(errors)
+    else:
+        with pytest.raises(model.ModelError, match=name):
+            model.check_fits(errors)
+
+
+def test_impulse_response_must_die_away(tmp_path):
+    folder = run_ngspice("pulse_response.sp", tmp_path / "decays")
+    assert model.settles(str(folder / "model_hg_step.raw"))
+    folder = run_ngspice("pulse_response.sp", tmp_path / "grows", replace=[("20n 1n)", "20n 10m)")])
+    assert not model.settles(str(folder / "model_hg_step.raw"))
+
+
+def test_truncated_impulse_response_fails(tmp_path):
+    folder = run_ngspice("pulse_response.sp", tmp_path)
+    cut(folder / "model_hg_step.raw")
+    with pytest.raises(rawfile.RawError):
+        model.settles(str(folder / "model_hg_step.raw"))
