@@ -34,18 +34,20 @@ STEP_WINDOW = (15e-9, 20e-9)    # the model's impulse response must have died aw
 SETTLE_RATIO = 1e-3             # largest output there, relative to the response's peak
 FIT_ERROR = 0.1                 # largest error of a linear fit, relative to the fitted impedance
 TANH_RMS_DB = 1.0               # largest rms error of a tanh fit
-# The interstage is resonant at 28 GHz, so 5 % more n1 capacitance moves S21 there by about
-# 0.3 dB. An in-place interstage worse than this would use up the 0.5 dB aimed at.
+# The interstage is resonant at 28 GHz, where 5 % more n1 capacitance moves S21 by about 0.3 dB.
+# Holding its fit to 5 % keeps that part of the model's error well inside model_agreement's 1 dB.
 INTERSTAGE_FIT_ERROR = 0.05
 SWEEPS = 30                     # rounds of the block fits, each using the others' last values
 SETTLED = 1e-4                  # largest change of the model's admittances at 28 GHz in the last round
 REACH = 1e6                     # a fitted element stays within this factor of its start
+LAG_SLACK_DEG = 1.0             # phase of a stage left over once its lag is fitted
 # Every coupling is rolled off by a pole at 100 GHz. Without it the s X_c terms of the loop
 # through vss2 grew without bound and the fitted model oscillated near 180 GHz in transients.
 TAU_COUPLING = 1 / (2 * np.pi * 100e9)
 
 # Ports of the cut blocks: the pair is taken off n1 and n2, Ct off Q4's base, and the core's
-# vss2 gets a port beside its strap, so its couplings are seen directly.
+# vss2 gets a port beside its strap, so its couplings are seen directly. A port on vcc as well
+# kept ngspice in the operating point for over five minutes, so vcc is left to the model's fits.
 PORTS = ("rfin", "rfout", "n1", "n2", "b4", "p1", "p2", "vss2")
 BLOCKING = 1e-6                 # series capacitor of each cut port
 MOUNT_PORTS = ("vcc", "vss", "vss2")
@@ -378,13 +380,29 @@ def lag(tau, frequency=CENTRE):
 
 
 def lag_and_gain(value, stage):
-    """Transit lag and gain of a transadmittance measured against the model's unlagged one."""
+    """Transit lag and gain of a transadmittance measured against the model's unlagged one.
+
+    A lead is held at no lag, because the other fits may still move it; check_lags judges the end.
+    """
     phase = np.angle(value)
-    if not -np.pi / 2 < phase <= 0:
-        raise ModelError(f"{stage} turns its phase by {np.degrees(phase):+.1f} degrees at 28 GHz, "
-                         f"which a lag cannot describe")
-    tau = float(np.tan(-phase) / (2 * np.pi * CENTRE))
+    if not abs(phase) < np.pi / 2:
+        raise ModelError(f"{stage} turns its phase by {np.degrees(phase):+.1f} degrees at 28 GHz")
+    tau = max(float(np.tan(-phase) / (2 * np.pi * CENTRE)), 0.0)
     return tau, float(abs(value) / abs(lag(tau)))
+
+
+def stage_phases(p, frequency, blocks):
+    """Phase in degrees of each stage's transadmittance in the blocks against the model's, at 28 GHz."""
+    model = network.lna(p, [CENTRE], "hg", "blocks")[0]
+    return {stage: float(np.degrees(np.angle(fit.at(frequency, blocks["hg"][:, row, column], CENTRE)
+                                             / model[row, column])))
+            for stage, row, column in (("stage 1", N1, RFIN), ("stage 2", RFOUT, B4))}
+
+
+def check_lags(p, frequency, blocks):
+    for stage, phase in stage_phases(p, frequency, blocks).items():
+        if abs(phase) > LAG_SLACK_DEG:
+            raise ModelError(f"{stage} leads the model by {phase:+.1f} degrees at 28 GHz, which a lag cannot describe")
 
 
 def series_control(r, l, c, frequency=CENTRE):
@@ -428,9 +446,13 @@ def fit_input(p, frequency, blocks, errors):
 
 def fit_stage1(p, frequency, blocks):
     high = fit.at(frequency, blocks["hg"][:, N1, RFIN], CENTRE) / series_control(p["r1"], p["l1"], p["c1"])
-    low = fit.at(frequency, blocks["lg"][:, N1, RFIN], CENTRE) / series_control(p["lg_r1"], p["lg_l1"], p["lg_c1"])
     p["tau1"], p["gm1"] = lag_and_gain(high, "stage 1")
-    p["lg_share"] = float(abs(low) / abs(high))
+
+    # In low gain the rest of the current reaches n1 as well, through vcc and vcoil, so the share
+    # is the least-squares answer of the model's own transfer, which is linear in it.
+    low = fit.at(frequency, blocks["lg"][:, N1, RFIN], CENTRE)
+    none, whole = (network.lna({**p, "lg_share": share}, [CENTRE], "lg", "blocks")[0, N1, RFIN] for share in (0.0, 1.0))
+    p["lg_share"] = float(np.real(np.conj(whole - none) * (low - none)) / abs(whole - none) ** 2)
 
 
 def fit_interstage(p, frequency, blocks, errors, starts):
@@ -470,12 +492,12 @@ def fit_low_gain_n1(p, frequency, blocks):
 
 
 def fit_stage2_input(p, frequency, blocks, errors):
-    # Q4's bias feed and base, at the lowest frequency of the sweep, hold b4 at DC in the model
-    p["gb4"] = float(blocks["hg"][0, B4, B4].real)
     s = 2j * np.pi * frequency
-    own = p["gb4"] + 1 / (p["r4"] + s * p["l4"] + 1 / (s * p["c4"]))
-    rest = network.lna(p, frequency, "hg", "blocks")[:, B4, B4] - own
-    z4 = 1 / (blocks["hg"][:, B4, B4] - rest)
+    series = 1 / (p["r4"] + s * p["l4"] + 1 / (s * p["c4"]))
+    own = blocks["hg"][:, B4, B4] - (network.lna(p, frequency, "hg", "blocks")[:, B4, B4] - p["gb4"] - series)
+    # Q4's bias feed and base hold b4 at DC in the model, taken at the lowest frequency of the sweep
+    p["gb4"] = float(own[0].real - series[0].real)
+    z4 = 1 / (own - p["gb4"])
     p["r4"], p["l4"], p["c4"] = fit.series_rlc(frequency, z4, *MATCH_BAND, allow_zero_inductance=True)
     errors["stage2_input_fit_error"] = fit.series_lc_error(frequency, z4, *MATCH_BAND, p["r4"], p["l4"], p["c4"])
 
@@ -552,19 +574,8 @@ def check_fits(errors):
             raise ModelError(f"{name} is {value:.3g} against {limit:g}, the fit does not describe the block")
 
 
-def fit_blocks(directory):
-    """Model parameters of both modes from the block simulations, fit errors and notes."""
-    p = {}
-    errors = {}
-    notes = {}
-    omega = 2 * np.pi * CENTRE
-    fit_passives(directory, p)
-
-    blocks = {}
-    for name, _, _ in MODES:
-        frequency, blocks[name] = block_admittances(os.path.join(directory, f"stages_{name}.raw"))
-        # the blocks' frame holds the core's vss2 at the plane, so its strap is taken out
-        blocks[name][:, CUT_VSS2, CUT_VSS2] -= 1 / (p["rstrap2"] + 2j * np.pi * frequency * p["lstrap2"])
+def fit_rounds(p, frequency, blocks, errors):
+    """Every fitted element of the model, from the blocks' admittances and the passives in p."""
     p.update(START)
     p["tau_coupling"] = TAU_COUPLING
     for name, *_ in COUPLINGS:
@@ -585,10 +596,26 @@ def fit_blocks(directory):
         fit_couplings(p, frequency, blocks)
         current = np.concatenate([network.lna(p, [CENTRE], mode, "blocks").ravel() for mode, _, _ in MODES])
         if previous is not None and np.max(np.abs(current - previous)) < SETTLED * np.max(np.abs(current)):
-            break
+            check_lags(p, frequency, blocks)
+            return
         previous = current
-    else:
-        raise ModelError(f"the block fits still moved after {SWEEPS} rounds")
+    raise ModelError(f"the block fits still moved after {SWEEPS} rounds")
+
+
+def fit_blocks(directory):
+    """Model parameters of both modes from the block simulations, fit errors and notes."""
+    p = {}
+    errors = {}
+    notes = {}
+    omega = 2 * np.pi * CENTRE
+    fit_passives(directory, p)
+
+    blocks = {}
+    for name, _, _ in MODES:
+        frequency, blocks[name] = block_admittances(os.path.join(directory, f"stages_{name}.raw"))
+        # the blocks' frame holds the core's vss2 at the plane, so its strap is taken out
+        blocks[name][:, CUT_VSS2, CUT_VSS2] -= 1 / (p["rstrap2"] + 2j * np.pi * frequency * p["lstrap2"])
+    fit_rounds(p, frequency, blocks, errors)
     notes["coupling_passband_error"] = coupling_error(p, frequency, blocks)
 
     # noise

@@ -149,6 +149,8 @@ module lna_model(rfin, rfout, vss);
         I(rfin, vss) <+ reverse1_g * V(sense_n1, vss) + reverse1_c * ddt(V(sense_n1, vss));
 
         // INTERSTAGE
+        // To the core's vss the pair is Z11 = rcoil + s lcoil + Zc and Z12 = s mcoil + Zc, with Zc
+        // the common branch and vcoil's decoupling. The shunts of n1 and n2 share the core's strap.
         I(n1, core_vss) <+ g1 * V(n1, core_vss) + cn1 * ddt(V(n1, core_vss)) + white_noise(fourkt * g1, "n1");
         I(n2, core_vss) <+ g2 * V(n2, core_vss) + cn2 * ddt(V(n2, core_vss)) + white_noise(fourkt * g2, "n2");
         I(n1, vss) <+ cp1 * ddt(V(n1, vss));

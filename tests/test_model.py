@@ -318,8 +318,10 @@ def test_relative_error_takes_the_worst_sample():
 def test_lag_and_gain_of_a_lagging_stage():
     value = 0.1 / (1 + 2j * np.pi * 28e9 * 2.5e-12)
     assert model.lag_and_gain(value, "stage") == pytest.approx((2.5e-12, 0.1))
-    with pytest.raises(model.ModelError, match="lag"):
-        model.lag_and_gain(np.conj(value), "stage")
+    # a lead is held at no lag and its whole size kept as gain
+    assert model.lag_and_gain(np.conj(value), "stage") == pytest.approx((0.0, abs(value)))
+    with pytest.raises(model.ModelError, match="phase"):
+        model.lag_and_gain(-value, "stage")
 
 
 def test_blocking_capacitor_is_taken_out():
@@ -354,3 +356,27 @@ def test_truncated_impulse_response_fails(tmp_path):
     cut(folder / "model_hg_step.raw")
     with pytest.raises(rawfile.RawError):
         model.settles(str(folder / "model_hg_step.raw"))
+
+
+def test_block_fits_recover_a_known_model():
+    # blocks made by the model's own equations from a fit at tt, so every fit has an exact answer
+    known = json.loads((CASES / "model_fitted.json").read_text())
+    frequency = np.linspace(1e9, 70e9, 139)
+    blocks = {name: network.lna(known, frequency, name, "blocks") for name, _, _ in model.MODES}
+    fitted = {name: known[name] for name in ("rcoil", "lcoil", "mcoil", "rout", "lout", "ct", "cout",
+                                              "rfeed", "lfeed", "rstrap2", "lstrap2")}
+    fitted.update(rstrap=0.1, lstrap=20e-12)    # the mounting's estimate, where the fit starts
+    errors = {}
+    model.fit_rounds(fitted, frequency, blocks, errors)
+    model.check_fits(errors)
+    assert errors["interstage_fit_error"] < 1e-3
+    for name in ("r1", "lg_c1", "gm1", "tau1", "lg_share", "cc", "c4", "gm2", "tau2", "lg_dg1"):
+        assert fitted[name] == pytest.approx(known[name], rel=1e-3), name
+    s = 2j * np.pi * 28e9
+    for name, *_ in model.COUPLINGS:
+        assert network.coupling(fitted, name, s) == pytest.approx(network.coupling(known, name, s), rel=1e-3), name
+    for name, _, _ in model.MODES:
+        expected = network.s_from_y(network.lna(known, frequency, name, "lna"))[:, 1, 0]
+        found = network.s_from_y(network.lna(fitted, frequency, name, "lna"))[:, 1, 0]
+        assert fit.at(frequency, found, 28e9) == pytest.approx(fit.at(frequency, expected, 28e9), rel=1e-3)
+    assert fit.interstage_zero(fitted) == pytest.approx(fit.interstage_zero(known), rel=1e-3)
