@@ -134,7 +134,7 @@ def complex_newton(residual, start, scale, iterations=50, tolerance=1e-9):
             moved[column] += step
             jacobian[:, column] = (np.asarray(residual(moved)) - r) / step
         x = x + np.linalg.lstsq(jacobian, -r, rcond=None)[0]
-    raise ValueError(f"couplings did not settle in {iterations} steps")
+    raise ValueError(f"the solution did not settle in {iterations} steps")
 
 
 # TANH TRANSCONDUCTOR

@@ -425,7 +425,8 @@ def fit_passives(directory, p):
     p["cout"] = fit.at(frequency, y[:, 4, 4], CENTRE).imag / omega
 
     # The vss strap is refitted with the interstage, where it also carries the rest of the core's vss.
-    for name, number in (("feed", 5), ("strap", 6), ("strap2", 7)):
+    for name, node in (("feed", "vcc"), ("strap", "vss"), ("strap2", "vss2")):
+        number = 5 + MOUNT_PORTS.index(node)
         z = 1 / fit.at(frequency, y[:, number, number], CENTRE)
         p[f"r{name}"], p[f"l{name}"] = z.real, z.imag / omega
 
@@ -547,7 +548,7 @@ def fit_couplings(p, frequency, blocks):
     try:
         values = fit.complex_newton(residual, start, scale)
     except ValueError as error:
-        raise ModelError(str(error)) from error
+        raise ModelError(f"couplings: {error}") from error
     for (name, *_), value in zip(COUPLINGS, values):
         set_coupling(p, name, value)
 

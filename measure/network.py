@@ -82,12 +82,8 @@ def pair_frame_ports(y):
 # The same equations as model/lna.va in the small signal, so the fits can see the model's own
 # admittances. A coupling named X is X_g + s X_c, rolled off by the pole at 1/tau_coupling.
 
-def complex_value(parameters, name, s):
-    return parameters[f"{name}_g"] + s * parameters[f"{name}_c"]
-
-
 def coupling(parameters, name, s):
-    return complex_value(parameters, name, s) / (1 + s * parameters["tau_coupling"])
+    return (parameters[f"{name}_g"] + s * parameters[f"{name}_c"]) / (1 + s * parameters["tau_coupling"])
 
 
 def lna(parameters, frequency, mode, frame):
