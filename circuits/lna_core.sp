@@ -13,7 +13,7 @@
 * halves the strap inductance that the substrate and the interstage see.
 
 * STAGE 1
-xcin in b1 cap_cmim w=19.7u l=19.7u             ; 500 fF, series tuning with Lb, kept small so b1 charges within the supply ramp
+xcin in b1 cap_cmim w=16.70u l=16.70u           ; 420 fF, series tuning with Lb, kept small so b1 charges within the supply ramp
 xq1a c1 b1 e1 vss npn13G2 Nx=6                  ; 3 mA each, 0.5 mA per emitter, a third of peak-fT density for noise
 xq1b c1 b1 e1 vss npn13G2 Nx=6
 xrb1a line1 bias1 vss rppd w=0.5u l=1.69u       ; 1 kohm, isolates the line from the decoupling node
@@ -61,22 +61,22 @@ xqk bp bk vss vss npn13G2 Nx=1                  ; sinks 10 uA, 0.6 V below the l
 * INTERSTAGE
 xrcoil vcc vcoil vss rppd w=10u l=1.65u         ; 50 ohm, drops the coil tap 0.3 V to keep Q2 under 1.5 V in overdrive
 xccoil vcoil vss cap_cmim w=51.64u l=51.64u     ; 4 pF, RF ground of both coils
-xctr1 n1 vss cap_cmim w=8.4u l=8.4u           ; 140 fF trim, band set with room for extracted wiring
-xctr2 n2 vss cap_cmim w=7.5u l=7.5u           ; 150 fF trim
-xcc n1 n2 cap_cmim w=6.12u l=6.12u                ; 51 fF bridge, zero at 38.6 GHz at tt on the schematic, extraction lowers it by about 0.25 GHz
-xrsh1 n1 vcoil vss rppd w=1u l=7.47u            ; 2 kohm, Rm sets most of the damping, so the shunts are kept quiet
-xrsh2 n2 vcoil vss rppd w=1u l=7.47u            ; 2 kohm
+xctr1 n1 vss cap_cmim w=9.15u l=9.15u           ; 127 fF trim, band set on the extracted core
+xctr2 n2 vss cap_cmim w=8.75u l=8.75u           ; 116 fF trim
+xcc n1 n2 cap_cmim w=6.12u l=6.12u              ; 57 fF bridge, zero near 39 GHz at tt on the extracted core
+xrsh1 n1 vcoil vss rppd w=1u l=11.47u           ; 3 kohm, Rm sets most of the damping, so the shunts are kept quiet
+xrsh2 n2 vcoil vss rppd w=1u l=9.47u            ; 2.5 kohm
 
 * COMMON RETURN OF THE COIL PAIR
 * Rm adds to Z21 and cancels the real residue that the coils' series loss leaves in Y21,
 * so the pair keeps its transmission zero. Rm = 2kr/(1-k)^2 = 3.6 ohm with r = 2.05 ohm
 * for the coils alone. The return route in lna.sp and the vss strap, which every return
 * of the interstage crosses, add to Z21 too and move the best Rm up by about 0.1 ohm per pH.
-xrm1 ret vcoil vss rppd w=20u l=0.93u            ; 30.8 ohm each, 7.7 ohm for the four, deepest zero over the corners with 15 pH of route and the mounting
-xrm2 ret vcoil vss rppd w=20u l=0.93u
-xrm3 ret vcoil vss rppd w=20u l=0.93u
-xrm4 ret vcoil vss rppd w=20u l=0.93u
-xct n2 b4 cap_cmim w=9.0u l=9.0u              ; 96 fF tap, wins back the gain that Rm's damping costs
+xrm1 ret vcoil vss rppd w=20u l=1.23u           ; 19.5 ohm each, 4.9 ohm for the four, deepest zero over the corners with the route and both straps
+xrm2 ret vcoil vss rppd w=20u l=1.23u
+xrm3 ret vcoil vss rppd w=20u l=1.23u
+xrm4 ret vcoil vss rppd w=20u l=1.23u
+xct n2 b4 cap_cmim w=10.80u l=10.80u            ; 177 fF tap, wins back the gain that Rm's damping costs
 
 * STAGE 2
 xq4 c4 b4 e4 vss npn13G2 Nx=10                  ; 5 mA, 0.5 mA per emitter
