@@ -13,7 +13,7 @@
 * halves the strap inductance that the substrate and the interstage see.
 
 * STAGE 1
-xcin in b1 cap_cmim w=16.70u l=16.70u           ; 420 fF, series tuning with Lb, kept small so b1 charges within the supply ramp
+xcin in b1 cap_cmim w=15.0u l=15.0u             ; 340 fF, series tuning with Lb, kept small so b1 charges within the supply ramp
 xq1a c1 b1 e1 vss npn13G2 Nx=6                  ; 3 mA each, 0.5 mA per emitter, a third of peak-fT density for noise
 xq1b c1 b1 e1 vss npn13G2 Nx=6
 xrb1a line1 bias1 vss rppd w=0.5u l=1.69u       ; 1 kohm, isolates the line from the decoupling node
