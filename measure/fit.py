@@ -45,6 +45,14 @@ def series_rlc(frequency, impedance, low, high, allow_zero_inductance=False):
     return float(np.mean(z.real)), float(inductance), float(1 / elastance)
 
 
+def series_rc(frequency, impedance, target):
+    """R and C of Z = R + 1/(jwC) at one frequency. Fails unless the reactance there is capacitive."""
+    z = at(frequency, impedance, target)
+    if not z.imag < 0:
+        raise ValueError(f"the reactance at {target:g} Hz is {z.imag:g} ohm, not capacitive")
+    return float(z.real), float(-1 / (2 * np.pi * target * z.imag))
+
+
 def series_lc_error(frequency, impedance, low, high, resistance, inductance, capacitance):
     """Largest error of a series R, L, C fit over [low, high], relative to |Z|."""
     inside = band(frequency, low, high)

@@ -25,7 +25,9 @@ STAGE2_DRIVES = (2e-3, 30e-3, 50e-3, 70e-3, 100e-3)
 TRAN = "tran 1p 5n 0 1p"
 TRAN_PERIODS = 28               # the last nanosecond
 TONES = (28.00e9, 28.01e9)
-TWO_TONE_LEVELS = {"hg": (-40, -34), "lg": (-30, -24)}
+# From -40 to -34 dBm the high-gain products rose 5.3 and 16.3 dB at fast_cold, where the gain is
+# 26.8 dB, so the high-gain pair sits 6 dB lower, inside the 1:3 range.
+TWO_TONE_LEVELS = {"hg": (-46, -40), "lg": (-30, -24)}
 TWO_TONE_TRAN = "tran 1p 110n 0 1p"
 TWO_TONE_WINDOW = (10e-9, 110e-9)
 IM3_SLOPE_SLACK_DB = 1.5
@@ -38,7 +40,7 @@ TANH_RMS_DB = 1.0               # largest rms error of a tanh fit
 # Holding its fit to 5 % keeps that part of the model's error well inside model_agreement's 1 dB.
 INTERSTAGE_FIT_ERROR = 0.05
 SWEEPS = 30                     # rounds of the block fits, each using the others' last values
-SETTLED = 1e-4                  # largest change of the model's admittances at 28 GHz in the last round
+SETTLED = 1e-5                  # largest change of the model's admittances at 28 GHz in the last round
 REACH = 1e6                     # a fitted element stays within this factor of its start
 LAG_SLACK_DEG = 1.0             # phase of a stage left over once its lag is fitted
 # Every coupling is rolled off by a pole at 100 GHz. Without it the s X_c terms of the loop
@@ -120,6 +122,7 @@ class Decks:
             handle.write(core_text)
         self.cut_lines = cut_wrapper(self.wrapper_lines)
         self.output_cap_line = find_instance(core_body, "cap_cmim", ("c5", "out"))
+        self.tie_line = find_instance(core_body, "cap_cmim", ("vss", "vss2"))
 
     def path(self, *parts):
         return os.path.join(self.root, *parts)
@@ -185,13 +188,15 @@ def passives_deck(decks):
         renamed(output_coil, "xlout", ["q3", "0"]),
         renamed(decks.tap_line, "xct", ["q4", "0"]),
         renamed(decks.output_cap_line, "xcout", ["q5", "0"]),
+        renamed(decks.tie_line, "xcgg", ["q6", "0"]),
         ".param mount=1", f".include {decks.path('benches', 'mounting.sp')}", "vfeed supply 0 0",
     ]
-    nodes = [f"q{number}" for number in range(1, 6)] + list(MOUNT_PORTS)
+    nodes = [f"q{number}" for number in range(1, 7)] + list(MOUNT_PORTS)
     for number, node in enumerate(nodes, start=1):
         lines.append(f"vp{number} {node} 0 dc 0 ac {1 if number == 1 else 0} portnum {number} z0 {Z0:g}")
     control = [f"sp {SWEEP}", f"write passives.raw {s_vectors(len(nodes))}"]
-    return decks.write("passives.sp", "Model blocks: the coil pair, the output coil, Ct, Cout and the mounting alone",
+    return decks.write("passives.sp",
+                       "Model blocks: the coil pair, the output coil, Ct, Cout, Cgg and the mounting alone",
                        lines, control)
 
 
@@ -340,17 +345,23 @@ CUT = (2, 3, 5, 6)              # n1, n2 and the pair's far ends p1, p2 among th
 CUT_VSS2 = 7                    # the core's vss2 among the cut blocks' ports
 
 # Start values of the fitted elements, near the design
-START = {"g1": 1e-3, "cn1": 110e-15, "g2": 1e-3, "cn2": 90e-15, "cp1": 20e-15, "cp2": 10e-15, "cc": 50e-15,
-         "rm": 4.0, "lroute": 15e-12, "ccoil": 3e-12, "rtap": 50.0, "lg_dg1": 0.0, "lg_dc1": 0.0,
+START = {"r1": 40.0, "l1": 0.35e-9, "c1": 100e-15, "lg_r1": 40.0, "lg_l1": 0.35e-9, "lg_c1": 100e-15,
+         "gm1": 0.1, "tau1": 0.0, "lg_tau1": 0.0, "lg_share": 0.2, "bounce_s2": 1.4e-23,
+         "g1": 1e-3, "cn1": 110e-15, "g2": 1e-3, "cn2": 90e-15, "cp1": 20e-15, "cp2": 10e-15, "cc": 50e-15,
+         "rm": 4.0, "lroute": 15e-12, "ccoil": 3e-12, "rtap": 50.0, "rbias": 20.0, "cbias": 0.3e-12,
+         "lg_dg1": 0.0, "lg_dc1": 0.0,
          "g5": 5e-3, "cn5": 20e-15, "cs5": 20e-15, "cvout": 2e-12, "rvout": 30.0, "rsupply": 0.5, "csupply": 4e-12,
          "r4": 30.0, "l4": 5e-12, "c4": 100e-15, "gb4": 0.5e-3, "gm2": 0.1, "tau2": 0.0}
-INTERSTAGE = ("g1", "cn1", "g2", "cn2", "cp1", "cp2", "cc", "rm", "lroute", "ccoil", "rtap", "rstrap", "lstrap")
+INTERSTAGE = ("g1", "cn1", "g2", "cn2", "cp1", "cp2", "cc", "rm", "lroute", "ccoil", "rtap", "rbias", "cbias",
+              "bounce_s2")
+# joined entries of the interstage fit and their weights: row (into), column (from), weight
+INTERSTAGE_ENTRIES = ((N1, N1, 1.0), (N2, N2, 1.0), (N2, N1, 2.0), (N1, VSS2, 0.3), (VSS2, N1, 1.0), (VSS2, N2, 1.0))
 OUTPUT = ("g5", "cn5", "cs5", "cvout", "rvout", "rsupply", "csupply")
 
 # Couplings through the core's grounds and supply and the stages' reverse paths, each fitted at
 # 28 GHz to the joined blocks' admittance that it sets: name, mode, row (into), column (from)
-COUPLINGS = (("input", "hg", RFIN, VSS2), ("reverse1", "hg", RFIN, N1), ("cascode", "hg", N1, VSS2),
-             ("steer", "lg", N1, VSS2), ("base1", "hg", VSS2, RFIN), ("lg_base1", "lg", VSS2, RFIN),
+COUPLINGS = (("input", "hg", RFIN, VSS2), ("reverse1", "hg", RFIN, N1), ("bounce", "hg", N1, VSS2),
+             ("cascode", "lg", N1, VSS2), ("base1", "hg", VSS2, RFIN), ("lg_base1", "lg", VSS2, RFIN),
              ("q4", "hg", B4, VSS2), ("base2", "hg", VSS2, B4), ("substrate2", "hg", N1, B4),
              ("reverse2", "hg", B4, RFOUT), ("feedback1", "hg", N1, RFOUT), ("feedback2", "hg", N2, RFOUT))
 SIGNED = {"mcoil", "lg_dg1", "lg_dc1"} | {f"{name}_{part}" for name, *_ in COUPLINGS for part in "gc"}
@@ -393,10 +404,12 @@ def lag_and_gain(value, stage):
 
 def stage_phases(p, frequency, blocks):
     """Phase in degrees of each stage's transadmittance in the blocks against the model's, at 28 GHz."""
-    model = network.lna(p, [CENTRE], "hg", "blocks")[0]
-    return {stage: float(np.degrees(np.angle(fit.at(frequency, blocks["hg"][:, row, column], CENTRE)
-                                             / model[row, column])))
-            for stage, row, column in (("stage 1", N1, RFIN), ("stage 2", RFOUT, B4))}
+    model = {mode: network.pair_frame_ports(network.lna(p, [CENTRE], mode, "blocks"))[0] for mode, _, _ in MODES}
+    joined = {mode: network.pair_frame_ports(blocks[mode]) for mode, _, _ in MODES}
+    return {stage: float(np.degrees(np.angle(fit.at(frequency, joined[mode][:, row, column], CENTRE)
+                                             / model[mode][row, column])))
+            for stage, mode, row, column in (("stage 1", "hg", N1, RFIN), ("stage 1 in low gain", "lg", N1, RFIN),
+                                             ("stage 2", "hg", RFOUT, B4))}
 
 
 def check_lags(p, frequency, blocks):
@@ -412,7 +425,7 @@ def series_control(r, l, c, frequency=CENTRE):
 
 
 def fit_passives(directory, p):
-    frequency, s = s_matrix(os.path.join(directory, "passives.raw"), 5 + len(MOUNT_PORTS))
+    frequency, s = s_matrix(os.path.join(directory, "passives.raw"), 6 + len(MOUNT_PORTS))
     y = fit.y_from_s(s)
     omega = 2 * np.pi * CENTRE
     pair_z = np.linalg.inv(y[:, :2, :2])
@@ -423,10 +436,11 @@ def fit_passives(directory, p):
     p["rout"], p["lout"] = coil.real, coil.imag / omega
     p["ct"] = fit.at(frequency, y[:, 3, 3], CENTRE).imag / omega
     p["cout"] = fit.at(frequency, y[:, 4, 4], CENTRE).imag / omega
+    p["rgg"], p["cgg"] = fit.series_rc(frequency, 1 / y[:, 5, 5], CENTRE)
 
-    # The vss strap is refitted with the interstage, where it also carries the rest of the core's vss.
+    # mounting
     for name, node in (("feed", "vcc"), ("strap", "vss"), ("strap2", "vss2")):
-        number = 5 + MOUNT_PORTS.index(node)
+        number = 6 + MOUNT_PORTS.index(node)
         z = 1 / fit.at(frequency, y[:, number, number], CENTRE)
         p[f"r{name}"], p[f"l{name}"] = z.real, z.imag / omega
 
@@ -437,48 +451,67 @@ def bounds(starts, names):
 
 
 def fit_input(p, frequency, blocks, errors):
+    s = 2j * np.pi * frequency
     for name, _, _ in MODES:
         prefix = "lg_" if name == "lg" else ""
-        z = 1 / blocks[name][:, RFIN, RFIN]
+        # the model's own rfin admittance besides the series branch, through the couplings, is taken out
+        series = 1 / (p[f"{prefix}r1"] + s * p[f"{prefix}l1"] + 1 / (s * p[f"{prefix}c1"]))
+        z = 1 / (blocks[name][:, RFIN, RFIN] - (network.lna(p, frequency, name, "blocks")[:, RFIN, RFIN] - series))
         r, l, c = fit.series_rlc(frequency, z, *MATCH_BAND)
         p[f"{prefix}r1"], p[f"{prefix}l1"], p[f"{prefix}c1"] = r, l, c
         errors[f"{prefix}input_fit_error"] = fit.series_lc_error(frequency, z, *MATCH_BAND, r, l, c)
 
 
 def fit_stage1(p, frequency, blocks):
-    high = fit.at(frequency, blocks["hg"][:, N1, RFIN], CENTRE) / series_control(p["r1"], p["l1"], p["c1"])
-    p["tau1"], p["gm1"] = lag_and_gain(high, "stage 1")
+    """Stage 1's gain, lag and low-gain share against n1's current with the coil pair joined."""
+    def transfer(q, mode):
+        return network.pair_frame_ports(network.lna(q, [CENTRE], mode, "blocks"))[0, N1, RFIN]
 
-    # In low gain the rest of the current reaches n1 as well, through vcc and vcoil, so the share
-    # is the least-squares answer of the model's own transfer, which is linear in it.
-    low = fit.at(frequency, blocks["lg"][:, N1, RFIN], CENTRE)
-    none, whole = (network.lna({**p, "lg_share": share}, [CENTRE], "lg", "blocks")[0, N1, RFIN] for share in (0.0, 1.0))
-    p["lg_share"] = float(np.real(np.conj(whole - none) * (low - none)) / abs(whole - none) ** 2)
+    def measured(mode):
+        return fit.at(frequency, network.pair_frame_ports(blocks[mode])[:, N1, RFIN], CENTRE)
+
+    # The model's own transfer holds the loop through the core's vss as well, so the stage
+    # current is scaled by the ratio of the blocks' transfer to the model's.
+    p["tau1"], p["gm1"] = lag_and_gain(p["gm1"] * lag(p["tau1"]) * measured("hg") / transfer(p, "hg"), "stage 1")
+
+    # In low gain the rest of the current reaches n1 as well, through vcc and vcoil. The share
+    # takes a step along the model's transfer from no share to the whole, and the phase of the
+    # step is taken as a lag of its own. Both stop moving once the model's transfer is the blocks'.
+    none, whole = (transfer({**p, "lg_share": share}, "lg") for share in (0.0, 1.0))
+    share = p["lg_share"] + (measured("lg") - transfer(p, "lg")) / (whole - none)
+    p["lg_tau1"], p["lg_share"] = lag_and_gain(share * lag(p["lg_tau1"]), "stage 1 in low gain")
 
 
 def fit_interstage(p, frequency, blocks, errors, starts):
     inside = fit.band(frequency, *NODE_BAND)
     band = frequency[inside]
     cut = blocks["hg"][inside][:, CUT][:, :, CUT]
-    joined = network.pair_frame_ports(blocks["hg"][inside])[:, N1:N2 + 1, N1:N2 + 1]
-    upper = np.triu_indices(len(CUT))
+    joined = network.pair_frame_ports(blocks["hg"][inside])
+    # currents into n2, p1 and p2 alone, because n1's row also carries stage 1's bounce
+    lower = np.tril_indices(len(CUT))
+    # The bounce keeps the value at 28 GHz that fit_couplings gave it, and only its curvature
+    # is fitted here, against n1's current per volt on vss2 over the band.
+    held = network.coupling(p, "bounce", 2j * np.pi * CENTRE)
 
     def model(values):
-        y = network.lna({**p, **dict(zip(INTERSTAGE, values))}, band, "hg", "blocks")
-        return y[:, CUT][:, :, CUT], network.pair_frame_ports(y)[:, N1:N2 + 1, N1:N2 + 1]
+        q = {**p, **dict(zip(INTERSTAGE, values))}
+        set_coupling(q, "bounce", held)
+        y = network.lna(q, band, "hg", "blocks")
+        return y[:, CUT][:, :, CUT], network.pair_frame_ports(y)
 
     def residual(values):
         model_cut, model_joined = model(values)
-        e_joined = (model_joined - joined) / np.abs(joined).max(axis=0)
         e_cut = (model_cut - cut) / np.abs(cut).max(axis=0)
-        return np.concatenate((e_joined[:, 0, 0], e_joined[:, 1, 1], 2 * e_joined[:, 1, 0],
-                               0.3 * e_cut[:, upper[0], upper[1]].ravel()))
+        return np.concatenate([weight * (model_joined[:, row, column] - joined[:, row, column])
+                               / np.abs(joined[:, row, column]).max() for row, column, weight in INTERSTAGE_ENTRIES]
+                              + [0.3 * e_cut[:, lower[0], lower[1]].ravel()])
 
     values, _ = fit.levenberg(residual, [p[name] for name in INTERSTAGE], *bounds(starts, INTERSTAGE))
     p.update(zip(INTERSTAGE, map(float, values)))
+    set_coupling(p, "bounce", held)
     _, model_joined = model(values)
     errors["interstage_fit_error"] = max(fit.relative_error(model_joined[:, row, column], joined[:, row, column])
-                                         for row, column in ((0, 0), (1, 1), (1, 0)))
+                                         for row, column in ((N1, N1), (N2, N2), (N2, N1)))
 
 
 def fit_low_gain_n1(p, frequency, blocks):
@@ -528,7 +561,7 @@ def fit_stage2(p, frequency, blocks):
 def set_coupling(p, name, value):
     """Sets coupling name to value at 28 GHz, through its roll-off."""
     s = 2j * np.pi * CENTRE
-    unrolled = value * (1 + s * p["tau_coupling"])
+    unrolled = value * (1 + s * p["tau_coupling"]) - s * s * p.get(f"{name}_s2", 0.0)
     p[f"{name}_g"] = float(unrolled.real)
     p[f"{name}_c"] = float(unrolled.imag / (2 * np.pi * CENTRE))
 
@@ -580,7 +613,7 @@ def fit_rounds(p, frequency, blocks, errors):
     p.update(START)
     p["tau_coupling"] = TAU_COUPLING
     for name, *_ in COUPLINGS:
-        p[f"{name}_g"] = p[f"{name}_c"] = 0.0
+        set_coupling(p, name, 0.0)
     starts = {name: p[name] for name in INTERSTAGE + OUTPUT}
 
     # Each fit sees every other part of the model at its last value, so the rounds repeat until

@@ -80,10 +80,12 @@ def pair_frame_ports(y):
 
 # LNA MODEL
 # The same equations as model/lna.va in the small signal, so the fits can see the model's own
-# admittances. A coupling named X is X_g + s X_c, rolled off by the pole at 1/tau_coupling.
+# admittances. A coupling named X is X_g + s X_c (+ s^2 X_s2 for the bounce), rolled off by the
+# pole at 1/tau_coupling.
 
 def coupling(parameters, name, s):
-    return (parameters[f"{name}_g"] + s * parameters[f"{name}_c"]) / (1 + s * parameters["tau_coupling"])
+    curvature = s * s * parameters[f"{name}_s2"] if f"{name}_s2" in parameters else 0
+    return (parameters[f"{name}_g"] + s * parameters[f"{name}_c"] + curvature) / (1 + s * parameters["tau_coupling"])
 
 
 def lna(parameters, frequency, mode, frame):
@@ -97,8 +99,8 @@ def lna(parameters, frequency, mode, frame):
     blocks = frame == "blocks"
     grounded = {"interstage": ("rfin", "rfout", "b4")}.get(frame, ())
     ports = {"blocks": BLOCK_PORTS, "interstage": INTERSTAGE_PORTS, "lna": ("rfin", "rfout")}[frame]
-    inner = ["rfin", "rfout", "n1", "n2", "b4", "core_vss2", "pi1", "ret", "vcoil", "core_vss", "core_vcc", "decap",
-             "pi4", "c5", "vout"] + (["p1", "p2"] if blocks else [])
+    inner = ["rfin", "rfout", "n1", "n2", "b4", "core_vss2", "pi1", "bounce", "ret", "vcoil", "core_vss", "core_vcc",
+             "decap", "pi4", "c5", "vout"] + (["p1", "p2"] if blocks else [])
     net = Network(frequency, list(ports) + [node for node in inner if node not in ports and node not in grounded],
                   grounded)
     s = net.s
@@ -107,14 +109,19 @@ def lna(parameters, frequency, mode, frame):
     prefix = "lg_" if low else ""
 
     # stage 1
-    net.impedance("rfin", "pi1", p[f"{prefix}r1"] + s * p[f"{prefix}l1"])
-    net.admittance("pi1", "0", s * p[f"{prefix}c1"])
-    current1 = p["gm1"] / (1 + s * p["tau1"])            # stage current per volt on c1
-    net.source("n1", "0", "pi1", share * current1)
-    net.source("core_vcc", "0", "pi1", (1 - share) * current1)
-    net.source("core_vss2", "0", "pi1", current1 * coupling(p, f"{prefix}base1", s))
-    net.source("n1", "0", "core_vss2", coupling(p, "cascode", s) + share * coupling(p, "steer", s))
-    net.source("rfin", "0", "core_vss2", coupling(p, "input", s))
+    r1, l1, c1 = (p[f"{prefix}{name}"] for name in ("r1", "l1", "c1"))
+    net.impedance("rfin", "pi1", r1 + s * l1)
+    net.admittance("pi1", "0", s * c1)
+    # V(bounce) is the core's vss seen through a copy of the input loop
+    net.admittance("bounce", "0", 1 + 0 * s)
+    net.source("bounce", "0", "core_vss", -coupling(p, "bounce", s) / (1 + s * c1 * r1 + s * s * l1 * c1))
+    current1 = p["gm1"] / (1 + s * p[f"{prefix}tau1"])   # stage current per volt on c1
+    for control in ("pi1", "bounce"):
+        net.source("n1", "0", control, share * current1)
+        net.source("core_vcc", "0", control, (1 - share) * current1)
+        net.source("core_vss", "0", control, current1 * coupling(p, f"{prefix}base1", s))
+    net.source("n1", "0", "core_vss", coupling(p, "cascode", s))
+    net.source("rfin", "0", "core_vss", coupling(p, "input", s))
     net.source("rfin", "0", "n1", coupling(p, "reverse1", s))
 
     # interstage
@@ -129,6 +136,8 @@ def lna(parameters, frequency, mode, frame):
     net.admittance("vcoil", "core_vss", s * p["ccoil"])
     net.admittance("vcoil", "core_vcc", 1 / p["rtap"] + 0 * s)
     net.impedance("core_vss", "0", p["rstrap"] + s * p["lstrap"])
+    net.impedance("core_vss", "core_vss2", p["rgg"] + 1 / (s * p["cgg"]))       # Cgg
+    net.impedance("core_vss", "core_vcc", p["rbias"] + 1 / (s * p["cbias"]))    # the rest of the core
     if not blocks:
         net.admittance("n2", "b4", s * p["ct"])
 

@@ -6,9 +6,9 @@
 module lna_model(rfin, rfout, vss);
     inout rfin, rfout, vss;
     electrical rfin, rfout, vss;
-    electrical a1, pi1, d1, n1, n2, ret, vcoil, core_vss, core_vss2, core_vcc, decap;
+    electrical a1, pi1, d1, bounce_emf, bounce, n1, n2, ret, vcoil, core_vss, core_vss2, core_vcc, decap, tie, bias;
     electrical b4, a4, pi4, d4, c5, vout;
-    electrical sense_vss2, sense_n1, sense_c5, sense_q4, sense1, sense2;
+    electrical sense_vss, sense_rate, sense_n1, sense_c5, sense_q4, sense1, sense2;
 
     // MODE
     parameter real mode = 0 from [0:1];             // 0 high gain, 1 low gain
@@ -16,7 +16,7 @@ module lna_model(rfin, rfout, vss);
 
     // MOUNTING
     // vss is the bench's plane. The core's own grounds and supply reach it through these.
-    parameter real rstrap = 0.1 from [0:inf);       // core vss strap, as the interstage sees it
+    parameter real rstrap = 0.1 from [0:inf);       // core vss strap
     parameter real lstrap = 20p from [0:inf);
     parameter real rstrap2 = 0.1 from [0:inf);      // core vss2 strap
     parameter real lstrap2 = 20p from [0:inf);
@@ -24,6 +24,10 @@ module lna_model(rfin, rfout, vss);
     parameter real lfeed = 20p from [0:inf);
     parameter real rsupply = 0.1 from [0:inf);      // supply decoupling from vcc to vss2
     parameter real csupply = 4p from (0:inf);
+    parameter real rgg = 0.05 from [0:inf);         // Cgg, the tie from the core's vss to its vss2
+    parameter real cgg = 4p from (0:inf);
+    parameter real rbias = 20 from [0:inf);         // the rest of the core from its vss to vcc
+    parameter real cbias = 0.3p from (0:inf);
 
     // COUPLINGS
     // Each coupling X is X_g + s X_c at 28 GHz, and acts through a copy of its control that rolls
@@ -40,15 +44,19 @@ module lna_model(rfin, rfout, vss);
     parameter real lg_c1 = 100f from (0:inf);
     parameter real gm1 = 0.1 from (0:inf);          // stage current per volt on c1
     parameter real tau1 = 0 from [0:inf);           // transit lag of the stage current
+    parameter real lg_tau1 = 0 from [0:inf);        // the same in low gain, with the phase of the share
     parameter real imax1 = 10m from (0:inf);        // compression: largest current of the tanh
     parameter real vn1 = 0 from [0:inf);            // input noise voltage, V^2/Hz
 
     // Couplings of stage 1
-    parameter real base1_g = 0, base1_c = 0;        // cascode base current into vss2 per ampere of stage current
+    // The bounce of the core's vss reaches stage 1's control: in the blocks, n1's current per volt
+    // on vss2 follows the mode's share. It drives a copy of the input loop with an EMF of
+    // bounce_g + s bounce_c + s^2 bounce_s2 per volt on the core's vss.
+    parameter real bounce_g = 0, bounce_c = 0, bounce_s2 = 0;
+    parameter real base1_g = 0, base1_c = 0;        // cascode base current into the core's vss per ampere of stage 1
     parameter real lg_base1_g = 0, lg_base1_c = 0;  // the same in low gain
-    parameter real cascode_g = 0, cascode_c = 0;    // current into n1 per volt on vss2, through the cascode bases
-    parameter real steer_g = 0, steer_c = 0;        // its part that follows the mode's share
-    parameter real input_g = 0, input_c = 0;        // current into rfin per volt on vss2
+    parameter real cascode_g = 0, cascode_c = 0;    // current into n1 per volt on the core's vss, besides the bounce
+    parameter real input_g = 0, input_c = 0;        // current into rfin per volt on the core's vss
     parameter real reverse1_g = 0, reverse1_c = 0;  // current into rfin per volt at n1
 
     // INTERSTAGE
@@ -98,10 +106,11 @@ module lna_model(rfin, rfout, vss);
     parameter real rvout = 30 from (0:inf);         // vout feed from vcc
     parameter real cout = 70f from (0:inf);         // series arm to rfout
 
-    real share, low, fourkt, stage1, stage2, base_share, base_time;
+    real share, low, fourkt, stage1, stage2, base_share, base_time, loop_r, loop_l, loop_c, lag1;
 
     branch (rfin, a1) source;
     branch (a1, pi1) inputcoil;
+    branch (bounce_emf, bounce) bounceloop;
     branch (n1, ret) coil1;
     branch (n2, ret) coil2;
     branch (ret, vcoil) common;
@@ -109,6 +118,8 @@ module lna_model(rfin, rfout, vss);
     branch (core_vss2, vss) strap2;
     branch (core_vcc, vss) feed;
     branch (core_vcc, decap) decoupling;
+    branch (core_vss, tie) tieloss;
+    branch (core_vss, bias) biasloss;
     branch (b4, a4) base;
     branch (a4, pi4) basecoil;
     branch (c5, vout) outcoil;
@@ -124,33 +135,41 @@ module lna_model(rfin, rfout, vss);
         V(feed) <+ rfeed * I(feed) + lfeed * ddt(I(feed));
         V(decoupling) <+ rsupply * I(decoupling);
         I(decap, core_vss2) <+ csupply * ddt(V(decap, core_vss2));
+        V(tieloss) <+ rgg * I(tieloss);
+        I(tie, core_vss2) <+ cgg * ddt(V(tie, core_vss2));
+        V(biasloss) <+ rbias * I(biasloss);
+        I(bias, core_vcc) <+ cbias * ddt(V(bias, core_vcc));
 
         // STAGE 1
-        // The stage current lags the voltage on c1 through d1, and splits between n1 and vcc.
-        if (mode > 0.5) begin
-            V(source) <+ lg_r1 * I(source) + white_noise(vn1, "stage1");
-            V(inputcoil) <+ lg_l1 * ddt(I(inputcoil));
-            I(pi1, vss) <+ lg_c1 * ddt(V(pi1, vss));
-        end else begin
-            V(source) <+ r1 * I(source) + white_noise(vn1, "stage1");
-            V(inputcoil) <+ l1 * ddt(I(inputcoil));
-            I(pi1, vss) <+ c1 * ddt(V(pi1, vss));
-        end
-        I(d1, vss) <+ V(d1, vss) - V(pi1, vss) + tau1 * ddt(V(d1, vss));
+        // The stage current lags the voltage on c1 and the bounce through d1, and splits
+        // between n1 and vcc. The bounce is the voltage on the C of a copy of the input loop
+        // that the core's vss drives, so it reaches the stage as the input does.
+        loop_r = (mode > 0.5) ? lg_r1 : r1;
+        loop_l = (mode > 0.5) ? lg_l1 : l1;
+        loop_c = (mode > 0.5) ? lg_c1 : c1;
+        lag1 = (mode > 0.5) ? lg_tau1 : tau1;
+        V(source) <+ loop_r * I(source) + white_noise(vn1, "stage1");
+        V(inputcoil) <+ loop_l * ddt(I(inputcoil));
+        I(pi1, vss) <+ loop_c * ddt(V(pi1, vss));
+        V(bounce_emf, vss) <+ bounce_g * V(sense_vss, vss) + bounce_c * V(sense_rate, vss)
+                            + bounce_s2 * ddt(V(sense_rate, vss));
+        V(bounceloop) <+ loop_r * I(bounceloop) + loop_l * ddt(I(bounceloop));
+        I(bounce, vss) <+ loop_c * ddt(V(bounce, vss));
+        I(d1, vss) <+ V(d1, vss) - V(pi1, vss) - V(bounce, vss) + lag1 * ddt(V(d1, vss));
         stage1 = imax1 * tanh(gm1 * V(d1, vss) / imax1);
         I(n1, vss) <+ share * stage1;
         I(core_vcc, vss) <+ (1 - share) * stage1;
         base_share = (mode > 0.5) ? lg_base1_g : base1_g;
         base_time = (mode > 0.5) ? lg_base1_c : base1_c;
-        I(core_vss2, vss) <+ base_share * V(sense1, vss) + base_time * ddt(V(sense1, vss));
-        I(n1, vss) <+ (cascode_g + share * steer_g) * V(sense_vss2, vss)
-                    + (cascode_c + share * steer_c) * ddt(V(sense_vss2, vss));
-        I(rfin, vss) <+ input_g * V(sense_vss2, vss) + input_c * ddt(V(sense_vss2, vss));
+        I(core_vss, vss) <+ base_share * V(sense1, vss) + base_time * ddt(V(sense1, vss));
+        I(n1, vss) <+ cascode_g * V(sense_vss, vss) + cascode_c * V(sense_rate, vss);
+        I(rfin, vss) <+ input_g * V(sense_vss, vss) + input_c * V(sense_rate, vss);
         I(rfin, vss) <+ reverse1_g * V(sense_n1, vss) + reverse1_c * ddt(V(sense_n1, vss));
 
         // INTERSTAGE
         // To the core's vss the pair is Z11 = rcoil + s lcoil + Zc and Z12 = s mcoil + Zc, with Zc
-        // the common branch and vcoil's decoupling. The shunts of n1 and n2 share the core's strap.
+        // the common branch and vcoil's decoupling. The shunts of n1 and n2 return on the core's vss,
+        // which reaches the plane through its own strap and, through Cgg, through vss2's.
         I(n1, core_vss) <+ g1 * V(n1, core_vss) + cn1 * ddt(V(n1, core_vss)) + white_noise(fourkt * g1, "n1");
         I(n2, core_vss) <+ g2 * V(n2, core_vss) + cn2 * ddt(V(n2, core_vss)) + white_noise(fourkt * g2, "n2");
         I(n1, vss) <+ cp1 * ddt(V(n1, vss));
@@ -190,7 +209,8 @@ module lna_model(rfin, rfout, vss);
 
         // COUPLING CONTROLS
         // Each sense node holds its control rolled off, a stage current as a voltage of one volt per ampere.
-        I(sense_vss2, vss) <+ V(sense_vss2, vss) - V(core_vss2, vss) + tau_coupling * ddt(V(sense_vss2, vss));
+        I(sense_vss, vss) <+ V(sense_vss, vss) - V(core_vss, vss) + tau_coupling * ddt(V(sense_vss, vss));
+        I(sense_rate, vss) <+ V(sense_rate, vss) - ddt(V(sense_vss, vss));
         I(sense_n1, vss) <+ V(sense_n1, vss) - V(n1, vss) + tau_coupling * ddt(V(sense_n1, vss));
         I(sense_c5, vss) <+ V(sense_c5, vss) - V(c5, vss) + tau_coupling * ddt(V(sense_c5, vss));
         I(sense_q4, vss) <+ V(sense_q4, vss) - V(b4, core_vss2) + tau_coupling * ddt(V(sense_q4, vss));

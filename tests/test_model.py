@@ -130,6 +130,19 @@ def test_series_fit_refuses_a_shunt_capacitor():
         fit.series_rlc(frequency, 1 / (2j * np.pi * frequency * 100e-15) * 0 + 10 + 5j, 24e9, 32e9)
 
 
+@pytest.mark.parametrize("capacitance", [4.04e-12, 8.08e-12])
+def test_series_rc_of_the_tie(capacitance):
+    frequency = np.linspace(20e9, 36e9, 33)
+    impedance = 0.055 + 1 / (2j * np.pi * frequency * capacitance)
+    assert fit.series_rc(frequency, impedance, 28e9) == pytest.approx((0.055, capacitance), rel=1e-3)
+
+
+def test_series_rc_refuses_an_inductive_branch():
+    frequency = np.linspace(20e9, 36e9, 33)
+    with pytest.raises(ValueError, match="capacitive"):
+        fit.series_rc(frequency, 0.1 + 2j * np.pi * frequency * 20e-12, 28e9)
+
+
 def test_admittance_of_a_series_resistor():
     # a 25 ohm series resistor between two 50 ohm ports
     s = np.array([[[0.2, 0.8], [0.8, 0.2]]], dtype=complex)
@@ -216,10 +229,10 @@ def test_pair_frame_joins_the_far_ends():
 def quiet_interstage(shunt, strap):
     """Model parameters with only the lossless pair, Cc, equal shunts to the core's vss and its strap."""
     parameters = json.loads((CASES / "model_parameters.json").read_text())
-    parameters.update({name: 0.0 for name in parameters if name.endswith(("_g", "_c"))})
+    parameters.update({name: 0.0 for name in parameters if name.endswith(("_g", "_c", "_s2"))})
     parameters.update(rcoil=0.0, lcoil=INDUCTANCE, mcoil=COUPLING * INDUCTANCE, cc=BRIDGE, g1=0.0, g2=0.0,
                       cn1=shunt, cn2=shunt, cp1=0.0, cp2=0.0, lg_dg1=0.0, lg_dc1=0.0, ct=0.0, cs5=0.0,
-                      rm=1e-9, lroute=0.0, ccoil=1.0, rtap=1e12, rstrap=1e-9, lstrap=strap)
+                      rm=1e-9, lroute=0.0, ccoil=1.0, rtap=1e12, rstrap=1e-9, lstrap=strap, cgg=1e-30, cbias=1e-30)
     return parameters
 
 
@@ -245,6 +258,54 @@ def test_shared_strap_moves_the_interstage_zero():
     expected = expected[np.argmin(abs(expected - LOSSLESS_ZERO_HZ))]
     assert expected / LOSSLESS_ZERO_HZ - 1 > 0.01
     assert fit.interstage_zero(quiet_interstage(150e-15, strap)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_tie_puts_both_straps_in_parallel():
+    # With a large Cgg the core's vss reaches the plane through both straps, as one of half the inductance
+    strap = 5e-12
+    parameters = quiet_interstage(150e-15, strap)
+    parameters.update(rgg=0.0, cgg=1e-6, rstrap2=1e-9, lstrap2=strap, csupply=1e-30, cvout=1e-30, cn5=0.0)
+    expected = shared_strap_zero(150e-15, strap / 2)
+    expected = expected[np.argmin(abs(expected - LOSSLESS_ZERO_HZ))]
+    alone = shared_strap_zero(150e-15, strap)
+    assert abs(expected / alone[np.argmin(abs(alone - LOSSLESS_ZERO_HZ))] - 1) > 0.005
+    assert fit.interstage_zero(parameters) == pytest.approx(expected, rel=1e-3)
+
+
+def bounce_only():
+    """Model parameters whose only coupling is the bounce, with the core's vss held to vss2 by a large Cgg."""
+    parameters = json.loads((CASES / "model_parameters.json").read_text())
+    parameters.update({name: 0.0 for name in parameters if name.endswith(("_g", "_c", "_s2"))})
+    parameters.update(rgg=0.0, cgg=1e-6, bounce_g=0.15, bounce_c=-1e-14, bounce_s2=1.4e-23)
+    return parameters
+
+
+@pytest.mark.parametrize("mode", ["hg", "lg"])
+def test_bounce_reaches_n1_through_a_copy_of_the_input_loop(mode):
+    frequency = np.linspace(20e9, 50e9, 31)
+    s = 2j * np.pi * frequency
+    parameters = bounce_only()
+    quiet = {**parameters, "bounce_g": 0.0, "bounce_c": 0.0, "bounce_s2": 0.0}
+    change = (network.lna(parameters, frequency, mode, "blocks") - network.lna(quiet, frequency, mode, "blocks"))
+    prefix, share = ("lg_", parameters["lg_share"]) if mode == "lg" else ("", 1.0)
+    r, l, c = (parameters[prefix + name] for name in ("r1", "l1", "c1"))
+    emf = (0.15 - 1e-14 * s + 1.4e-23 * s * s) / (1 + s * parameters["tau_coupling"])
+    expected = share * parameters["gm1"] / (1 + s * parameters[prefix + "tau1"]) * emf / (1 + s * r * c + s * s * l * c)
+    assert change[:, model.N1, model.CUT_VSS2] == pytest.approx(expected, rel=1e-4)
+    assert change[:, model.RFIN, model.CUT_VSS2] == pytest.approx(0 * s, abs=1e-12)
+
+
+def test_set_coupling_holds_the_value_at_28_ghz():
+    parameters = {"tau_coupling": model.TAU_COUPLING, "bounce_s2": 0.0}
+    centre, above = 2j * np.pi * 28e9, 2j * np.pi * 40e9
+    model.set_coupling(parameters, "bounce", 0.03 + 0.04j)
+    flat = network.coupling(parameters, "bounce", above)
+    parameters["bounce_s2"] = 2e-23
+    model.set_coupling(parameters, "bounce", 0.03 + 0.04j)
+    assert network.coupling(parameters, "bounce", centre) == pytest.approx(0.03 + 0.04j, rel=1e-9)
+    bent = network.coupling(parameters, "bounce", above)
+    expected = 2e-23 * (above ** 2 - centre ** 2) / (1 + above * model.TAU_COUPLING)
+    assert bent - flat == pytest.approx(expected, rel=1e-6)
 
 
 def test_model_network_matches_the_compiled_model(tmp_path):
@@ -344,6 +405,20 @@ def test_fit_limits(name, value, passes):
             model.check_fits(errors)
 
 
+@pytest.mark.parametrize("mode, stage", [("hg", "stage 1"), ("lg", "stage 1 in low gain")])
+def test_stage_phases_name_the_stage_that_leads(mode, stage):
+    known = json.loads((CASES / "model_fitted.json").read_text())
+    frequency = np.linspace(1e9, 70e9, 139)
+    blocks = {name: network.lna(known, frequency, name, "blocks") for name, _, _ in model.MODES}
+    # n1 and the pair's far end p1 together make n1's current with the pair joined
+    blocks[mode][:, [model.N1, 5], model.RFIN] *= np.exp(1j * np.radians(3.0))
+    phases = model.stage_phases(known, frequency, blocks)
+    assert phases[stage] == pytest.approx(3.0, abs=1e-3)
+    assert sum(abs(phase) for name, phase in phases.items() if name != stage) < 1e-3
+    with pytest.raises(model.ModelError, match=stage):
+        model.check_lags(known, frequency, blocks)
+
+
 def test_impulse_response_must_die_away(tmp_path):
     folder = run_ngspice("pulse_response.sp", tmp_path / "decays")
     assert model.settles(str(folder / "model_hg_step.raw"))
@@ -363,14 +438,14 @@ def test_block_fits_recover_a_known_model():
     known = json.loads((CASES / "model_fitted.json").read_text())
     frequency = np.linspace(1e9, 70e9, 139)
     blocks = {name: network.lna(known, frequency, name, "blocks") for name, _, _ in model.MODES}
-    fitted = {name: known[name] for name in ("rcoil", "lcoil", "mcoil", "rout", "lout", "ct", "cout",
-                                              "rfeed", "lfeed", "rstrap2", "lstrap2")}
-    fitted.update(rstrap=0.1, lstrap=20e-12)    # the mounting's estimate, where the fit starts
+    fitted = {name: known[name] for name in ("rcoil", "lcoil", "mcoil", "rout", "lout", "ct", "cout", "rgg", "cgg",
+                                              "rfeed", "lfeed", "rstrap", "lstrap", "rstrap2", "lstrap2")}
     errors = {}
     model.fit_rounds(fitted, frequency, blocks, errors)
     model.check_fits(errors)
     assert errors["interstage_fit_error"] < 1e-3
-    for name in ("r1", "lg_c1", "gm1", "tau1", "lg_share", "cc", "c4", "gm2", "tau2", "lg_dg1"):
+    for name in ("r1", "lg_c1", "gm1", "tau1", "lg_share", "lg_tau1", "cc", "rm", "rbias", "bounce_s2", "c4", "gm2",
+                 "tau2", "lg_dg1"):
         assert fitted[name] == pytest.approx(known[name], rel=1e-3), name
     s = 2j * np.pi * 28e9
     for name, *_ in model.COUPLINGS:
