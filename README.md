@@ -55,9 +55,23 @@ Both plots are written by `doc/plot_results.py` from the run folder of that run.
 
 ## Verilog-A model
 
-`model/lna.va` describes the LNA as two tanh transconductors around the coupled-resonator interstage. Stage 1 has its input match as series R, L and C, and the mode scales the current it delivers into n1. The pair is written as its Z-matrix, Z11 = r + sL + Rm + Zdec and Z12 = sM + Rm + Zdec, with Zdec the vcoil decoupling, Cc across it and Ct onto Q4's base. Stage 2 has Q4's input as series R, L and C and the output match behind it. White noise sources sized from the stages' own noise, and the thermal noise of the coils, Rm and the n2 shunt, give the noise figure. OpenVAF compiles it (`make model`) to `build/model/lna.osdi`, which `signoff/lna.toml` loads in every run.
+`model/lna.va` describes the LNA on its mounting as two tanh transconductors around the coupled-resonator interstage. The core's vss, vss2 and vcc are nets of the model, and each reaches the bench's plane through its own strap or feed. Cgg ties vss to vss2 as a series R and C, and a second series R and C from vss to vcc stands for the rest of the core on its vss. OpenVAF compiles the model (`make model`) to `build/model/lna.osdi`, which `signoff/lna.toml` loads in every run.
 
-The model bench (`measure/model.py`, a command bench) cuts the extracted core apart at n1, n2 and Q4's base, simulates each stage, the coil pair, Lout, Ct and Cout alone at the corner being judged, and fits the parameters. It then runs the model and the transistors side by side and prints the largest difference of S21 at 28 GHz over both modes, the zero of the model's Y21, its S21 at 28 GHz in both modes, its two-tone IIP3 and its noise figure. Any failed simulation or fit makes it exit non-zero. The fitting code is tested in `tests/test_model.py` on a tanh stage and a coupled pair whose answers are known.
+Stage 1 has its input match as series R, L and C, and the voltage on the C, lagged, drives the stage. The mode sets the share of its current that reaches n1, and the rest goes into vcc. The core's vss moves stage 1's control as well. In the blocks, n1's current per volt on vss2 falls in low gain nearly by the mode's share, so this bounce acts through stage 1. The model drives a copy of the input loop from the core's vss with an EMF of second order in s and adds the voltage on the copy's C to the stage's control. The pair is written as its Z-matrix, Z11 = r + sL + Zc and Z12 = sM + Zc, with Zc the common branch (Rm and the route) and the vcoil decoupling, Cc across it and Ct onto Q4's base. The shunts of n1 and n2 return on the core's vss. Stage 2 has Q4's input as series R, L and C and the output match behind it. The bounce and the other couplings through the grounds and the stages' reverse paths are controlled sources, each rolled off by a pole at 100 GHz. White noise sources sized from the stages' own noise, and the thermal noise of the coils, Rm, the vcoil feed, the n1 and n2 shunts and the vss strap, give the noise figure.
+
+The model bench (`measure/model.py`, a command bench) cuts the extracted core apart at n1, n2 and Q4's base and gives its vss2 a port beside the strap. It simulates both stages with the cut interstage, the coil pair, Lout, Ct, Cout, Cgg and the mounting alone at the corner being judged, and fits the parameters below. The fits run in rounds, each seeing the others' last values, until the model's admittances at 28 GHz move by less than 1e-5 of their largest, and the bench stops if they still move after 30 rounds. Every admittance is compared with the pair joined to n1 and n2 again, as the LNA sees it.
+
+| part | fitted to | stops when |
+|---|---|---|
+| coils, Ct, Cout, Cgg, straps and feed | their own simulations at 28 GHz | Cgg is not capacitive |
+| input match, both modes | rfin's admittance, less what the model's own couplings add, as series R, L and C from 24 to 32 GHz | the error exceeds 10 % |
+| stage 1 gain and lag, low-gain share and lag | n1's current per volt at rfin at 28 GHz, through the model's own transfer | a stage leads the model by more than 1 degree |
+| interstage, the rest of the core on vss, the bounce's s^2 term | n1, n2 and vss2 admittances and the cut pair from 20 to 50 GHz | the error of n1, n2 or the transfer between them exceeds 5 % |
+| Q4's input, output match, stage 2 gain and lag | b4's admittance, rfout's and vss2's admittances from 24 to 32 GHz, the transfer at 28 GHz | the error exceeds 10 % |
+| the twelve couplings, the bounce among them | the admittance that each sets, exactly at 28 GHz | the solution does not settle in 50 steps |
+| tanh limits | five 28 GHz transients of each stage | the rms error exceeds 1 dB |
+
+The bench then runs the model and the transistors side by side. It prints the largest difference of S21 at 28 GHz over both modes, the zero of the model's interstage Y21, its S21 at 28 GHz in both modes, its two-tone IIP3 (tones at -46 and -40 dBm in high gain and at -30 and -24 dBm in low gain) and its noise figure. The model's response to a 3 ps pulse must fall below 1e-3 of its peak between 15 and 20 ns in both modes, or the model is taken as unstable. Any failed simulation or fit makes the bench exit non-zero. The fitting code is tested in `tests/test_model.py` on a tanh stage, a coupled pair, the tie between the grounds, the bounce and a model whose parameters are known.
 
 The long sweeps run outside CI. `make iip3` sweeps two tones over 30 dB in both modes at every corner, and `make wideband` records the model's S21 and S11 from 1 to 70 GHz beside the transistors'. Both record their results in `doc/sweeps.md` with the date and commit of the run and draw `doc/model_iip3.png` and `doc/model_wideband.png`.
 

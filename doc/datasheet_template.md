@@ -83,17 +83,20 @@ These two are drawn by `measure/sweeps.py` (`make wideband`, `make iip3`), whose
 
 ## Verilog-A model
 
-`model/lna.va` is compiled by OpenVAF (`make model`) and loaded in ngspice with `pre_osdi` or an `osdi` line in `.spiceinit`. The instance has three terminals (rfin, rfout, gnd) and no DC operating point, so it is used in AC, S-parameter, noise and transient benches with 50 ohm terminations. Every parameter is a model parameter.
+`model/lna.va` is compiled by OpenVAF (`make model`) and loaded in ngspice with `pre_osdi` or an `osdi` line in `.spiceinit`. The instance has three terminals (rfin, rfout and vss, the plane) and no DC operating point, so it is used in AC, S-parameter, noise and transient benches with 50 ohm terminations. Every parameter is a model parameter.
 
 | group | equations |
 |---|---|
-| stage 1 | series r1, l1, c1 at the input. The current into n1 is share x imax1 tanh(gm1 v(c1) / imax1), with share 1 in high gain and lg_share in low gain |
-| interstage | shunts g1, cn1 at n1 and g2, cn2 at n2, Cc between them. The pair has Z11 = rcoil + s lcoil + Zc and Z12 = s mcoil + Zc, with the common return Zc = rm + s ldec + 1/(s cdec). Ct couples n2 to Q4's base |
-| stage 2 | series r4, l4, c4 at Q4's base. The current into c5 is imax2 tanh(gm2 v(c4) / imax2) |
-| output | shunts g5, cn5 and the coil lout with its loss rout at c5, then Cout to rfout |
-| noise | vn1 in series with the input and vn2 at Q4's base (V^2/Hz), thermal noise of rcoil, rm and g2 |
+| mounting | the core's vss reaches the plane through rstrap and lstrap, its vss2 through rstrap2 and lstrap2, and its vcc through rfeed and lfeed. Cgg is rgg and cgg in series from vss to vss2, the supply decoupling rsupply and csupply from vcc to vss2, and the rest of the core rbias and cbias from vss to vcc |
+| stage 1 | series r1, l1, c1 at the input (lg_r1, lg_l1, lg_c1 in low gain). The stage current is imax1 tanh(gm1 v(d1) / imax1), with v(d1) the voltage on c1 plus the bounce, lagged by tau1 (lg_tau1 in low gain). n1 takes share of it, 1 in high gain and lg_share in low gain, and vcc takes the rest |
+| bounce | an EMF (bounce_g + s bounce_c + s^2 bounce_s2) v(vss) of the core's vss drives a copy of the input loop, and the voltage on the copy's C is the bounce |
+| interstage | shunts g1, cn1 and g2, cn2 from n1 and n2 to the core's vss, cp1 and cp2 to the plane, and Cc between them. The pair has Z11 = rcoil + s lcoil + Zc and Z12 = s mcoil + Zc, with Zc = rm + s lroute in series with ccoil to the core's vss, and vcoil is fed from vcc through rtap. Ct couples n2 to Q4's base |
+| stage 2 | series r4, l4, c4 at Q4's base and gb4 to the plane. The current into c5 is imax2 tanh(gm2 v(d4) / imax2), with v(d4) the voltage on c4 lagged by tau2 |
+| output | g5 and the coil lout with its loss rout from c5 to vout, cn5 to vss2 and cs5 to the core's vss at c5, vout decoupled by cvout and fed through rvout, then Cout to rfout |
+| couplings | X_g + s X_c per coupling, rolled off by the pole of tau_coupling: cascode base currents into the core's vss (base1, lg_base1) and Q5's into vss2 (base2), the core's vss into n1 (cascode) and rfin (input), Q4's base to vss2 (q4), Q4's substrate current (substrate2), and the reverse paths reverse1, reverse2, feedback1 and feedback2 |
+| noise | vn1 in series with the input and vn2 at Q4's base (V^2/Hz), thermal noise of the coils, rm, rtap, g1, g2 and rstrap |
 
-The model bench (`measure/model.py`) cuts the extracted core apart at n1, n2 and Q4's base and simulates each stage, the pair, Lout, Ct and Cout alone at the corner being judged. It fits the input and Q4's base to series R, L and C from 24 to 32 GHz, the node shunts and the common return from 24 to 44 GHz, each stage's transconductance at 28 GHz, and the tanh limits from 28 GHz transients at five levels. The cards it fitted at tt in the run above:
+The model bench (`measure/model.py`) cuts the extracted core apart at n1, n2 and Q4's base, gives its vss2 a port, and simulates both stages, the pair, Lout, Ct, Cout, Cgg and the mounting alone at the corner being judged. It fits the input and Q4's base to series R, L and C from 24 to 32 GHz, the node shunts, the common return, the rest of the core on vss and the bounce's s^2 term from 20 to 50 GHz, each stage's gain and lag and the couplings at 28 GHz, and the tanh limits from 28 GHz transients at five levels. The cards it fitted at tt in the run above:
 
 ```
 {{model_card}}
