@@ -19,6 +19,10 @@ EDGE_S = 2e-9               # references past half their final value by this tim
 RAMPED_SHARE = 0.99         # supply at least this share of its peak in the standby window
 
 
+class Undecided(ValueError):
+    """The run gives no turn-on time, which leaves that figure out and the other figures standing."""
+
+
 def tone_db(time, plot, freq, start, periods):
     emf = abs(fundamental(time, plot["v(rfemf)"].real, freq, start, periods))
     out = abs(fundamental(time, plot["v(rfout)"].real, freq, start, periods))
@@ -60,7 +64,7 @@ def turn_on(time, plot, freq, step, final_window, slice_s, path):
     first = tone_db(time, plot, freq, final_start, half)
     second = tone_db(time, plot, freq, final_start + half / freq, half)
     if not (math.isfinite(final_db) and abs(second - first) <= SETTLED_DB):
-        raise ValueError(f"{path}: gain moves from {first:.3f} to {second:.3f} dB across the final window, "
+        raise Undecided(f"{path}: gain moves from {first:.3f} to {second:.3f} dB across the final window, "
                          f"more than {SETTLED_DB} dB, so the run does not show it settled")
 
     # Slices run contiguously from the step to the end of the final window.
@@ -78,10 +82,10 @@ def turn_on(time, plot, freq, step, final_window, slice_s, path):
         if not abs(tone_db(time, plot, freq, start, slice_periods) - final_db) <= BAND_DB:
             last_outside = start + length
     if last_outside is None:
-        raise ValueError(f"{path}: gain is within {BAND_DB} dB of its final {final_db:.2f} dB from the step on, "
+        raise Undecided(f"{path}: gain is within {BAND_DB} dB of its final {final_db:.2f} dB from the step on, "
                          "so the run shows no turn-on")
     if last_outside > final_start + 1e-6 / freq:
-        raise ValueError(f"{path}: gain is more than {BAND_DB} dB from its final {final_db:.2f} dB until "
+        raise Undecided(f"{path}: gain is more than {BAND_DB} dB from its final {final_db:.2f} dB until "
                          f"{last_outside:g} s, after the final window starts")
     return last_outside - step, final_db
 
@@ -113,16 +117,23 @@ def measure(directory, freq, standby_window, step, final_window, slice_s):
         raise ValueError(f"{path}: standby current is {standby_ma:g} mA; supply_i must be the drawn current")
 
     # TURN-ON
-    turn_on_s, final_db = turn_on(time, plot, freq, step, final_window, slice_s, path)
+    # A turn-on that the run cannot decide leaves its figure out, so that its row fails
+    # as unmeasured while the stress figures of the same run are still judged.
+    figures = {"standby_ma": standby_ma}
+    undecided = None
+    try:
+        turn_on_s, final_db = turn_on(time, plot, freq, step, final_window, slice_s, path)
+        figures.update(turn_on_ns=turn_on_s * 1e9, final_gain_db=final_db)
+    except Undecided as error:
+        undecided = str(error)
 
     # STRESS OVER THE WHOLE RUN
-    figures = {"standby_ma": standby_ma, "turn_on_ns": turn_on_s * 1e9, "final_gain_db": final_db}
     worsts = {"vce_max_v": worst(plot, VCE_PREFIX, path)}
     if plot.names(MOS_PREFIX):
         worsts["mos_max_v"] = worst(plot, MOS_PREFIX, path)
     for name, (value, _, _) in worsts.items():
         figures[name] = value
-    return figures, worsts
+    return figures, worsts, undecided
 
 
 def main(argv=None):
@@ -139,7 +150,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        figures, worsts = measure(args.directory, args.freq, args.standby_window, args.step,
+        figures, worsts, undecided = measure(args.directory, args.freq, args.standby_window, args.step,
                                   args.final_window, args.slice)
         for name, value in figures.items():
             if not math.isfinite(value):
@@ -153,6 +164,9 @@ def main(argv=None):
     for name, (_, device, when) in worsts.items():
         state = "standby" if when <= args.step else "after the step"
         print(f"# {name} at {device}, {when * 1e9:.2f} ns ({state}), largest over the whole run")
+    if undecided:
+        print(f"# turn_on_ns not measured: {undecided}")
+        print(f"standby: turn_on_ns not measured: {undecided}", file=sys.stderr)
     if "mos_max_v" not in worsts:
         message = "mos_max_v not measured: standby.raw holds no vmos_* vector, so no sg13_lv pair is probed"
         print(f"# {message}")

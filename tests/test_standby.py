@@ -15,6 +15,14 @@ def control(points):
     return "vctl ctl 0 pwl(" + " ".join(f"{time}n {level}" for time, level in points) + ")"
 
 
+def undecided(result, reason):
+    """The turn-on figure is left out with its reason, and the stress figures still stand."""
+    values = figures(result)
+    assert "turn_on_ns" not in values and "final_gain_db" not in values
+    assert values["vce_max_v"] > 0 and values["standby_ma"] > 0
+    assert "turn_on_ns not measured" in result.stderr and reason in result.stderr
+
+
 def comments(result):
     return [line for line in result.stdout.splitlines() if line.startswith("#")]
 
@@ -72,17 +80,13 @@ def test_late_settling(tmp_path):
 def test_final_window_across_the_last_change(tmp_path):
     late = control([(0, 0.01), (3, 0.01), (4, 2), (6, 2), (6.01, 1.5), (58, 1.5), (58.01, 2)])
     run = run_ngspice(CASE, tmp_path, replace=[(CONTROL, late), (STOP, "tran 1p 66n 0 1p")])
-    result = run_measure("standby", run, *WINDOWS[:5], "--final-window", 55e-9, 61e-9)
-    assert_fails(result)
-    assert "does not show it settled" in result.stderr
+    undecided(run_measure("standby", run, *WINDOWS[:5], "--final-window", 55e-9, 61e-9), "does not show it settled")
 
 
 def test_gain_still_rising(tmp_path):
     rising = control([(0, 0.01), (3, 0.01), (4, 2), (13, 2.6)])
     run = run_ngspice(CASE, tmp_path, replace=[(CONTROL, rising)])
-    result = run_measure("standby", run, *WINDOWS)
-    assert_fails(result)
-    assert "does not show it settled" in result.stderr
+    undecided(run_measure("standby", run, *WINDOWS), "does not show it settled")
 
 
 def test_gain_never_in_band(tmp_path):
@@ -92,14 +96,12 @@ def test_gain_never_in_band(tmp_path):
         level = 1 if index % 2 == 0 else 3
         points += [(3 + 0.5 * index + 0.001, level), (3 + 0.5 * (index + 1), level)]
     run = run_ngspice(CASE, tmp_path, replace=[(CONTROL, control(points))])
-    result = run_measure("standby", run, *WINDOWS[:5], "--final-window", 11e-9, 13e-9)
-    assert_fails(result)
-    assert "after the final window starts" in result.stderr
+    undecided(run_measure("standby", run, *WINDOWS[:5], "--final-window", 11e-9, 13e-9), "after the final window starts")
 
 
 def test_no_turn_on(tmp_path):
     run = run_ngspice(CASE, tmp_path, replace=[(CONTROL, control([(0, 2), (13, 2)]))])
-    assert_fails(run_measure("standby", run, *WINDOWS))
+    undecided(run_measure("standby", run, *WINDOWS), "shows no turn-on")
 
 
 @pytest.mark.parametrize("arguments", [
