@@ -98,8 +98,9 @@ Each entry is a failure met while building the first circuit, with its cause and
 
 ## Ground mounting estimate without effect
 - Seen: `benches/mounting.sp` put 20 pH and 0.1 ohm between the IP's net gnd and node 0, and no figure moved with it. A three-resistor deck in ngspice 45 showed that net gnd is node 0, also when it is a subcircuit's port or a net inside it.
-- Cause: ngspice takes gnd as a name of the ground node everywhere, and the extracted core names its ground gnd, so no element can sit between the core's ground and node 0.
-- Fix: the two dead lines are removed. The ground return of the IP is ideal in every run, which the datasheet states. Only the supply feed carries a mounting estimate. No figure changed, because the lines never acted.
+- Cause: ngspice takes gnd as a name of the ground node everywhere, and the extracted core named its ground gnd, so no element could sit between the core's ground and node 0. Every figure up to commit 4c30de8 saw a perfect ground, and K read 900 to 4,300.
+- Fix, first: the two dead lines were removed and the datasheet said that the ground was ideal.
+- Fix, now: the IP's ground is vss in every circuit, on the layout's label and in the benches, and node 0 is only the bench's plane. `benches/mounting.sp` acts in every RF bench and in the model's block decks. The next five notes are what it showed.
 
 ## Layout builds of the planted faults broke each other
 - Seen: `signoff run signoff/lna.toml --only faults` on the tree of commit 4d09bad reported that the fault rm_dropped was no catch, because its build failed. `layout/lna_core.py` stopped at the import of the kit's PCell library with "No such file or directory: '/tmp/via_stack_code_pre.py'".
@@ -110,3 +111,63 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Seen: the first test of the model's zero search expected no zero in the Y21 of the lossy pair without a common return, and found one at 38.8 GHz, 10 dB deep with a phase turn of 140 degrees (`tests/test_model.py`, first version).
 - Cause: the coils' loss leaves a real residue in Y21 that fills the zero, but the pair alone still dips by about 10 dB. In the LNA's S21 the tanks and the stages' own slopes hide that dip, which is why the sparam bench found no zero before Rm was added.
 - Fix: the test now asks that the computed Rm deepens the dip by more than 20 dB and brings it within 3 % of the lossless zero. The model's zero row does not tell whether Rm is present, and the fault rm_dropped stays with hg_zero_found on the transistors.
+
+## Stage 2's return through the interstage's ground
+- Seen: with the ground renamed and the estimates in place (core vss 20 pH and 0.1 ohm, each emitter coil 5 pH on its own path), the extracted core of commit 81a399b found no interstage zero at any corner, the rejection fell to 14.0 dB at slow_hot (row 15 dB) and the gain step rose to 15.7 dB at tt. With twice the estimates K fell to 0.78 at tt and 0.54 at fast_cold and low gain came out above high gain (`signoff sim` of sparam and of a copy with `mount=2`).
+- Cause: every decoupling capacitor returned to the one core vss, so the output stage's return current (through Cvout, Cvb2 and the supply decoupling) and the interstage's shared the 20 pH strap. That closed a loop from stage 2 back into n1 and n2, and in low gain it leaked Q3's current, which the supply decoupling returns, into Q4's input. On schematic copies with twice the estimates, moving only Cvout to an ideal ground raised K from 0.69 to 4.6 at tt, and moving Cvb2, Cvout and Cdec together raised it to 11.5. Moving the cascode bases' decoupling to an ideal ground made K worse, so their base inductance was not the cause.
+- Fix: a second core ground vss2, metal only with a strap of its own, carries Cdec, Cb4, Cvb2 and Cvout. Returning the cascode bases to Q1's emitter instead gave K of 36 in the sparam bench but a self-sustained oscillation at 104 to 114 GHz in a short transient, above the 1 to 60 GHz range of the K rows, because Le1 then sat in the base loop. That variant was dropped.
+
+## Zero borrowed from the reference source
+- Seen: the first cut with vss2 kept its zero (38.6 GHz at tt, schematic) and 43.5 dB of rejection. With the bench's 1 pF on each reference pin changed to 0.3 pF the zero vanished and the rejection fell to 14.0 dB at tt, under its 15 dB row, and with 3 pF the zero moved to 40.2 GHz (`signoff sim` of sparam at tt, slow_hot and fast_cold on schematic copies).
+- Cause: each mirror's 8 pF pin capacitor and the bench's 1 pF on the pin form a path from vss to the plane that bypasses the strap. With the strap they made vss resonate near 24 GHz, above which vss looked capacitive and cancelled the strap's inductance in the pair's common return. The interstage was tuned on a capacitance that belongs to whatever source feeds the pins.
+- Fix: each pin reaches its mirror through 1 kohm of rppd, which leaves the source's capacitance no say at RF, and the interstage was re-set with the strap in the pair's common return (next note).
+
+## Substrate coupling through the core's ground
+- Seen: the redrawn core with vss2 and the isolated pins gave K of 0.57 at fast_cold in high gain on its extraction, and 0.22 with twice the estimates, where the schematic gave 5.3. High-gain S12 was 10 dB higher than on the schematic, and a floor of about -5 dB in S21 from 40 to 50 GHz filled the zero (`signoff sim` of sparam on the extracted core of commit eacd639).
+- Cause: the extraction puts every net's wiring capacitance to the substrate on vss, whose only path to the plane is its 20 pH strap. Q5's collector (9.5 fF) and Q1's base (9.3 fF) were the largest contributors: with all capacitance to vss removed from the extracted netlist K rose to 4.2, with either of those two alone removed to 1.2. The strap's inductance set the loop: 10 pH gave K = 2.8 and 5 pH gave 7.4 (scratch runs of the extracted netlist at fast_cold).
+- Fix: Cgg, 4 pF of cap_cmim between vss2 and vss inside the core, puts both straps in parallel at RF while vss2 stays without a substrate tie. With the interstage and input match re-set on the extracted core with Cgg in place, K is at least 3.3 with the estimates and 2.2 with twice them at every corner (see the README for the run). Shielding or reorienting the input capacitor did not help: moving Cin's bottom-plate capacitance from b1 to the other plate left K at 0.53.
+
+## Q1 above 1.5 V in standby with a strong tone
+- Seen: with both references at 0 A and a 0 dBm tone at rfin, Q1 reached 1.57 V at fast_hot and 1.56 V at fast_cold on the extracted core with Le1 at 28 pH and Cin at 420 fF (`signoff sim` of standby). Without the tone it sat at 1.39 V.
+- Cause: Q1 is off in standby, so its collector rises to about a Vbe below vb1, which sits on vcc. The tone drives Q1's base from -0.4 to +1.06 V, the current pulses of each peak ring Q1's emitter through Le1 down to -0.38 V, and the rectified supply current bounces vcc. On scratch runs of the extracted netlist, a two-diode clamp from c1 to vss held the quiet collector at 1.33 V but left the tone case at 1.57 V, a wider PMOS helper gave 1.56 V, 4 pF more supply decoupling 1.56 V, and a 15 kohm pull-down on line1 1.46 V, but the pull-down took the push's capacity and the pins rose above vcc in the function bench.
+- Fix: a shorter Le1 (24 pH) and a smaller Cin (340 fF) with Lb at 342 pH, which shortens the ring and detunes the input in standby. The worst is now 1.48 V at fast_hot, and the high-gain S11 and the noise figure at slow_hot stay met.
+
+## NMOS helper against the rating of its bulk
+- Seen: the plan's sg13_lv NMOS helper (W = 100 um) and cascode with its gate on vcc put 1.41 V between the helper's gate and bulk in use at slow_cold, 1.66 V between its drain and bulk in standby at fast_hot, and vcc between the cascode's gate or drain and its bulk at every corner (scratch deck, plain ngspice).
+- Cause: sg13_lv NMOS has no isolated well among our devices, so its bulk is the substrate at vss. Any NMOS whose source is the line (0.8 to 0.93 V) needs its gate above 1.2 V.
+- Fix: the helper is an sg13_lv PMOS follower in its own n-well, tied to its source, so the pin sits one Vgs below the line.
+
+## Pull-up of the PMOS helper in standby
+- Seen: with the PMOS follower and a plain 20 kohm pull-up on the line, the IP drew 254 uA in standby at fast_hot, against 0.2 mA (scratch copy of the function bench with both references held at 0 A, schematic).
+- Cause: the pull-up must feed up to about 41 uA at slow_hot in low gain, and in standby the helper sinks all of it, about twice as much at 1.89 V.
+- Fix: Qs senses the helper's current in Rs and opens a PMOS switch that pushes the line through Rpu only when the helper runs short. Rkeep holds the switch's drain within 1.1 V of vcc while it is off.
+
+## Mirror without a DC path to its pin
+- Seen: the mirror bench gave |T| = 0.002 at 1 kHz, and its operating point settled with the pin at 49.8 V (schematic, tt).
+- Cause: the pin's only load was the helper's gate and Qr's collector, so with the reference source's 100 kohm it had no defined operating point.
+- Fix: Qlim, a diode-connected HBT from the pin to the line, holds the pin within a Vbe of the line. It is off in use.
+
+## Qs above 1.5 V during the reference ramp
+- Seen: Qs reached 1.55 V at tt and 1.59 V at fast_hot in the mirror_ramp bench (schematic).
+- Cause: with the push off, nothing held Qs's collector below vcc.
+- Fix: the divider Rg and Rgd1 to Rgd3 from vcc to sense holds Qs under 0.75 (vcc - sense), 1.42 V at most.
+
+## Turn-on figure hidden by an unsettled run
+- Seen: with Rkeep left out (the planted fault), the standby bench's measurement stopped because the gain had not settled in the final window, so the standby rows showed no value at all, the sg13_lv row included.
+- Cause: one undecided figure voided every figure of the run.
+- Fix: `measure/standby.py` leaves out only the turn-on figure, with its reason, so its row fails as unmeasured and the stress figures are still judged. The fault now reads 1.56 to 1.65 V on the sg13_lv row.
+
+## Mirror base shorted to vss in the redrawn core
+- Seen: LVS of the first redraw merged both mirrors' base nets into vss.
+- Cause: mirror 2's Metal2-to-Metal5 stack on Qr's emitter sat at the height of the base's Metal3 run.
+- Fix: the stack moved above that run, and the tie line got its own height.
+
+## vss port on nothing after the tie was drawn
+- Seen: LVS split vss into two nets once Cgg was placed between Cp1 and Cp2.
+- Cause: Cgg is shorter than the mirror capacitors, so the Metal5 strip between them no longer reached the bottom edge, where the vss label sat.
+- Fix: the label sits on Cp1's plate.
+
+## Size changes that the drawing did not follow
+- Seen: with the interstage sizes moved by 30 % on scratch copies, five cases failed DRC or LVS: Metal3 spacing when Rm is shorter, TopMetal1 spacing when Cin grows, a Metal2 notch when Ct shrinks, TopMetal1 spacing when Rm narrows, and Rsh1's vcoil end shorted to vcc with a long Rsh1, a short Rm and a small Ctr1.
+- Cause: placements tied to one device's edge ran into a neighbour that moved the other way.
+- Fix: each placement is bounded by its neighbour as well (mirror 2's bank top, Cb3's distance from Rb1b, the lower tie beside Cb4, Cc from the right, Rcoil under both shunt ends). Sixteen mixed size changes of 30 % now pass DRC, LVS and `make rules`, and nothing moved at today's sizes.
