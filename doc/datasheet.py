@@ -34,6 +34,8 @@ ELECTRICAL = (
     ("Rollett K, lowest", "1 to 60 GHz, low gain", "sparam", "lg_k_min", "", 0, "core"),
     ("abs(delta), highest", "1 to 60 GHz, high gain", "sparam", "hg_delta_max", "", 3, "core"),
     ("abs(delta), highest", "1 to 60 GHz, low gain", "sparam", "lg_delta_max", "", 3, "core"),
+    ("Rollett K, lowest, twice the mounting", "1 to 60 GHz, high gain", "sparam_mount2x", "hg_k_min", "", 1, "core"),
+    ("Rollett K, lowest, twice the mounting", "1 to 60 GHz, low gain", "sparam_mount2x", "lg_k_min", "", 1, "core"),
     ("Noise figure", "28 GHz, high gain", "noise", "hg_nf_db", "dB", 2, "core"),
     ("Input 1 dB compression", "28 GHz, low gain", "p1db", "lg_ip1db_dbm", "dBm", 1, "core"),
     ("Input 1 dB compression", "28 GHz, high gain", "p1db", "hg_ip1db_dbm", "dBm", 1, "core"),
@@ -43,6 +45,13 @@ ELECTRICAL = (
     ("Supply power", "high gain, references included", "function", "power_mw", "mW", 1, "core"),
     ("Largest HBT Vce", "both compression sweeps", "p1db", "vce_max_v", "V", 2, "core"),
     ("Largest HBT Vce", "supply ramp and mode changes", "function", "vce_max_v", "V", 2, "core"),
+    ("Largest sg13_lv terminal pair", "supply ramp and mode changes", "function", "mos_max_v", "V", 2, "core"),
+    ("Reference pin below vcc", "0.5 mA, the lower of the two pins", "function", "pin_headroom_v", "V", 2, "core"),
+    ("Standby supply current", "both references at 0 A", "standby", "standby_ma", "mA", 3, "core"),
+    ("Largest HBT Vce in standby", "0 dBm at 28 GHz into rfin, then turn-on", "standby", "vce_max_v", "V", 2, "core"),
+    ("Largest sg13_lv terminal pair in standby", "0 dBm at 28 GHz into rfin, then turn-on", "standby", "mos_max_v",
+     "V", 2, "core"),
+    ("Turn-on time", "references stepped to 0.5 mA, gain within 1 dB", "standby", "turn_on_ns", "ns", 1, "core"),
     ("Bias loop phase margin", "both mirrors, with and without 1 pF", "mirror", "phase_margin_deg", "deg", 1,
      "mirror"),
     ("Model S21 less transistor S21, largest", "28 GHz, both modes", "model", "s21_error_db", "dB", 2, "model"),
@@ -50,8 +59,8 @@ ELECTRICAL = (
     ("Model noise figure", "28 GHz, high gain", "model", "hg_nf_db", "dB", 2, "model"),
 )
 SOURCES = {"core": "extracted core", "model": "model", "mirror": "mirror schematic"}
-ROLES = ("q1", "q2", "q3", "q4", "q5", "qc", "qp", "qk", "qm", "m1_diode", "m1_ref", "m1_helper",
-         "m2_diode", "m2_ref", "m2_helper")
+ROLES = ("q1", "q2", "q3", "q4", "q5", "qc", "qp", "qk", "qm", "m1_ref", "m1_clamp", "m1_sense",
+         "m2_ref", "m2_clamp", "m2_sense")
 
 
 class DatasheetError(Exception):

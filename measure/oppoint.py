@@ -32,8 +32,8 @@ SOURCE_ADMITTANCES = tuple(complex(g, b) for g in (0.01, 0.02, 0.04) for b in (-
 
 def mirror_roles(index):
     return {
-        f"m{index}_ref": (f"iref{index}", f"xm{index}_base", "vss"),
-        f"m{index}_clamp": (f"iref{index}", f"iref{index}", f"line{index}"),
+        f"m{index}_ref": (f"pin{index}", f"xm{index}_base", "vss"),
+        f"m{index}_clamp": (f"pin{index}", f"pin{index}", f"line{index}"),
         f"m{index}_sense": (f"xm{index}_gate", f"line{index}", f"xm{index}_sense"),
     }
 

@@ -1,6 +1,6 @@
 # Two-range 28 GHz LNA, datasheet
 
-The IP is a two-stage npn13G2 low-noise amplifier on IHP SG13G2 for the n257 band (26.5 to 29.5 GHz). A static pin selects a high-gain mode for weak signals or a low-gain mode about 13 dB lower for strong ones, with the input match held in both. A coupled-resonator interstage places its own transmission zero near 39 GHz, so the amplifier rejects the 37 to 40 GHz band without a separate trap. It is delivered as a drawn core with its lumped coils as a SPICE netlist, a Verilog-A model and Touchstone files.
+The IP is a two-stage npn13G2 low-noise amplifier on IHP SG13G2 for the n257 band (26.5 to 29.5 GHz). A static pin selects a high-gain mode for weak signals or a low-gain mode about 13 dB lower for strong ones, with the input match held in both. With both reference currents at 0 A the IP is in standby, as a time-division receiver is while its transmitter sends. A coupled-resonator interstage places its own transmission zero near 39 GHz, so the amplifier rejects the 37 to 40 GHz band without a separate trap. It is delivered as a drawn core with its lumped coils as a SPICE netlist, a Verilog-A model and Touchstone files.
 
 ## Block diagram
 
@@ -21,8 +21,9 @@ Q1 drives the cascode Q2 and the steering device Q3, whose emitters share Q1's c
 | rfin | input | 50 ohm, DC-blocked by Cin |
 | rfout | output | 50 ohm, DC-blocked by Cout |
 | vcc | supply | 1.71 to 1.89 V |
-| gnd | supply | ground, taken as ideal in every simulation (see the notes) |
-| iref1, iref2 | input | 0.5 mA each into the pin. The pin sits near 2 Vbe (1.5 to 1.8 V), so the source needs compliance above vcc |
+| vss | supply | ground of the core and the substrate |
+| vss2 | supply | second ground of the core, metal only, for stage 2's and the supply's decoupling; joined to vss at RF inside the core and given its own strap |
+| iref1, iref2 | input | 0.5 mA each into the pin, which sits about 0.9 V below vcc, so a PMOS source on the IP's own supply can feed it. Both at 0 A put the IP in standby |
 | low_gain | input | static CMOS level, 0 V high gain, 1.2 V low gain, about 10 uA at 1.2 V, tolerates vcc |
 
 The core's other ports (in, e1, n1, n2, ret, e4, c5, vout) connect the lumped coils of `circuits/lna.sp`, each modelled with Q = 12 at 28 GHz.
@@ -34,6 +35,7 @@ The core's other ports (in, e1, n1, n2, ret, e4, c5, vout) connect the lumped co
 | supply vcc | 1.71 | 1.80 | 1.89 | V |
 | junction temperature | -20 | 27 | 85 | C |
 | reference currents iref1, iref2 | | 0.5 | | mA |
+| reference currents in standby | | 0 | | mA |
 | low_gain, high gain | | 0 | | V |
 | low_gain, low gain | | 1.2 | | V |
 
@@ -114,6 +116,8 @@ The core is drawn by `layout/lna_core.py`. It holds both stages, the mode switch
 
 ## Notes
 
-- ngspice takes the net gnd as its ground node, so the IP's ground return is ideal in every simulation. The receiver's ground must be low in inductance, because about 7 pH in Q1's emitter path uses up the low-gain S11 margin at fast_cold.
+- Every RF figure includes the mounting estimates of `benches/mounting.sp`: 20 pH and 0.1 ohm on each core ground strap (vss and vss2) and on the vcc feed, and 5 pH on the grounded end of each emitter coil. The stability rows are also met with twice these estimates. A carrier whose straps are longer than twice the estimates is outside what was simulated.
+- The reference pins reach their mirrors through 1 kohm each, so the reference source's own capacitance does not act at RF.
+- A 0 dBm tone at rfin in standby draws several mA of rectified current while it lasts (the standby current row is taken with the tone at -40 dBm).
 - Magic extracts no inductance, so the routes that carry coil current are entered as estimates in `circuits/lna.sp` (15 pH on the common return, 5 pH on each emitter).
 - Touchstone files of the extracted core at every corner and mode are written by `make touchstone` into `build/touchstone/`.
