@@ -72,10 +72,10 @@ xrsh2 n2 vcoil vss rppd w=1u l=9.47u            ; 2.5 kohm
 * so the pair keeps its transmission zero. Rm = 2kr/(1-k)^2 = 3.6 ohm with r = 2.05 ohm
 * for the coils alone. The return route in lna.sp and the vss strap, which every return
 * of the interstage crosses, add to Z21 too and move the best Rm up by about 0.1 ohm per pH.
-xrm1 ret vcoil vss rppd w=20u l=1.23u           ; 19.5 ohm each, 4.9 ohm for the four, deepest zero over the corners with the route and both straps
-xrm2 ret vcoil vss rppd w=20u l=1.23u
-xrm3 ret vcoil vss rppd w=20u l=1.23u
-xrm4 ret vcoil vss rppd w=20u l=1.23u
+xrm1 ret vcoil vss rppd w=20u l=1.40u           ; 21.7 ohm each, 5.4 ohm for the four, the middle of the range that keeps the zero at every corner and crossing
+xrm2 ret vcoil vss rppd w=20u l=1.40u
+xrm3 ret vcoil vss rppd w=20u l=1.40u
+xrm4 ret vcoil vss rppd w=20u l=1.40u
 xct n2 b4 cap_cmim w=10.80u l=10.80u            ; 177 fF tap, wins back the gain that Rm's damping costs
 
 * STAGE 2
