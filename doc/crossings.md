@@ -11,23 +11,23 @@ The five locked corners move process, supply, temperature and the passive corner
 
 ## Results
 
-All figures come from one `make crossings` run of commit c0ff867 (2026-12-25). The core was simulated from its Magic extraction, with the lumped coils, the route estimates of `circuits/lna.sp` and the mounting estimate of the sparam bench. The mirror bench simulates the mirror's schematic with its wire estimates.
+All figures come from one `make crossings` run of commit edf8713 (2026-12-25). The core was simulated from its Magic extraction, with the lumped coils, the route estimates of `circuits/lna.sp` and the mounting estimates of `benches/mounting.sp` (both core ground straps, the vcc feed and the emitter coils' vias). The mirror bench simulates the mirror's schematic with its wire estimates.
 
 | row | limit | slow_cold_high | fast_hot_low | passives_slow | passives_fast |
 |---|---|---|---|---|---|
-| high-gain S21, lowest in band | at least 11 dB | 17.8 dB | 21.0 dB | 21.9 dB | 17.8 dB |
-| high-gain S11, highest in band | at most -8 dB | -11.9 dB | -15.0 dB | -16.3 dB | -11.6 dB |
-| low-gain S11, highest in band | at most -8 dB | -15.8 dB | -14.5 dB | -15.3 dB | -14.7 dB |
-| gain step at 28 GHz | 10 to 16 dB | 12.5 dB | 13.4 dB | 13.3 dB | 12.5 dB |
-| rejection, S21 at 28 GHz over 39 GHz | at least 15 dB | 37.5 dB | 34.6 dB | 36.9 dB | 35.3 dB |
-| rejection, lowest over 37 to 40 GHz | none | 35.6 dB | 23.4 dB | 35.0 dB | 24.1 dB |
-| Rollett K, lowest, worse mode | above 1 | 1443 | 1242 | 1020 | 1680 |
-| abs(delta), highest, worse mode | below 1 | 0.962 | 0.966 | 0.966 | 0.960 |
-| interstage zero | 35 to 43 GHz | 37.05 GHz | 40.64 GHz | 37.05 GHz | 40.65 GHz |
-| mirror phase margin, worse loop | at least 45 deg | 75.2 deg | 69.2 deg | 66.6 deg | 77.8 deg |
+| high-gain S21, lowest in band | at least 11 dB | 19.8 dB | 22.3 dB | 23.6 dB | 19.0 dB |
+| high-gain S11, highest in band | at most -8 dB | -11.7 dB | -10.6 dB | -11.6 dB | -10.8 dB |
+| low-gain S11, highest in band | at most -8 dB | -11.6 dB | -10.0 dB | -10.9 dB | -10.9 dB |
+| gain step at 28 GHz | 10 to 16 dB | 13.5 dB | 14.5 dB | 14.3 dB | 13.5 dB |
+| rejection, S21 at 28 GHz over 39 GHz | at least 15 dB | 37.7 dB | 32.8 dB | 36.2 dB | 33.1 dB |
+| rejection, lowest over 37 to 40 GHz | none | 35.8 dB | 21.6 dB | 34.6 dB | 22.2 dB |
+| Rollett K, lowest, worse mode | above 1 | 7.0 | 5.2 | 4.3 | 8.3 |
+| abs(delta), highest, worse mode | below 1 | 0.969 | 0.973 | 0.971 | 0.969 |
+| interstage zero | 35 to 43 GHz | 37.29 GHz | 40.85 GHz | 37.22 GHz | 40.97 GHz |
+| mirror phase margin, worse loop | at least 45 deg | 63.0 deg | 53.6 deg | 54.5 deg | 57.3 deg |
 
-Every row is met at every crossing, so no block needed mending and no project row was added.
+Every row is met at every crossing.
 
-- The zero follows the capacitor corner alone: 37.05 GHz wherever cap_cmim is at wcs and 40.65 GHz wherever it is at bcs, whatever the transistors do. The same two values appear at the locked corners.
-- The band rejection is lowest where the zero sits at 40.6 GHz, because 37 GHz then lies on the near skirt of the zero. The locked 39 GHz figure stays above 34 dB.
-- The high-gain S21 is lowest with slow transistors (slow_cold_high and passives_fast), and the supply plays little part: 17.8 dB at 1.89 V against 17.5 dB at 1.71 V at slow_cold.
+- The zero follows the capacitor corner: 37.2 to 37.3 GHz wherever cap_cmim is at wcs and 40.9 to 41.0 GHz wherever it is at bcs.
+- Mending on the way: with Rm at 4.9 ohm (l = 1.23 um each), the first run of the redrawn core with its mounting found no zero at passives_fast, where the dip at 40.9 GHz was only 3.4 dB deep, although the rejection at 39 GHz was 33.7 dB. Sweeping Rm on the extracted core over the five corners and the four crossings kept the zero everywhere from l = 1.3 to 1.5 um, and lost it at the fast corners below and at the slow ones above. Rm is now 5.4 ohm (l = 1.40 um), the middle of that range. The case stays covered by the zero rows at the locked corners, which run on the same Rm.
+- The band rejection is lowest where the zero sits near 41 GHz, because 37 GHz then lies on the near skirt of the zero. The locked 39 GHz figure stays above 32 dB.
