@@ -21,7 +21,7 @@ build/sim/%.log:
 
 check: test layout rules model signoff
 
-test:
+test: $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core alone first, then every row on the extracted core
