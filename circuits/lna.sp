@@ -12,7 +12,7 @@ xcore vcc vss vss2 in e1 n1 n2 ret e4 c5 vout rfout iref1 iref2 low_gain lna_cor
 * is entered here in series with its coil. The drawn lengths are printed by
 * make layout. Each estimate is the drawn route (about 0.2 pH/um at these
 * widths) plus the lead from the core's edge to the coil.
-lw_ret ret ret_coil 15p                         ; wire estimate, ret to Rm drawn 11.1 um long and 20.4 um wide, with the lead to the pair
+lw_ret ret ret_coil 15p                         ; wire estimate, ret to Rm drawn 9.7 um long and 20.4 um wide, with the lead to the pair
 lw_e1 e1 e1_coil 5p                             ; wire estimate, e1 drawn 4.3 um long and 26.1 um wide, with the lead to Le1
 lw_e4 e4 e4_coil 5p                             ; wire estimate, e4 drawn 4.3 um long and 18.5 um wide, with the lead to Le2
 cw_n1 n1 vss 10f                                ; wire estimate

@@ -1,6 +1,6 @@
 # Two-range 28 GHz LNA on IHP SG13G2
 
-This hard IP is a two-stage npn13G2 low-noise amplifier for the n257 band (26.5 to 29.5 GHz) of a 5G millimetre-wave receiver. A static pin, `low_gain`, switches it from a high-gain mode for weak signals to a low-gain mode about 12 dB lower for strong ones. The interstage is a pair of coupled resonators whose own transmission zero rejects the 37 to 40 GHz band without a separate trap.
+This hard IP is a two-stage npn13G2 low-noise amplifier for the n257 band (26.5 to 29.5 GHz) of a 5G millimetre-wave receiver. A static pin, `low_gain`, switches it from a high-gain mode for weak signals to a low-gain mode about 14 dB lower for strong ones. The interstage is a pair of coupled resonators whose own transmission zero rejects the 37 to 40 GHz band without a separate trap. With both reference currents at 0 A the IP is in standby, as a time-division receiver is while its transmitter sends.
 
 ```
                           vcc                vcc                        vcc
@@ -8,44 +8,65 @@ This hard IP is a two-stage npn13G2 low-noise amplifier for the n257 band (26.5 
                          vcoil (50 ohm)     vcoil                      vout (30 ohm)
                            |                  |                          |
                            L1  ~~ k=+0.36 ~~  L2                        Lout
-                           |                  |                          |
+                           |   Rm to vcoil    |                          |
  rfin -Lb- Cin -+- Q1 -+- Q2 -- n1 ---Cc--- n2 --Ct--+-- Q4 --- Q5 ----+- c5 --Cout-- rfout
                 |      |                             |   |      |
          ballast|   Le1|  Q3 -- vcc          ballast |  Le2    vb2
-          mirror 1    gnd  base: vb1 or parked    mirror 2
+          mirror 1  vss_le1  base: vb1 or parked  mirror 2  vss_le2
+             |             |                        |
+   iref1 -1k-+             |               iref2 -1k-+
                            |
  low_gain -- Qm/Qk -- Qp (parking sink, cascoded by Qc) -- base of Q3
+
+ grounds: vss (substrate, stage 1, interstage)   vss2 (stage 2 and supply decoupling)   Cgg 4 pF between them
 ```
+
+## Usage
+
+Two commands run it on a fresh machine with the kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45, `signoff` and OpenVAF on the path:
+
+| command | what it runs | what it installs or needs |
+|---|---|---|
+| `python3 -m pip install -r requirements.txt && make sim` | builds the drawn core and the model, then every bench once at tt side by side (one ngspice thread each) and prints one table of the rows they judge | numpy, scikit-rf, pytest and klayout from PyPI; `PDK_ROOT`, `signoff`, `openvaf` |
+| `bash .ci/run` | the test command: installs make and ngspice if they are missing (apt) and the Python packages, then `make check` (the measurement tests, the drawn core and its rule checks, `signoff run` on both configurations) and prints `signoff/pending` | the same, and apt for missing packages |
+
+`signoff` is a required tool, and only a last line of `SIGNOFF PASS` is signed off. `make sim` takes about as long as its longest bench, the model bench.
 
 ## Results
 
-All figures are from one run, `make check` on commit a148338 (2026-12-25), which calls `signoff run signoff/lna_core.toml` and then `signoff run signoff/lna.toml`. Both ended SIGNOFF PASS. The `.ci/run` of a fresh clone of commit e6b19c6 with an empty HOME gave the same value for every row, and every transistor row has the same value as in the `.ci/run` of commit ce7749e, because no circuit has changed since. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the schematic's lumped coils, the route estimates of `circuits/lna.sp` and the supply-feed estimate of `benches/mounting.sp`. The ground return is ideal, because ngspice takes the net gnd as its ground node. The mirror rows simulate the mirror's schematic with its wire estimates, because the mirror benches drive the mirror alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
+All figures are from one run, the `.ci/run` of commit 0d921bb on a fresh clone with an empty HOME (2026-12-25), which called `make check`: the tests, the drawn core and its rule checks, `signoff run signoff/lna_core.toml` and `signoff run signoff/lna.toml`. Both ended SIGNOFF PASS, and `signoff/pending` was empty. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route estimates of `circuits/lna.sp`, and every RF bench includes the mounting estimates of `benches/mounting.sp`. The mirror rows simulate the mirror's schematic with its wire estimates, because the mirror benches drive the mirror alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
 
 | row | limit | netlist | tt | worst | at |
 |---|---|---|---|---|---|
-| high-gain S21, lowest 26.5 to 29.5 GHz | at least 11 dB | extracted core | 21.0 dB | 14.3 dB | slow_hot |
-| same, core configuration (`core_hg_gain`) | at least 11 dB | extracted core | 21.0 dB | 14.3 dB | slow_hot |
-| high-gain S11, highest in band | at most -8 dB | extracted core | -13.2 dB | -10.2 dB | slow_hot |
-| low-gain S11, highest in band | at most -8 dB | extracted core | -15.7 dB | -12.9 dB | slow_hot |
-| gain step at 28 GHz | 10 to 16 dB | extracted core | 13.0 dB | 12.4 dB and 13.8 dB | slow_cold and tt sample 19 |
-| S21 at 28 GHz over S21 at 39 GHz | at least 15 dB (stretch 25) | extracted core | 51.4 dB | 34.2 dB | fast_cold |
-| rejection, lowest over 37 to 40 GHz | none | extracted core | 33.0 dB | 22.9 dB | fast_cold |
-| interstage zero in high-gain S21 (project rows) | found, 35 to 43 GHz | extracted core | 38.70 GHz | 37.04 and 40.65 GHz | slow_hot and fast_cold |
-| Rollett K, 1 to 60 GHz, both modes | above 1 | extracted core | 1331 | 902 | fast_cold |
-| abs(delta), 1 to 60 GHz, both modes | below 1 | extracted core | 0.964 | 0.969 | fast_cold |
-| mirror loop phase margin | at least 45 deg | mirror schematic | 72.7 deg | 61.3 deg | fast_cold |
-| high-gain noise figure at 28 GHz | at most 6 dB (stretch 4.5) | extracted core | 2.76 dB | 4.34 dB | slow_hot |
-| low-gain input 1 dB compression | at least -18 dBm | extracted core | -14.2 dBm | -14.6 dBm | slow_cold |
-| largest HBT Vce, both compression sweeps | at most 1.5 V | extracted core | 1.30 V | 1.41 V | fast_hot |
-| high-gain gain in transient | at least 11 dB | extracted core | 21.4 dB | 17.2 dB | slow_hot |
-| largest HBT Vce, supply ramp and mode changes | at most 1.5 V | extracted core | 1.41 V | 1.46 V | fast_hot |
-| supply power in high gain, references included | at most 26 mW | extracted core | 21.7 mW | | tt only |
-| model S21 at 28 GHz against transistors, both modes | within 1 dB | model on extracted core | 0.20 dB | 0.37 dB | slow_hot |
-| model's interstage zero (project row) | 35 to 43 GHz | model on extracted core | 38.68 GHz | 37.04 and 40.62 GHz | slow_hot and fast_cold |
+| high-gain S21, lowest 26.5 to 29.5 GHz | at least 11 dB | extracted core | 22.1 dB | 16.4 dB | slow_hot |
+| same, core configuration (`core_hg_gain`) | at least 11 dB | extracted core | 22.1 dB | 16.4 dB | slow_hot |
+| high-gain S11, highest in band | at most -8 dB | extracted core | -11.6 dB | -10.2 dB | fast_cold |
+| low-gain S11, highest in band | at most -8 dB | extracted core | -11.0 dB | -9.7 dB | fast_cold |
+| gain step at 28 GHz | 10 to 16 dB | extracted core | 14.1 dB | 13.3 dB and 15.1 dB | tt samples 3 and 15 |
+| S21 at 28 GHz over S21 at 39 GHz | at least 15 dB (stretch 25) | extracted core | 55.2 dB | 32.3 dB | fast_cold |
+| interstage zero in high-gain S21 (project rows) | found, 35 to 43 GHz | extracted core | 38.90 GHz | 37.27 and 40.88 GHz | slow_hot and fast_cold |
+| Rollett K, 1 to 60 GHz, high gain and low gain | above 1 | extracted core | 6.0 and 15.1 | 3.52 and 10.6 | fast_cold |
+| abs(delta), 1 to 60 GHz, both modes | below 1 | extracted core | 0.970 | 0.975 | fast_cold |
+| Rollett K with twice the mounting (project rows) | above 1 | extracted core | 4.1 and 15.0 | 2.37 and 10.5 | fast_cold |
+| abs(delta) with twice the mounting (project rows) | below 1 | extracted core | 0.971 | 0.976 | fast_cold |
+| mirror loop phase margin | at least 45 deg | mirror schematic | 58.6 deg | 50.9 deg | fast_cold |
+| high-gain noise figure at 28 GHz | at most 6 dB (stretch 4.5) | extracted core | 2.67 dB | 4.18 dB | slow_hot |
+| low-gain input 1 dB compression | at least -18 dBm | extracted core | -14.3 dBm | -15.4 dBm | slow_cold |
+| largest HBT Vce, both compression sweeps | at most 1.5 V | extracted core | 1.30 V | 1.43 V | fast_hot |
+| high-gain gain in transient | at least 11 dB | extracted core | 22.5 dB | 18.2 dB | slow_hot |
+| largest HBT Vce, supply ramp and mode changes | at most 1.5 V | extracted core | 1.27 V | 1.39 V | fast_hot |
+| largest sg13_lv terminal pair, same (project row) | at most 1.2 V | extracted core | 0.93 V | 0.99 V | fast_hot |
+| reference pin below vcc (project row) | at least 0.25 V | extracted core | 0.91 V | 0.79 V | slow_cold |
+| supply power in high gain, references included | at most 26 mW | extracted core | 21.6 mW | | tt only |
+| standby supply current (project row) | at most 0.2 mA | extracted core | 0.132 mA | 0.160 mA | fast_hot |
+| largest HBT Vce in standby, 0 dBm tone (project row) | at most 1.5 V | extracted core | 1.30 V | 1.48 V | fast_hot |
+| largest sg13_lv terminal pair in standby (project row) | at most 1.2 V | extracted core | 0.97 V | 1.04 V | fast_hot |
+| turn-on, high-gain gain within 1 dB (project row) | at most 50 ns | extracted core | 26 ns | 33 ns | slow_cold |
+| largest HBT Vce and sg13_lv pair, references from zero (project rows) | 1.5 V and 1.2 V | mirror schematic | 1.19 V and 0.92 V | 1.24 V and 1.00 V | fast_cold and fast_hot |
+| model S21 at 28 GHz against transistors, both modes | within 1 dB | model on extracted core | 0.11 dB | 0.11 dB | tt |
+| model's interstage zero (project row) | 35 to 43 GHz | model on extracted core | 38.46 GHz | 36.83 and 40.40 GHz | slow_hot and fast_cold |
 
-The zero was found at every corner and in all 30 mismatch samples (38.64 to 38.76 GHz at tt). The project adds six rows of its own to the configuration: the two zero rows of high-gain S21 and the model's zero row above, the largest Vce in high gain up to the strongest low-gain input (1.36 V worst, slow_cold), the depth to which Q3's base is parked after a return from low gain (0.35 V at tt, 0.28 V at slow_hot), and the largest Vce of the mirrors while both references rise slowly from zero (1.25 V at tt, 1.31 V at fast_hot). The same run is the source of these figures. The four crossings of the corner ranges are recorded in `doc/crossings.md`.
-
-The datasheet, `doc/datasheet.md`, gives minimum, typical and maximum of every figure over the corners, the operating point of every HBT, Q1's NFmin, the model's IIP3 and its plots.
+The lowest high-gain S21 over the 30 mismatch samples was 21.3 dB. The project's other rows in the same run: the largest Vce in high gain up to the strongest low-gain input (1.43 V worst, fast_hot) and the depth to which Q3's base is parked after a return from low gain (0.35 V at tt, 0.27 V at slow_hot). The four crossings of the corner ranges are recorded in `doc/crossings.md` (a run of commit edf8713, whose circuit is the same). The datasheet, `doc/datasheet.md`, gives minimum, typical and maximum of every figure over the corners, the operating point of every HBT, Q1's NFmin, the model's IIP3 and its plots.
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
@@ -53,6 +74,40 @@ The datasheet, `doc/datasheet.md`, gives minimum, typical and maximum of every f
 
 Both plots are written by `doc/plot_results.py` from the run folder of that run.
 
+## Ports
+
+| port | direction | value |
+|---|---|---|
+| rfin | in | 50 ohm, DC-blocked by Cin |
+| rfout | out | 50 ohm, DC-blocked by Cout |
+| vcc | supply | 1.71 to 1.89 V |
+| vss | supply | the IP's ground: the substrate, stage 1, the interstage and the mirrors |
+| vss2 | supply | second ground, metal only with no substrate tie, for stage 2's and the supply's decoupling. Tied to vss at RF by Cgg inside the core; it needs a strap of its own to the plane |
+| vss_le1, vss_le2 | supply | grounded ends of Le1 and Le2 (in `circuits/lna.sp`), each on its own via stack to the plane |
+| iref1, iref2 | in | 0.5 mA each into the pin, which sits about 0.9 V below vcc, so a PMOS source on the IP's own supply can feed it. Both at 0 A is standby |
+| low_gain | in | static, 0 V high gain, 1.2 V low gain, draws about 10 uA at 1.2 V and tolerates vcc |
+
+Every RF figure includes `benches/mounting.sp`, our estimate of the carrier: 20 pH and 0.1 ohm on the vss strap, on the vss2 strap and on the vcc feed, and 5 pH on each emitter coil's via stack. The stability rows are met with twice these estimates as well. A mounting with more than twice the estimates is outside what was simulated. The lumped coils (Lb, Le1, L1 and L2, Le2, Lout) lie outside the drawn core, as `circuits/lna.sp` shows. Each is modelled with Q = 12 at 28 GHz.
+
+In standby (both references at 0 A) the IP draws at most 0.16 mA and stands a 0 dBm tone at rfin. After both references step to 0.5 mA, the high-gain gain is within 1 dB of its final value in at most 33 ns.
+
+## Circuit
+
+| file | contents |
+|---|---|
+| `circuits/lna_core.sp` | the core: Q1 to Q5, the steering device Q3 in seven units, the mode switch, both cascode lines, both bias decouplings and ballasts, Cgg, every rppd and cap_cmim |
+| `circuits/bias_mirror.sp` | the reference mirror, two instances: diode-connected HBT on the pin, PMOS follower helper, the line's pull-up switch, dominant-pole capacitor |
+| `circuits/coil.sp`, `circuits/coupled_coils.sp` | lumped coils, the pair with K = +0.36 |
+| `circuits/lna.sp` | top level with the coils and the route estimates |
+| `circuits/bias_mirror_wired.sp` | the mirror with its wire estimates, for the mirror benches alone |
+| `benches/mounting.sp` | the mounting estimates, included by every RF bench and the model's block decks |
+| `model/lna.va` | the Verilog-A model |
+| `layout/lna_core.py` | the drawn core |
+| `layout/rules.py` | our own measure of LU.b and the wide-line spacing on a GDS |
+
+Q1 (two Nx=6 devices at 5.6 mA) drives the cascode Q2 (two Nx=2 units) and the steering device Q3 (seven units, 17 emitters). In low gain both bases sit on vb1 and Q3 takes about 17/21 of the DC current into vcc. In high gain Qp pulls 0.4 mA through Q3's 1 kohm base feed and parks it about 0.35 V below Q2's base. The coupled coils return to vcoil, 0.3 V below vcc, and the output coil to vout, 0.15 V below vcc, so Q2 and Q5 stay under 1.5 V when a strong signal arrives in high gain. The coil pair's joined end returns through Rm (5.4 ohm of rppd), which keeps the interstage zero in spite of the coils' loss. Q4 (Nx=10, 4.8 mA) is fed from n2 through a 177 fF tap.
+
+Stage 2's bias and output decoupling and the supply decoupling return on vss2, so that stage 2's return current does not cross the strap that grounds the interstage. Cgg (4 pF) joins vss2 to vss at RF, because the extraction puts every net's capacitance to the substrate on vss. Each mirror holds its pin one Vgs of a PMOS follower below its line, and the pin reaches the mirror through 1 kohm, so the capacitance of whatever source feeds the pin has no say at RF. A PMOS switch pushes the line only when the follower runs short, which keeps the standby current low. The design notes in `doc/design_notes.md` record what failed on the way, and `doc/design_review.rst` records the review findings and the runs that cover them.
 ## Verilog-A model
 
 `model/lna.va` describes the LNA on its mounting as two tanh transconductors around the coupled-resonator interstage. The core's vss, vss2 and vcc are nets of the model, and each reaches the bench's plane through its own strap or feed. Cgg ties vss to vss2 as a series R and C, and a second series R and C from vss to vcc stands for the rest of the core on its vss. OpenVAF compiles the model (`make model`) to `build/model/lna.osdi`, which `signoff/lna.toml` loads in every run.
@@ -73,19 +128,19 @@ The model bench (`measure/model.py`, a command bench) cuts the extracted core ap
 
 The bench then runs the model and the transistors side by side. It prints the largest difference of S21 at 28 GHz over both modes, the zero of the model's interstage Y21, its S21 at 28 GHz in both modes, its two-tone IIP3 (tones at -46 and -40 dBm in high gain and at -30 and -24 dBm in low gain) and its noise figure. The model's response to a 3 ps pulse must fall below 1e-3 of its peak between 15 and 20 ns in both modes, or the model is taken as unstable. Any failed simulation or fit makes the bench exit non-zero. The fitting code is tested in `tests/test_model.py` on a tanh stage, a coupled pair, the tie between the grounds, the bounce and a model whose parameters are known.
 
-The long sweeps run outside CI. `make iip3` sweeps two tones over 30 dB in both modes at every corner, and `make wideband` records the model's S21 and S11 from 1 to 70 GHz beside the transistors'. Both record their results in `doc/sweeps.md` with the date and commit of the run and draw `doc/model_iip3.png` and `doc/model_wideband.png`.
+The long sweeps run outside CI. `make iip3` sweeps two tones over 30 dB in both modes at every corner, and `make wideband` records the model's S21 and S11 from 1 to 70 GHz beside the transistors'. Both record their results in `doc/sweeps.md` with the date and commit of the run and draw `doc/model_iip3.png` and `doc/model_wideband.png`. The runs recorded there are of the model before the mounting (commit b07fcca) and were not rerun for the mounted model.
 
 ## Drawn core
 
-The core is drawn by `layout/lna_core.py` (`make layout`), a klayout.db script that places the kit's PCells one at a time and reads every device size from `circuits/lna_core.sp` and `circuits/bias_mirror.sp`. The GDS is built in `build/gds/` and never committed. Q2 and Q3 share one common-centroid row (Q3a, Q3b, Q3c, Q2a, Q3d, Q2b, Q3e, Q3f, Q3g), Q1 and Q4 sit against their emitter-coil ports, and every coil port is on TopMetal2 at the core's edge. The lumped coils stay outside the core.
+The core is drawn by `layout/lna_core.py` (`make layout`), a klayout.db script that places the kit's PCells one at a time and reads every device size from `circuits/lna_core.sp` and `circuits/bias_mirror.sp`. The GDS is built in `build/gds/` and never committed. Q2 and Q3 share one common-centroid row (Q3a, Q3b, Q3c, Q2a, Q3d, Q2b, Q3e, Q3f, Q3g), Q1 and Q4 sit against their emitter-coil ports, and every coil port is on TopMetal2 at the core's edge. The vss and vss2 ports are labelled on their own metal, and only vss taps the substrate. The lumped coils stay outside the core.
 
 | figure | value |
 |---|---|
-| size | 201.6 x 216.1 um (signoff's `lna_core.area_um2` = 43563) |
+| size | 244.6 x 218.5 um (signoff's `lna_core.area_um2` = 53451) |
 | DRC (kit deck), LVS (Magic and netgen) | 0 errors, match |
-| LU.b, worst distance to a contacted ptap1 (`make rules`) | 17.9 um, rule 20 um |
+| LU.b, worst distance to a contacted ptap1 (`make rules`) | 17.8 um, rule 20 um |
 | wide-line spacing on Metal1 to Metal5 and TopMetal2 (`make rules`) | no violation |
-| common-return route, ret to Rm | 9.3 um long, 20.4 um wide |
+| common-return route, ret to Rm | 9.7 um long, 20.4 um wide |
 | e1 and e4 routes | 4.3 um long, 26.1 and 18.5 um wide |
 
 Magic extracts no inductance, so each route that carries a coil current is entered by hand in `circuits/lna.sp` as a marked wire estimate (15 pH on ret, 5 pH on e1 and on e4), which also covers the lead from the core's edge to its coil. The layout figures come from the same CI run.
@@ -94,40 +149,13 @@ Magic extracts no inductance, so each route that carries a coil current is enter
 
 The picture is written by `doc/plot_layout.py` (`make plot-layout`).
 
-## Ports
-
-| port | direction | value |
-|---|---|---|
-| rfin | in | 50 ohm, DC-blocked by Cin |
-| rfout | out | 50 ohm, DC-blocked by Cout |
-| vcc, gnd | supply | 1.71 to 1.89 V |
-| iref1, iref2 | in | 0.5 mA each into the pin, which sits near 2 Vbe (1.5 to 1.8 V), so the source needs compliance above vcc |
-| low_gain | in | static, 0 V high gain, 1.2 V low gain, draws about 10 uA at 1.2 V and tolerates vcc |
-
-The lumped coils (Lb, Le1, L1 and L2, Le2, Lout) lie outside the drawn core, as `circuits/lna.sp` shows. Each is modelled with Q = 12 at 28 GHz.
-
-## Circuit
-
-| file | contents |
-|---|---|
-| `circuits/lna_core.sp` | the core: Q1 to Q5, the steering device Q3 in seven units, the mode switch, both cascode lines, both bias decouplings and ballasts, every rppd and cap_cmim |
-| `circuits/bias_mirror.sp` | beta-helper mirror, two instances: diode-connected HBT above the reference, helper follower, dominant-pole capacitor |
-| `circuits/coil.sp`, `circuits/coupled_coils.sp` | lumped coils, the pair with K = +0.36 |
-| `circuits/lna.sp` | top level with the coils and the route estimates |
-| `circuits/bias_mirror_wired.sp` | the mirror with its wire estimates, for the mirror benches alone |
-| `model/lna.va` | the Verilog-A model |
-| `layout/lna_core.py` | the drawn core |
-| `layout/rules.py` | our own measure of LU.b and the wide-line spacing on a GDS |
-
-Q1 (two Nx=6 devices at 5.6 mA) drives the cascode Q2 (two Nx=2 units) and the steering device Q3 (seven units, 17 emitters). In low gain both bases sit on vb1 and Q3 takes about 17/21 of the DC current into vcc. In high gain Qp pulls 0.35 mA through Q3's 1 kohm base feed and parks it about 0.35 V below Q2's base. The coupled coils return to vcoil, 0.3 V below vcc, and the output coil to vout, 0.15 V below vcc, so Q2 and Q5 stay under 1.5 V when a strong signal arrives in high gain. The coil pair's joined end returns through Rm (4.9 ohm of rppd), which keeps the interstage zero in spite of the coils' loss. Q4 (Nx=10, 4.9 mA) is fed from n2 through a 96 fF tap. The design notes in `doc/design_notes.md` record what failed on the way, and `doc/design_review.rst` records the review findings and the runs that cover them.
-
 ## Verification
 
-`signoff` is a required tool. It runs the benches at the five locked corners (tt; slow_cold and slow_hot at ss, wcs and 1.71 V; fast_cold and fast_hot at ff, bcs and 1.89 V; -20 and 85 C) and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. The run ends `SIGNOFF OPEN` while anything in `signoff/pending` is open.
+`signoff` runs the benches at the five locked corners (tt; slow_cold and slow_hot at ss, wcs and 1.71 V; fast_cold and fast_hot at ff, bcs and 1.89 V; -20 and 85 C) and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. The run ends `SIGNOFF OPEN` while anything in `signoff/pending` is open.
 
 | command | what it does |
 |---|---|
-| `make sim` | every bench once at tt, then one table of the rows they judge |
+| `make sim` | builds the drawn core and the model, runs every bench once at tt side by side, then prints one table of the rows they judge |
 | `make check` | the measurement tests (pytest), the drawn core and its own rule checks, then `signoff run` on `signoff/lna_core.toml` and `signoff/lna.toml` |
 | `make layout` | draws the core into `build/gds/lna_core.gds` and prints its route lengths |
 | `make corners` | every bench at every corner, one at a time, logs in `build/corners` |
@@ -139,29 +167,32 @@ Q1 (two Nx=6 devices at 5.6 mA) drives the cascode Q2 (two Nx=2 units) and the s
 | `make touchstone` | one `.s2p` per corner and mode of the extracted core, in `build/touchstone` |
 | `make plots` | the datasheet's plots from the folders of the last full run |
 
-Four faults are planted by the sign-off in a copy of the project, and each must fail a row that passes without it. A slip inside the core patches the schematic and the layout script alike and is rebuilt with `make layout`, because the rows simulate the extracted core.
+Five faults are planted by the sign-off in a copy of the project, and each must fail a row that passes without it. A slip inside the core patches the schematic and the layout script alike and is rebuilt with `make layout`, because the rows simulate the extracted core. In the run above each was caught as listed.
 
-| fault | patch | caught by |
-|---|---|---|
-| mode switch inputs swapped, so low_gain at 0 V gives low gain | `tests/faults/mode_inputs_swapped.patch` | hg_gain in `signoff/lna.toml` |
-| Rm shorted, so the coil pair returns straight to vcoil | `tests/faults/rm_dropped.patch` | hg_zero_found in `signoff/lna.toml` |
-| Cc entered at twice its area, in the schematic and so in the drawing | `tests/faults/cc_doubled.patch` | model_zero_window in `signoff/lna.toml` |
-| Q3's centre unit drawn with one emitter fewer | `tests/faults/q3_short_emitter.patch` | lvs in `signoff/lna_core.toml` |
+| fault | patch | caught by | in the run above |
+|---|---|---|---|
+| mode switch inputs swapped, so low_gain at 0 V gives low gain | `tests/faults/mode_inputs_swapped.patch` | hg_gain in `signoff/lna.toml` | 3.4 dB at slow_hot |
+| Rm shorted, so the coil pair returns straight to vcoil | `tests/faults/rm_dropped.patch` | hg_zero_found in `signoff/lna.toml` | no zero at any corner |
+| Cc entered at twice its area, in the schematic and so in the drawing | `tests/faults/cc_doubled.patch` | model_zero_window in `signoff/lna.toml` | 26.1 to 28.3 GHz |
+| Rkeep left out of both mirrors, so the push switch's drain falls to the line in standby | `tests/faults/rkeep_dropped.patch` | standby_mos in `signoff/lna.toml` | 1.56 to 1.65 V |
+| Q3's centre unit drawn with one emitter fewer | `tests/faults/q3_short_emitter.patch` | lvs in `signoff/lna_core.toml` | mismatch |
 
 The benches are plain ngspice decks in `benches/`, and the Python measurements in `measure/` read the raw files they write. Each measurement fails on a missing or truncated raw file and has tests with known answers in `tests/`.
 
 | bench | analysis | figures |
 |---|---|---|
-| sparam | .sp 1 to 70 GHz, both modes | S21, S11, gain step, rejection, K and abs(delta) |
+| sparam | .sp 1 to 70 GHz, both modes, with the mounting estimates | S21, S11, gain step, rejection, the zero, K and abs(delta) |
+| sparam_mount2x | the same sweep with twice the mounting estimates | K and abs(delta) |
 | noise | .noise 24 to 32 GHz in high gain, noiseless source resistor | noise figure at 28 GHz |
 | p1db | eight 28 GHz transients of 8 ns in each mode, from -40 to -9 dBm | input 1 dB points, largest Vce |
-| function | 220 ns transient: vcc ramp over 20 ns, references from 20 to 40 ns, -40 dBm tone from 40 ns, low gain from 100 to 160 ns | gain in each mode, power, largest Vce, Q3's park depth |
+| function | 220 ns transient: vcc ramp over 20 ns, references from 20 to 40 ns, -40 dBm tone from 40 ns, low gain from 100 to 160 ns | gain in each mode, power, largest Vce and sg13_lv pair, Q3's park depth, reference-pin headroom |
+| standby | references at 0 A with a 0 dBm tone for a few ns, then -40 dBm, then both references stepped to 0.5 mA at 40 ns | standby current, largest Vce and sg13_lv pair, turn-on time |
 | mirror | loop gain by Tian's method with and without the bench's 1 pF | phase margin |
-| mirror_ramp | both references from 0 to 0.5 mA over 2 us | largest Vce of the mirrors and output devices |
+| mirror_ramp | both references from 0 to 0.5 mA over 2 us | largest Vce and sg13_lv pair of the mirrors and output devices |
 | model | command: block simulations of the extracted core, fit, model and transistors side by side | S21 difference at 28 GHz, the model's zero, IIP3 and noise figure |
 | oppoint | command: `.op` in both modes and Q1's noise parameters; no row uses it, so it runs from `make oppoint` only | Ic, Vce and Vbe of every HBT, Q1's NFmin |
 
-CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. The `make check` of commit a148338 took 358 s on this machine (8 cores), of which the spec check of `signoff/lna.toml` took 178 s, its planted faults 149 s, the tests 20 s and the whole of `signoff/lna_core.toml` about 11 s. The model bench alone takes 53 s at tt (`signoff sim`). The whole `.ci/run` of commit e6b19c6 took 334 s.
+CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. The `.ci/run` of commit 0d921bb took 1805 s on this machine (8 cores), of which the spec check of `signoff/lna.toml` took 688 s, its four planted faults 1053 s and the tests 48 s. The faults take longest because cc_doubled reruns the model bench, about 4.5 minutes a corner, at all five corners one after another.
 
 ## Packages
 

@@ -2,7 +2,7 @@
 
 # Two-range 28 GHz LNA, datasheet
 
-The IP is a two-stage npn13G2 low-noise amplifier on IHP SG13G2 for the n257 band (26.5 to 29.5 GHz). A static pin selects a high-gain mode for weak signals or a low-gain mode about 13 dB lower for strong ones, with the input match held in both. A coupled-resonator interstage places its own transmission zero near 39 GHz, so the amplifier rejects the 37 to 40 GHz band without a separate trap. It is delivered as a drawn core with its lumped coils as a SPICE netlist, a Verilog-A model and Touchstone files.
+The IP is a two-stage npn13G2 low-noise amplifier on IHP SG13G2 for the n257 band (26.5 to 29.5 GHz). A static pin selects a high-gain mode for weak signals or a low-gain mode about 14 dB lower for strong ones, with the input match held in both. With both reference currents at 0 A the IP is in standby, as a time-division receiver is while its transmitter sends. A coupled-resonator interstage places its own transmission zero near 39 GHz, so the amplifier rejects the 37 to 40 GHz band without a separate trap. It is delivered as a drawn core with its lumped coils as a SPICE netlist, a Verilog-A model and Touchstone files.
 
 ## Block diagram
 
@@ -23,8 +23,9 @@ Q1 drives the cascode Q2 and the steering device Q3, whose emitters share Q1's c
 | rfin | input | 50 ohm, DC-blocked by Cin |
 | rfout | output | 50 ohm, DC-blocked by Cout |
 | vcc | supply | 1.71 to 1.89 V |
-| gnd | supply | ground, taken as ideal in every simulation (see the notes) |
-| iref1, iref2 | input | 0.5 mA each into the pin. The pin sits near 2 Vbe (1.5 to 1.8 V), so the source needs compliance above vcc |
+| vss | supply | ground of the core and the substrate |
+| vss2 | supply | second ground of the core, metal only, for stage 2's and the supply's decoupling; joined to vss at RF inside the core and given its own strap |
+| iref1, iref2 | input | 0.5 mA each into the pin, which sits about 0.9 V below vcc, so a PMOS source on the IP's own supply can feed it. Both at 0 A put the IP in standby |
 | low_gain | input | static CMOS level, 0 V high gain, 1.2 V low gain, about 10 uA at 1.2 V, tolerates vcc |
 
 The core's other ports (in, e1, n1, n2, ret, e4, c5, vout) connect the lumped coils of `circuits/lna.sp`, each modelled with Q = 12 at 28 GHz.
@@ -36,6 +37,7 @@ The core's other ports (in, e1, n1, n2, ret, e4, c5, vout) connect the lumped co
 | supply vcc | 1.71 | 1.80 | 1.89 | V |
 | junction temperature | -20 | 27 | 85 | C |
 | reference currents iref1, iref2 | | 0.5 | | mA |
+| reference currents in standby | | 0 | | mA |
 | low_gain, high gain | | 0 | | V |
 | low_gain, low gain | | 1.2 | | V |
 
@@ -43,36 +45,44 @@ Only 0 V and 1.2 V on low_gain were simulated. The five corners are tt (1.8 V, 2
 
 ## Electrical characteristics
 
-All figures come from one run, `make check` on commit a148338 (2026-12-25), whose `signoff run signoff/lna.toml` ended SIGNOFF PASS, and `make oppoint` on the same commit. Min and max are over the five corners, typ is tt. Mismatch was run at tt for the gain and the gain step only, over 30 samples, as the README records. "Extracted core" means the Magic extraction of the drawn core (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route and supply estimates of the benches. "Model" means the Verilog-A model with the parameters that the model bench fitted at that corner on the extracted core. "Mirror schematic" means the bias mirror alone with its wire estimates.
+All figures are from the `.ci/run` of commit 0d921bb on a fresh clone with an empty HOME (2026-12-25), in which both configurations ended SIGNOFF PASS. Min and max are over the five corners, typ is tt. Mismatch was run at tt for the gain and the gain step only, over 30 samples, as the README records. "Extracted core" means the Magic extraction of the drawn core (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route and supply estimates of the benches. "Model" means the Verilog-A model with the parameters that the model bench fitted at that corner on the extracted core. "Mirror schematic" means the bias mirror alone with its wire estimates.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| High-gain S21, lowest in band | 26.5 to 29.5 GHz | 14.3 | 21.0 | 24.2 | dB | extracted core |
-| High-gain S21 | 28 GHz | 17.3 | 21.4 | 24.8 | dB | extracted core |
-| Low-gain S21 | 28 GHz | 4.7 | 8.5 | 11.5 | dB | extracted core |
-| Gain step | 28 GHz | 12.4 | 13.0 | 13.4 | dB | extracted core |
-| High-gain S11, highest in band | 26.5 to 29.5 GHz | -18.6 | -13.2 | -10.2 | dB | extracted core |
-| Low-gain S11, highest in band | 26.5 to 29.5 GHz | -15.7 | -15.7 | -12.9 | dB | extracted core |
-| Rejection | S21 at 28 GHz over S21 at 39 GHz, high gain | 34.2 | 51.4 | 51.4 | dB | extracted core |
-| Rejection, lowest over 37 to 40 GHz | high gain | 22.9 | 33.0 | 35.9 | dB | extracted core |
-| Interstage zero | high-gain S21 | 37.04 | 38.70 | 40.65 | GHz | extracted core |
-| Rollett K, lowest | 1 to 60 GHz, high gain | 902 | 1331 | 1975 |  | extracted core |
-| Rollett K, lowest | 1 to 60 GHz, low gain | 2213 | 3049 | 4262 |  | extracted core |
-| abs(delta), highest | 1 to 60 GHz, high gain | 0.952 | 0.964 | 0.969 |  | extracted core |
-| abs(delta), highest | 1 to 60 GHz, low gain | 0.950 | 0.962 | 0.968 |  | extracted core |
-| Noise figure | 28 GHz, high gain | 1.85 | 2.76 | 4.34 | dB | extracted core |
-| Input 1 dB compression | 28 GHz, low gain | -14.6 | -14.2 | -13.1 | dBm | extracted core |
-| Input 1 dB compression | 28 GHz, high gain | -26.5 | -23.1 | -20.0 | dBm | extracted core |
-| Input IP3 | two tones at 28.00 and 28.01 GHz, high gain | -18.0 | -14.0 | -10.0 | dBm | model |
-| Input IP3 | two tones at 28.00 and 28.01 GHz, low gain | -5.8 | -4.5 | -3.9 | dBm | model |
-| High-gain gain in transient | -40 dBm at 28 GHz, after a mode change | 17.2 | 21.4 | 24.7 | dB | extracted core |
-| Supply power | high gain, references included | 20.4 | 21.7 | 23.3 | mW | extracted core |
-| Largest HBT Vce | both compression sweeps | 1.26 | 1.30 | 1.41 | V | extracted core |
-| Largest HBT Vce | supply ramp and mode changes | 1.36 | 1.41 | 1.46 | V | extracted core |
-| Bias loop phase margin | both mirrors, with and without 1 pF | 61.3 | 72.7 | 82.7 | deg | mirror schematic |
-| Model S21 less transistor S21, largest | 28 GHz, both modes | 0.18 | 0.20 | 0.37 | dB | model |
-| Model interstage zero | Y21 of the model's pair | 37.04 | 38.68 | 40.62 | GHz | model |
-| Model noise figure | 28 GHz, high gain | 1.78 | 2.63 | 4.08 | dB | model |
+| High-gain S21, lowest in band | 26.5 to 29.5 GHz | 16.4 | 22.1 | 25.6 | dB | extracted core |
+| High-gain S21 | 28 GHz | 18.3 | 22.5 | 26.3 | dB | extracted core |
+| Low-gain S21 | 28 GHz | 4.7 | 8.4 | 11.8 | dB | extracted core |
+| Gain step | 28 GHz | 13.4 | 14.1 | 14.6 | dB | extracted core |
+| High-gain S11, highest in band | 26.5 to 29.5 GHz | -11.6 | -11.6 | -10.2 | dB | extracted core |
+| Low-gain S11, highest in band | 26.5 to 29.5 GHz | -11.5 | -11.0 | -9.7 | dB | extracted core |
+| Rejection | S21 at 28 GHz over S21 at 39 GHz, high gain | 32.3 | 55.2 | 55.2 | dB | extracted core |
+| Rejection, lowest over 37 to 40 GHz | high gain | 21.2 | 30.7 | 36.3 | dB | extracted core |
+| Interstage zero | high-gain S21 | 37.27 | 38.90 | 40.88 | GHz | extracted core |
+| Rollett K, lowest | 1 to 60 GHz, high gain | 4 | 6 | 10 |  | extracted core |
+| Rollett K, lowest | 1 to 60 GHz, low gain | 11 | 15 | 22 |  | extracted core |
+| abs(delta), highest | 1 to 60 GHz, high gain | 0.962 | 0.970 | 0.975 |  | extracted core |
+| abs(delta), highest | 1 to 60 GHz, low gain | 0.959 | 0.968 | 0.973 |  | extracted core |
+| Rollett K, lowest, twice the mounting | 1 to 60 GHz, high gain | 2.4 | 4.1 | 6.9 |  | extracted core |
+| Rollett K, lowest, twice the mounting | 1 to 60 GHz, low gain | 10.5 | 15.0 | 22.1 |  | extracted core |
+| Noise figure | 28 GHz, high gain | 1.80 | 2.67 | 4.18 | dB | extracted core |
+| Input 1 dB compression | 28 GHz, low gain | -15.4 | -14.3 | -12.9 | dBm | extracted core |
+| Input 1 dB compression | 28 GHz, high gain | -28.1 | -23.7 | -20.9 | dBm | extracted core |
+| Input IP3 | two tones at 28.00 and 28.01 GHz, high gain | -19.9 | -15.0 | -11.0 | dBm | model |
+| Input IP3 | two tones at 28.00 and 28.01 GHz, low gain | -8.2 | -6.1 | -5.3 | dBm | model |
+| High-gain gain in transient | -40 dBm at 28 GHz, after a mode change | 18.2 | 22.5 | 26.3 | dB | extracted core |
+| Supply power | high gain, references included | 19.8 | 21.6 | 23.7 | mW | extracted core |
+| Largest HBT Vce | both compression sweeps | 1.25 | 1.30 | 1.43 | V | extracted core |
+| Largest HBT Vce | supply ramp and mode changes | 1.20 | 1.27 | 1.39 | V | extracted core |
+| Largest sg13_lv terminal pair | supply ramp and mode changes | 0.90 | 0.93 | 0.99 | V | extracted core |
+| Reference pin below vcc | 0.5 mA, the lower of the two pins | 0.79 | 0.91 | 1.05 | V | extracted core |
+| Standby supply current | both references at 0 A | 0.114 | 0.132 | 0.160 | mA | extracted core |
+| Largest HBT Vce in standby | 0 dBm at 28 GHz into rfin, then turn-on | 1.22 | 1.30 | 1.48 | V | extracted core |
+| Largest sg13_lv terminal pair in standby | 0 dBm at 28 GHz into rfin, then turn-on | 0.94 | 0.97 | 1.04 | V | extracted core |
+| Turn-on time | references stepped to 0.5 mA, gain within 1 dB | 21.0 | 26.0 | 33.0 | ns | extracted core |
+| Bias loop phase margin | both mirrors, with and without 1 pF | 50.9 | 58.6 | 58.8 | deg | mirror schematic |
+| Model S21 less transistor S21, largest | 28 GHz, both modes | 0.05 | 0.11 | 0.11 | dB | model |
+| Model interstage zero | Y21 of the model's pair | 36.83 | 38.46 | 40.40 | GHz | model |
+| Model noise figure | 28 GHz, high gain | 1.80 | 2.66 | 4.13 | dB | model |
 
 The rejection band figure has no limit in the specification and is given for the receiver's planning. The interstage zero moves with the cap_cmim corners, from the slow corners' low end to the fast corners' high end.
 
@@ -82,11 +92,11 @@ The noise figure is 1 plus the amplifier's own noise over kT0 with a noiseless 5
 
 | corner | Q1 NFmin (dB) | Q1 optimum source (ohm) | LNA noise figure (dB) |
 |---|---|---|---|
-| tt | 0.89 | 80.9 +79.5j | 2.76 |
-| slow_cold | 0.93 | 80.9 +77.7j | 2.95 |
-| slow_hot | 1.47 | 72.8 +67.5j | 4.34 |
-| fast_cold | 0.53 | 87.5 +92.1j | 1.85 |
-| fast_hot | 0.85 | 80.3 +85.3j | 2.74 |
+| tt | 0.89 | 80.9 +79.4j | 2.67 |
+| slow_cold | 0.93 | 80.9 +77.8j | 2.82 |
+| slow_hot | 1.46 | 72.9 +68.5j | 4.18 |
+| fast_cold | 0.53 | 87.7 +90.6j | 1.80 |
+| fast_hot | 0.86 | 80.3 +84.9j | 2.68 |
 
 ## Operating points
 
@@ -96,41 +106,41 @@ High gain (low_gain at 0 V):
 
 | HBT | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| q1 | 5.628 / 0.79 / 0.842 | 5.574 / 0.64 / 0.891 | 5.720 / 0.64 / 0.806 | 5.569 / 0.90 / 0.870 | 5.744 / 0.96 / 0.780 |
-| q2 | 5.617 / 0.69 / 0.900 | 5.562 / 0.73 / 0.952 | 5.672 / 0.71 / 0.876 | 5.565 / 0.70 / 0.917 | 5.735 / 0.63 / 0.840 |
-| q3 | 0.000 / 1.00 / 0.547 | 0.000 / 1.07 / 0.590 | 0.022 / 1.06 / 0.600 | 0.000 / 0.99 / 0.541 | 0.001 / 0.93 / 0.489 |
-| q4 | 4.831 / 0.91 / 0.842 | 4.763 / 0.77 / 0.891 | 4.840 / 0.84 / 0.806 | 4.869 / 0.99 / 0.871 | 4.959 / 1.06 / 0.781 |
-| q5 | 4.824 / 0.69 / 0.876 | 4.754 / 0.73 / 0.926 | 4.821 / 0.66 / 0.847 | 4.867 / 0.72 / 0.899 | 4.953 / 0.64 / 0.817 |
-| qc | 0.404 / 0.66 / 0.837 | 0.391 / 0.67 / 0.885 | 0.373 / 0.60 / 0.795 | 0.435 / 0.71 / 0.870 | 0.426 / 0.63 / 0.778 |
-| qp | 0.404 / 0.68 / 0.837 | 0.392 / 0.56 / 0.885 | 0.374 / 0.65 / 0.795 | 0.435 / 0.73 / 0.870 | 0.426 / 0.82 / 0.777 |
-| qk | 0.000 / 0.84 / 0.000 | 0.000 / 0.89 / 0.000 | 0.000 / 0.80 / 0.000 | 0.000 / 0.87 / 0.000 | 0.000 / 0.78 / 0.000 |
-| qm | 0.000 / 0.00 / 0.000 | 0.000 / 0.00 / 0.000 | 0.000 / 0.00 / 0.000 | 0.000 / 0.00 / 0.000 | 0.000 / 0.00 / 0.000 |
-| m1_diode | 0.483 / 0.84 / 0.843 | 0.482 / 0.89 / 0.892 | 0.482 / 0.81 / 0.807 | 0.483 / 0.87 / 0.872 | 0.485 / 0.78 / 0.783 |
-| m1_ref | 0.484 / 0.79 / 0.844 | 0.482 / 0.86 / 0.892 | 0.484 / 0.79 / 0.807 | 0.483 / 0.82 / 0.873 | 0.485 / 0.71 / 0.783 |
-| m1_helper | 0.047 / 0.93 / 0.768 | 0.054 / 0.79 / 0.827 | 0.060 / 0.83 / 0.725 | 0.043 / 1.01 / 0.809 | 0.036 / 1.09 / 0.689 |
-| m2_diode | 0.483 / 0.84 / 0.843 | 0.482 / 0.89 / 0.892 | 0.482 / 0.81 / 0.807 | 0.483 / 0.87 / 0.872 | 0.485 / 0.78 / 0.783 |
-| m2_ref | 0.484 / 0.79 / 0.844 | 0.482 / 0.86 / 0.892 | 0.484 / 0.79 / 0.807 | 0.483 / 0.82 / 0.873 | 0.485 / 0.71 / 0.783 |
-| m2_helper | 0.045 / 0.93 / 0.767 | 0.052 / 0.79 / 0.827 | 0.056 / 0.83 / 0.722 | 0.043 / 1.01 / 0.809 | 0.035 / 1.09 / 0.688 |
+| q1 | 5.647 / 0.79 / 0.842 | 5.542 / 0.64 / 0.891 | 5.489 / 0.66 / 0.804 | 5.872 / 0.89 / 0.872 | 5.824 / 0.96 / 0.781 |
+| q2 | 5.637 / 0.68 / 0.900 | 5.531 / 0.73 / 0.951 | 5.437 / 0.71 / 0.872 | 5.869 / 0.69 / 0.920 | 5.815 / 0.62 / 0.841 |
+| q3 | 0.000 / 1.00 / 0.551 | 0.000 / 1.07 / 0.596 | 0.028 / 1.05 / 0.607 | 0.000 / 1.00 / 0.531 | 0.001 / 0.93 / 0.490 |
+| q4 | 4.803 / 0.91 / 0.842 | 4.697 / 0.77 / 0.891 | 4.621 / 0.84 / 0.803 | 5.061 / 0.98 / 0.872 | 4.976 / 1.06 / 0.781 |
+| q5 | 4.796 / 0.69 / 0.876 | 4.688 / 0.73 / 0.925 | 4.603 / 0.67 / 0.844 | 5.058 / 0.71 / 0.901 | 4.970 / 0.64 / 0.817 |
+| qc | 0.401 / 0.66 / 0.837 | 0.385 / 0.67 / 0.884 | 0.356 / 0.62 / 0.793 | 0.450 / 0.70 / 0.871 | 0.426 / 0.63 / 0.778 |
+| qp | 0.401 / 0.69 / 0.837 | 0.386 / 0.56 / 0.885 | 0.358 / 0.65 / 0.793 | 0.450 / 0.73 / 0.871 | 0.426 / 0.82 / 0.777 |
+| qk | 0.000 / 0.84 / -0.000 | 0.000 / 0.88 / -0.000 | 0.000 / 0.79 / -0.000 | 0.000 / 0.87 / -0.000 | 0.000 / 0.78 / -0.000 |
+| qm | -0.000 / -0.00 / -0.000 | -0.000 / -0.00 / -0.000 | -0.000 / -0.00 / -0.000 | -0.000 / -0.00 / -0.000 | -0.000 / -0.00 / -0.000 |
+| m1_ref | 0.491 / 0.40 / 0.846 | 0.491 / 0.39 / 0.895 | 0.491 / 0.39 / 0.810 | 0.491 / 0.42 / 0.875 | 0.492 / 0.39 / 0.785 |
+| m1_clamp | -0.000 / -0.47 / -0.468 | -0.000 / -0.53 / -0.532 | -0.000 / -0.48 / -0.482 | -0.000 / -0.46 / -0.465 | -0.000 / -0.41 / -0.406 |
+| m1_sense | 0.002 / 1.16 / 0.677 | 0.004 / 1.05 / 0.764 | 0.008 / 0.84 / 0.660 | 0.000 / 1.24 / 0.645 | 0.001 / 1.22 / 0.553 |
+| m2_ref | 0.491 / 0.39 / 0.846 | 0.491 / 0.38 / 0.895 | 0.491 / 0.38 / 0.810 | 0.491 / 0.42 / 0.875 | 0.492 / 0.39 / 0.785 |
+| m2_clamp | -0.000 / -0.47 / -0.473 | -0.000 / -0.54 / -0.538 | -0.000 / -0.49 / -0.489 | -0.000 / -0.47 / -0.467 | -0.000 / -0.41 / -0.409 |
+| m2_sense | 0.001 / 1.17 / 0.670 | 0.003 / 1.07 / 0.760 | 0.007 / 0.87 / 0.656 | 0.000 / 1.24 / 0.641 | 0.000 / 1.22 / 0.546 |
 
 Low gain (low_gain at 1.2 V):
 
 | HBT | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| q1 | 5.690 / 0.97 / 0.841 | 5.625 / 0.83 / 0.891 | 5.758 / 0.91 / 0.805 | 5.655 / 1.03 / 0.870 | 5.825 / 1.12 / 0.780 |
-| q2 | 1.079 / 0.77 / 0.822 | 1.065 / 0.81 / 0.871 | 1.083 / 0.73 / 0.780 | 1.077 / 0.80 / 0.855 | 1.106 / 0.71 / 0.760 |
-| q3 | 4.604 / 0.83 / 0.822 | 4.551 / 0.88 / 0.871 | 4.656 / 0.80 / 0.781 | 4.576 / 0.86 / 0.855 | 4.713 / 0.77 / 0.760 |
-| q4 | 4.831 / 0.91 / 0.842 | 4.763 / 0.77 / 0.891 | 4.840 / 0.84 / 0.806 | 4.869 / 0.99 / 0.871 | 4.959 / 1.06 / 0.781 |
-| q5 | 4.824 / 0.69 / 0.876 | 4.754 / 0.73 / 0.926 | 4.821 / 0.66 / 0.847 | 4.867 / 0.72 / 0.899 | 4.953 / 0.64 / 0.817 |
-| qc | 0.000 / 0.59 / 0.324 | 0.000 / 0.69 / 0.439 | 0.000 / 0.45 / 0.207 | 0.000 / 0.72 / 0.435 | 0.000 / 0.47 / 0.191 |
-| qp | 0.000 / 1.20 / 0.210 | 0.000 / 1.01 / 0.342 | 0.000 / 1.24 / 0.143 | 0.000 / 1.16 / 0.292 | 0.000 / 1.41 / 0.094 |
+| q1 | 5.696 / 0.97 / 0.841 | 5.582 / 0.83 / 0.890 | 5.520 / 0.91 / 0.803 | 5.941 / 1.03 / 0.872 | 5.889 / 1.12 / 0.780 |
+| q2 | 1.080 / 0.77 / 0.822 | 1.057 / 0.81 / 0.871 | 1.039 / 0.73 / 0.779 | 1.130 / 0.80 / 0.856 | 1.118 / 0.71 / 0.761 |
+| q3 | 4.608 / 0.83 / 0.822 | 4.517 / 0.88 / 0.871 | 4.464 / 0.80 / 0.779 | 4.807 / 0.86 / 0.856 | 4.765 / 0.77 / 0.761 |
+| q4 | 4.801 / 0.91 / 0.842 | 4.694 / 0.77 / 0.891 | 4.620 / 0.84 / 0.803 | 5.056 / 0.98 / 0.872 | 4.973 / 1.06 / 0.781 |
+| q5 | 4.793 / 0.69 / 0.876 | 4.686 / 0.73 / 0.925 | 4.601 / 0.67 / 0.844 | 5.053 / 0.71 / 0.900 | 4.967 / 0.64 / 0.817 |
+| qc | 0.000 / 0.59 / 0.324 | 0.000 / 0.69 / 0.439 | 0.000 / 0.45 / 0.206 | 0.000 / 0.72 / 0.435 | 0.000 / 0.47 / 0.190 |
+| qp | 0.000 / 1.20 / 0.209 | 0.000 / 1.01 / 0.341 | 0.000 / 1.24 / 0.139 | 0.000 / 1.16 / 0.294 | 0.000 / 1.41 / 0.094 |
 | qk | 0.012 / 0.21 / 0.731 | 0.009 / 0.34 / 0.787 | 0.012 / 0.14 / 0.671 | 0.012 / 0.29 / 0.780 | 0.014 / 0.09 / 0.661 |
 | qm | 0.012 / 0.73 / 0.731 | 0.009 / 0.79 / 0.787 | 0.012 / 0.67 / 0.671 | 0.012 / 0.78 / 0.780 | 0.015 / 0.66 / 0.661 |
-| m1_diode | 0.483 / 0.84 / 0.843 | 0.482 / 0.89 / 0.892 | 0.482 / 0.81 / 0.807 | 0.483 / 0.87 / 0.872 | 0.484 / 0.78 / 0.783 |
-| m1_ref | 0.483 / 0.80 / 0.844 | 0.482 / 0.86 / 0.892 | 0.484 / 0.80 / 0.807 | 0.483 / 0.82 / 0.873 | 0.485 / 0.72 / 0.783 |
-| m1_helper | 0.058 / 0.93 / 0.774 | 0.063 / 0.79 / 0.831 | 0.071 / 0.83 / 0.730 | 0.055 / 1.01 / 0.815 | 0.049 / 1.09 / 0.700 |
-| m2_diode | 0.483 / 0.84 / 0.843 | 0.482 / 0.89 / 0.892 | 0.482 / 0.81 / 0.807 | 0.483 / 0.87 / 0.872 | 0.485 / 0.78 / 0.783 |
-| m2_ref | 0.484 / 0.79 / 0.844 | 0.482 / 0.86 / 0.892 | 0.484 / 0.79 / 0.807 | 0.483 / 0.82 / 0.873 | 0.485 / 0.71 / 0.783 |
-| m2_helper | 0.045 / 0.93 / 0.767 | 0.052 / 0.79 / 0.827 | 0.056 / 0.83 / 0.722 | 0.043 / 1.01 / 0.809 | 0.035 / 1.09 / 0.688 |
+| m1_ref | 0.491 / 0.43 / 0.846 | 0.490 / 0.42 / 0.895 | 0.491 / 0.40 / 0.809 | 0.491 / 0.45 / 0.875 | 0.491 / 0.43 / 0.785 |
+| m1_clamp | -0.000 / -0.44 / -0.436 | -0.000 / -0.51 / -0.506 | -0.000 / -0.46 / -0.464 | -0.000 / -0.43 / -0.427 | -0.000 / -0.37 / -0.368 |
+| m1_sense | 0.004 / 1.10 / 0.704 | 0.006 / 0.97 / 0.777 | 0.011 / 0.77 / 0.667 | 0.000 / 1.27 / 0.707 | 0.002 / 1.20 / 0.602 |
+| m2_ref | 0.491 / 0.39 / 0.846 | 0.491 / 0.38 / 0.895 | 0.491 / 0.38 / 0.810 | 0.491 / 0.42 / 0.875 | 0.492 / 0.39 / 0.785 |
+| m2_clamp | -0.000 / -0.47 / -0.473 | -0.000 / -0.54 / -0.538 | -0.000 / -0.49 / -0.489 | -0.000 / -0.47 / -0.467 | -0.000 / -0.41 / -0.409 |
+| m2_sense | 0.001 / 1.17 / 0.670 | 0.003 / 1.07 / 0.760 | 0.007 / 0.87 / 0.656 | 0.000 / 1.24 / 0.641 | 0.000 / 1.22 / 0.546 |
 
 ## Plots
 
@@ -146,25 +156,28 @@ These three are drawn by `doc/plot_datasheet.py` (`make plots`) from the folders
 
 ![Model two-tone products](model_iip3.png)
 
-These two are drawn by `measure/sweeps.py` (`make wideband`, `make iip3`), whose runs are recorded in `doc/sweeps.md` with their date and commit. The wideband plot shows the transistors' high-gain and low-gain S21 at tt beside the model.
+These two are drawn by `measure/sweeps.py` (`make wideband`, `make iip3`), whose runs are recorded in `doc/sweeps.md` with their date and commit. The wideband plot shows the transistors' high-gain and low-gain S21 at tt beside the model. Both recorded runs are of the model before the mounting (commit b07fcca), on the earlier core, and were not rerun for the mounted model above.
 
 ## Verilog-A model
 
-`model/lna.va` is compiled by OpenVAF (`make model`) and loaded in ngspice with `pre_osdi` or an `osdi` line in `.spiceinit`. The instance has three terminals (rfin, rfout, gnd) and no DC operating point, so it is used in AC, S-parameter, noise and transient benches with 50 ohm terminations. Every parameter is a model parameter.
+`model/lna.va` is compiled by OpenVAF (`make model`) and loaded in ngspice with `pre_osdi` or an `osdi` line in `.spiceinit`. The instance has three terminals (rfin, rfout and vss, the plane) and no DC operating point, so it is used in AC, S-parameter, noise and transient benches with 50 ohm terminations. Every parameter is a model parameter.
 
 | group | equations |
 |---|---|
-| stage 1 | series r1, l1, c1 at the input. The current into n1 is share x imax1 tanh(gm1 v(c1) / imax1), with share 1 in high gain and lg_share in low gain |
-| interstage | shunts g1, cn1 at n1 and g2, cn2 at n2, Cc between them. The pair has Z11 = rcoil + s lcoil + Zc and Z12 = s mcoil + Zc, with the common return Zc = rm + s ldec + 1/(s cdec). Ct couples n2 to Q4's base |
-| stage 2 | series r4, l4, c4 at Q4's base. The current into c5 is imax2 tanh(gm2 v(c4) / imax2) |
-| output | shunts g5, cn5 and the coil lout with its loss rout at c5, then Cout to rfout |
-| noise | vn1 in series with the input and vn2 at Q4's base (V^2/Hz), thermal noise of rcoil, rm and g2 |
+| mounting | the core's vss reaches the plane through rstrap and lstrap, its vss2 through rstrap2 and lstrap2, and its vcc through rfeed and lfeed. Cgg is rgg and cgg in series from vss to vss2, the supply decoupling rsupply and csupply from vcc to vss2, and the rest of the core rbias and cbias from vss to vcc |
+| stage 1 | series r1, l1, c1 at the input (lg_r1, lg_l1, lg_c1 in low gain). The stage current is imax1 tanh(gm1 v(d1) / imax1), with v(d1) the voltage on c1 plus the bounce, lagged by tau1 (lg_tau1 in low gain). n1 takes share of it, 1 in high gain and lg_share in low gain, and vcc takes the rest |
+| bounce | an EMF (bounce_g + s bounce_c + s^2 bounce_s2) v(vss) of the core's vss drives a copy of the input loop, and the voltage on the copy's C is the bounce |
+| interstage | shunts g1, cn1 and g2, cn2 from n1 and n2 to the core's vss, cp1 and cp2 to the plane, and Cc between them. The pair has Z11 = rcoil + s lcoil + Zc and Z12 = s mcoil + Zc, with Zc = rm + s lroute in series with ccoil to the core's vss, and vcoil is fed from vcc through rtap. Ct couples n2 to Q4's base |
+| stage 2 | series r4, l4, c4 at Q4's base and gb4 to the plane. The current into c5 is imax2 tanh(gm2 v(d4) / imax2), with v(d4) the voltage on c4 lagged by tau2 |
+| output | g5 and the coil lout with its loss rout from c5 to vout, cn5 to vss2 and cs5 to the core's vss at c5, vout decoupled by cvout and fed through rvout, then Cout to rfout |
+| couplings | X_g + s X_c per coupling, rolled off by the pole of tau_coupling: cascode base currents into the core's vss (base1, lg_base1) and Q5's into vss2 (base2), the core's vss into n1 (cascode) and rfin (input), Q4's base to vss2 (q4), Q4's substrate current (substrate2), and the reverse paths reverse1, reverse2, feedback1 and feedback2 |
+| noise | vn1 in series with the input and vn2 at Q4's base (V^2/Hz), thermal noise of the coils, rm, rtap, g1, g2 and rstrap |
 
-The model bench (`measure/model.py`) cuts the extracted core apart at n1, n2 and Q4's base and simulates each stage, the pair, Lout, Ct and Cout alone at the corner being judged. It fits the input and Q4's base to series R, L and C from 24 to 32 GHz, the node shunts and the common return from 24 to 44 GHz, each stage's transconductance at 28 GHz, and the tanh limits from 28 GHz transients at five levels. The cards it fitted at tt in the run above:
+The model bench (`measure/model.py`) cuts the extracted core apart at n1, n2 and Q4's base, gives its vss2 a port, and simulates both stages, the pair, Lout, Ct, Cout, Cgg and the mounting alone at the corner being judged. It fits the input and Q4's base to series R, L and C from 24 to 32 GHz, the node shunts, the common return, the rest of the core on vss and the bounce's s^2 term from 20 to 50 GHz, each stage's gain and lag and the couplings at 28 GHz, and the tanh limits from 28 GHz transients at five levels. The cards it fitted at tt in the run above:
 
 ```
-.model hg lna_model mode=0 rcoil=2.05251 lcoil=1.4e-10 mcoil=5.04e-11 rout=6.15752 lout=4.2e-10 ct=9.60757e-14 cout=7.31461e-14 r1=37.572 l1=3.29099e-10 c1=1.11362e-13 gm1=0.0971621 lg_share=0.230211 cc=5.54124e-14 g1=0.000674419 cn1=1.84295e-13 g2=0.000561881 cn2=1.73509e-13 rm=4.89072 ldec=1.39964e-11 cdec=4.10418e-12 r4=26.201 l4=5.90657e-12 c4=1.03485e-13 g5=0.00525354 cn5=3.19176e-14 gm2=0.101825 vn1=5.36161e-19 vn2=3.36851e-19 imax1=0.0139347 imax2=0.00842477
-.model lg lna_model mode=1 rcoil=2.05251 lcoil=1.4e-10 mcoil=5.04e-11 rout=6.15752 lout=4.2e-10 ct=9.60757e-14 cout=7.31461e-14 r1=37.572 l1=3.29099e-10 c1=1.11362e-13 gm1=0.0971621 lg_share=0.230211 cc=5.54124e-14 g1=0.000674419 cn1=1.84295e-13 g2=0.000561881 cn2=1.73509e-13 rm=4.89072 ldec=1.39964e-11 cdec=4.10418e-12 r4=26.201 l4=5.90657e-12 c4=1.03485e-13 g5=0.00525354 cn5=3.19176e-14 gm2=0.101825 vn1=5.36161e-19 vn2=3.36851e-19 imax1=0.0139347 imax2=0.00842477
+.model hg lna_model mode=0 rcoil=2.05251 lcoil=1.4e-10 mcoil=5.04e-11 rout=6.15752 lout=4.2e-10 ct=1.76687e-13 cout=7.31461e-14 rgg=0.055 cgg=4.0083e-12 rfeed=0.1 lfeed=2e-11 rstrap=0.1 lstrap=2e-11 rstrap2=0.1 lstrap2=2e-11 r1=36.1565 l1=3.27701e-10 c1=1.00707e-13 lg_r1=36.455 lg_l1=3.10161e-10 lg_c1=9.10453e-14 gm1=0.10113 tau1=3.07736e-12 lg_tau1=2.50236e-12 lg_share=0.19891 bounce_s2=1.4044e-23 g1=0.000373789 cn1=1.6745e-13 g2=0.000372674 cn2=1.40544e-13 cp1=5.00361e-15 cp2=2.30542e-15 cc=5.76846e-14 rm=5.35278 lroute=1.39484e-11 ccoil=4.6722e-12 rtap=128.839 rbias=8.98058 cbias=6.09492e-13 lg_dg1=0.000217074 lg_dc1=-2.10158e-15 g5=0.00420488 cn5=1.49618e-14 cs5=1.94845e-14 cvout=1.21198e-12 rvout=26.37 rsupply=0.0277732 csupply=4.50885e-12 r4=48.9226 l4=0 c4=7.20125e-14 gb4=0.00143985 gm2=0.106346 tau2=1.54747e-12 tau_coupling=1.59155e-12 input_g=-0.00661151 input_c=-3.28142e-14 reverse1_g=-1.21532e-05 reverse1_c=-4.09868e-16 bounce_g=0.13038 bounce_c=-5.02965e-14 cascode_g=-0.000161508 cascode_c=-2.5637e-15 base1_g=-0.0660569 base1_c=1.52702e-12 lg_base1_g=0.0520775 lg_base1_c=1.05456e-12 q4_g=-0.000720901 q4_c=2.66944e-14 base2_g=0.104762 base2_c=9.39377e-13 substrate2_g=-0.0191526 substrate2_c=1.61988e-13 reverse2_g=6.28129e-05 reverse2_c=-7.63647e-17 feedback1_g=5.17769e-05 feedback1_c=2.08171e-16 feedback2_g=-1.86365e-05 feedback2_c=2.86785e-17 vn1=5.30505e-19 vn2=3.35051e-19 imax1=0.0124939 imax2=0.00822882
+.model lg lna_model mode=1 rcoil=2.05251 lcoil=1.4e-10 mcoil=5.04e-11 rout=6.15752 lout=4.2e-10 ct=1.76687e-13 cout=7.31461e-14 rgg=0.055 cgg=4.0083e-12 rfeed=0.1 lfeed=2e-11 rstrap=0.1 lstrap=2e-11 rstrap2=0.1 lstrap2=2e-11 r1=36.1565 l1=3.27701e-10 c1=1.00707e-13 lg_r1=36.455 lg_l1=3.10161e-10 lg_c1=9.10453e-14 gm1=0.10113 tau1=3.07736e-12 lg_tau1=2.50236e-12 lg_share=0.19891 bounce_s2=1.4044e-23 g1=0.000373789 cn1=1.6745e-13 g2=0.000372674 cn2=1.40544e-13 cp1=5.00361e-15 cp2=2.30542e-15 cc=5.76846e-14 rm=5.35278 lroute=1.39484e-11 ccoil=4.6722e-12 rtap=128.839 rbias=8.98058 cbias=6.09492e-13 lg_dg1=0.000217074 lg_dc1=-2.10158e-15 g5=0.00420488 cn5=1.49618e-14 cs5=1.94845e-14 cvout=1.21198e-12 rvout=26.37 rsupply=0.0277732 csupply=4.50885e-12 r4=48.9226 l4=0 c4=7.20125e-14 gb4=0.00143985 gm2=0.106346 tau2=1.54747e-12 tau_coupling=1.59155e-12 input_g=-0.00661151 input_c=-3.28142e-14 reverse1_g=-1.21532e-05 reverse1_c=-4.09868e-16 bounce_g=0.13038 bounce_c=-5.02965e-14 cascode_g=-0.000161508 cascode_c=-2.5637e-15 base1_g=-0.0660569 base1_c=1.52702e-12 lg_base1_g=0.0520775 lg_base1_c=1.05456e-12 q4_g=-0.000720901 q4_c=2.66944e-14 base2_g=0.104762 base2_c=9.39377e-13 substrate2_g=-0.0191526 substrate2_c=1.61988e-13 reverse2_g=6.28129e-05 reverse2_c=-7.63647e-17 feedback1_g=5.17769e-05 feedback1_c=2.08171e-16 feedback2_g=-1.86365e-05 feedback2_c=2.86785e-17 vn1=5.30505e-19 vn2=3.35051e-19 imax1=0.0124939 imax2=0.00822882
 ```
 
 Parameters for the other corners are written by the same bench into `lna_model.cards` in its run folder.
@@ -175,15 +188,17 @@ The core is drawn by `layout/lna_core.py`. It holds both stages, the mode switch
 
 | figure | value |
 |---|---|
-| size | 201.6 x 216.1 um |
-| area (signoff, `lna_core.area_um2`) | 43563 um^2 |
-| extracted wiring capacitance (signoff, `lna_core.wiring_fF`) | 679.5 fF |
+| size | 244.6 x 218.5 um |
+| area (signoff, `lna_core.area_um2`) | 53451 um^2 |
+| extracted wiring capacitance (signoff, `lna_core.wiring_fF`) | 975.0 fF |
 | DRC (kit deck) and LVS (Magic and netgen) | clean, in the same run |
 
 ![Drawn core](layout_core.png)
 
 ## Notes
 
-- ngspice takes the net gnd as its ground node, so the IP's ground return is ideal in every simulation. The receiver's ground must be low in inductance, because about 7 pH in Q1's emitter path uses up the low-gain S11 margin at fast_cold.
+- Every RF figure includes the mounting estimates of `benches/mounting.sp`: 20 pH and 0.1 ohm on each core ground strap (vss and vss2) and on the vcc feed, and 5 pH on the grounded end of each emitter coil. The stability rows are also met with twice these estimates. A carrier whose straps are longer than twice the estimates is outside what was simulated.
+- The reference pins reach their mirrors through 1 kohm each, so the reference source's own capacitance does not act at RF.
+- A 0 dBm tone at rfin in standby draws several mA of rectified current while it lasts (the standby current row is taken with the tone at -40 dBm).
 - Magic extracts no inductance, so the routes that carry coil current are entered as estimates in `circuits/lna.sp` (15 pH on the common return, 5 pH on each emitter).
 - Touchstone files of the extracted core at every corner and mode are written by `make touchstone` into `build/touchstone/`.

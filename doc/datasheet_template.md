@@ -1,6 +1,6 @@
 # Two-range 28 GHz LNA, datasheet
 
-The IP is a two-stage npn13G2 low-noise amplifier on IHP SG13G2 for the n257 band (26.5 to 29.5 GHz). A static pin selects a high-gain mode for weak signals or a low-gain mode about 13 dB lower for strong ones, with the input match held in both. With both reference currents at 0 A the IP is in standby, as a time-division receiver is while its transmitter sends. A coupled-resonator interstage places its own transmission zero near 39 GHz, so the amplifier rejects the 37 to 40 GHz band without a separate trap. It is delivered as a drawn core with its lumped coils as a SPICE netlist, a Verilog-A model and Touchstone files.
+The IP is a two-stage npn13G2 low-noise amplifier on IHP SG13G2 for the n257 band (26.5 to 29.5 GHz). A static pin selects a high-gain mode for weak signals or a low-gain mode about 14 dB lower for strong ones, with the input match held in both. With both reference currents at 0 A the IP is in standby, as a time-division receiver is while its transmitter sends. A coupled-resonator interstage places its own transmission zero near 39 GHz, so the amplifier rejects the 37 to 40 GHz band without a separate trap. It is delivered as a drawn core with its lumped coils as a SPICE netlist, a Verilog-A model and Touchstone files.
 
 ## Block diagram
 
@@ -81,7 +81,7 @@ These three are drawn by `doc/plot_datasheet.py` (`make plots`) from the folders
 
 ![Model two-tone products](model_iip3.png)
 
-These two are drawn by `measure/sweeps.py` (`make wideband`, `make iip3`), whose runs are recorded in `doc/sweeps.md` with their date and commit. The wideband plot shows the transistors' high-gain and low-gain S21 at tt beside the model.
+These two are drawn by `measure/sweeps.py` (`make wideband`, `make iip3`), whose runs are recorded in `doc/sweeps.md` with their date and commit. The wideband plot shows the transistors' high-gain and low-gain S21 at tt beside the model. Both recorded runs are of the model before the mounting (commit b07fcca), on the earlier core, and were not rerun for the mounted model above.
 
 ## Verilog-A model
 

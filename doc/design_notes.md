@@ -171,3 +171,8 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Seen: with the interstage sizes moved by 30 % on scratch copies, five cases failed DRC or LVS: Metal3 spacing when Rm is shorter, TopMetal1 spacing when Cin grows, a Metal2 notch when Ct shrinks, TopMetal1 spacing when Rm narrows, and Rsh1's vcoil end shorted to vcc with a long Rsh1, a short Rm and a small Ctr1.
 - Cause: placements tied to one device's edge ran into a neighbour that moved the other way.
 - Fix: each placement is bounded by its neighbour as well (mirror 2's bank top, Cb3's distance from Rb1b, the lower tie beside Cb4, Cc from the right, Rcoil under both shunt ends). Sixteen mixed size changes of 30 % now pass DRC, LVS and `make rules`, and nothing moved at today's sizes.
+
+## Model fit lost on the mounted core
+- Seen: the model bench of the perfect-ground model, run on the mounted, extracted core, stopped with an interstage fit error above its 5 % bound or judged the model unstable by its impulse-response check (`signoff sim` of model at tt, during the ground work).
+- Cause: the model had one ideal ground. On the mounted core vss and vss2 move at RF, the cascode bases are decoupled to vss, so stage 1's couplings sense the core's vss, and in the blocks n1's current per volt on vss2 followed the mode's share.
+- Fix: the model carries vss, vss2 and vcc as nets with the mounting's straps and feed, Cgg between vss and vss2, the rest of the core from vss to vcc, and the bounce of the core's vss on stage 1's control through a copy of the input loop. The fits run in rounds through the model's own transfer until they settle. The mounted model meets both model rows at every corner in the run named in the README, and the cc_doubled fault moves its zero to 26.1 to 28.3 GHz.
