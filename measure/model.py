@@ -13,6 +13,9 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 CENTRE = 28e9
 SWEEP = "lin 139 1e9 70e9"
+# The passives are read at 28 GHz alone. An .sp of nine ports costs ngspice about a second
+# a point, so their deck sweeps three points around it.
+PASSIVE_SWEEP = "lin 3 27.5e9 28.5e9"
 MATCH_BAND = (24e9, 32e9)       # input and output fits
 NODE_BAND = (20e9, 50e9)        # interstage fits, passband to zero
 PASSBAND = (26.5e9, 29.5e9)
@@ -194,7 +197,7 @@ def passives_deck(decks):
     nodes = [f"q{number}" for number in range(1, 7)] + list(MOUNT_PORTS)
     for number, node in enumerate(nodes, start=1):
         lines.append(f"vp{number} {node} 0 dc 0 ac {1 if number == 1 else 0} portnum {number} z0 {Z0:g}")
-    control = [f"sp {SWEEP}", f"write passives.raw {s_vectors(len(nodes))}"]
+    control = [f"sp {PASSIVE_SWEEP}", f"write passives.raw {s_vectors(len(nodes))}"]
     return decks.write("passives.sp",
                        "Model blocks: the coil pair, the output coil, Ct, Cout, Cgg and the mounting alone",
                        lines, control)
