@@ -6,8 +6,8 @@ VCE_PREFIX = "vce_"         # collector-emitter voltage of one HBT
 MOS_PREFIX = "vmos_"        # one terminal pair of one sg13_lv device, vmos_DEVICE_PAIR
 
 
-def largest(plot, prefix, path="", start=None):
-    """Largest value of any vector named prefix*, from time start on, and the name after the prefix.
+def largest(plot, prefix, path="", start=None, stop=None):
+    """Largest value of any vector named prefix*, from time start to time stop, and the name after the prefix.
 
     Terminal pairs of a MOS device count in either polarity, collector-emitter voltages as signed.
     """
@@ -15,11 +15,17 @@ def largest(plot, prefix, path="", start=None):
     if not names:
         raise ValueError(f"{path}: no {prefix}* vectors")
     keep = slice(None)
-    if start is not None:
+    if start is not None or stop is not None:
         time = np.real(plot["time"])
-        keep = time >= start
+        keep = np.ones(time.shape, dtype=bool)
+        if start is not None:
+            keep &= time >= start
+        if stop is not None:
+            keep &= time <= stop
         if not np.any(keep):
-            raise ValueError(f"{path}: no time point after {start:g} s")
+            first = "the start" if start is None else f"{start:g} s"
+            last = "the end" if stop is None else f"{stop:g} s"
+            raise ValueError(f"{path}: no time point from {first} to {last}")
     values = []
     for name in names:
         data = np.real(plot[name])[keep]

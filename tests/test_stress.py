@@ -44,3 +44,14 @@ def test_start_after_the_run_fails():
 def test_non_finite_fails():
     with pytest.raises(ValueError):
         largest(plot({"vce_q1": [0.1, np.nan, 0.3, 0.4]}), VCE_PREFIX)
+
+
+@pytest.mark.parametrize("start, stop, expected", [(None, 1.0, (1.4, "q2")), (1.0, 2.0, (1.1, "q1")), (2.0, None, (0.9, "q1"))])
+def test_vce_between_start_and_stop(start, stop, expected):
+    vectors = {"vce_q1": [0.2, 1.1, 0.9, 0.3], "vce_q2": [1.4, 0.1, -1.9, 0.2]}
+    assert largest(plot(vectors), VCE_PREFIX, start=start, stop=stop) == expected
+
+
+def test_empty_span_fails():
+    with pytest.raises(ValueError, match="no time point"):
+        largest(plot({"vce_q1": [0.1, 0.2, 0.3, 0.4]}), VCE_PREFIX, start=2.5, stop=2.6)
