@@ -33,7 +33,7 @@ xmix rf lop lon ifp ifn vcc vss vss_leg iref3 mixer
 .control
 set num_threads=1
 save v(rfemf) v(rf) v(lop_emf) v(lon_emf) v(ifp) v(ifn) v(supply) v(vcc) v(vss) v(iref3) v(xmix.eg)
-+ v(xmix.xcore.com) v(xmix.xcore.line) v(xmix.xcore.x) v(xmix.xcore.pin3) v(xmix.xcore.bq)
++ v(xmix.xcore.com) v(xmix.xcore.line) v(xmix.xcore.x) v(xmix.xcore.pin3) v(xmix.xcore.line3)
 + v(xmix.xcore.xm3.sense) v(xmix.xcore.xm3.gate) v(xmix.xcore.xm3.arm) vcc#branch vsense3#branch
 * The base line takes over 100 ns to settle at slow_cold, so the tones are read from
 * 148 to 150 ns and standby from 238 to 240 ns.

@@ -9,7 +9,7 @@ let vce_qsn = v(ifn)-v(xmix.xcore.com)
 let vce_qd1 = v(xmix.xcore.line)-v(xmix.xcore.x)
 let vce_qd2 = v(xmix.xcore.x)-v(vss)
 let vce_qr = v(xmix.xcore.pin3)-v(vss)
-let vce_qlim = v(xmix.xcore.pin3)-v(xmix.xcore.bq)
+let vce_qlim = v(xmix.xcore.pin3)-v(xmix.xcore.line3)
 let vce_qs = v(xmix.xcore.xm3.gate)-v(xmix.xcore.xm3.sense)
 set stress_vectors = ( vce_qg vce_qsp vce_qsn vce_qd1 vce_qd2 vce_qr vce_qlim vce_qs )
 
@@ -17,8 +17,8 @@ set stress_vectors = ( vce_qg vce_qsp vce_qsn vce_qd1 vce_qd2 vce_qr vce_qlim vc
 * Mh is the mirror's helper, its well on its source; Mp is the push switch, its well on vcc.
 let mh_d = v(xmix.xcore.xm3.sense)
 let mh_g = v(xmix.xcore.pin3)
-let mh_s = v(xmix.xcore.bq)
-let mh_b = v(xmix.xcore.bq)
+let mh_s = v(xmix.xcore.line3)
+let mh_b = v(xmix.xcore.line3)
 let mp_d = v(xmix.xcore.xm3.arm)
 let mp_g = v(xmix.xcore.xm3.gate)
 let mp_s = v(vcc)
