@@ -19,9 +19,10 @@ xcbq bq vss cap_cmim w=11.55u l=11.55u          ; 0.2 pF, RF ground of Rbg, smal
 
 * SWITCHING PAIR
 * The kit draws an HBT's area mismatch once for each instance, 10 % whatever its Nx, and
-* the pair's mismatch sets the LO leakage at rf. Each side is therefore ten Nx=1 devices,
-* which leak about 10 dB less than one Nx=10.
-xqsp1 ifp bp com vss npn13G2 Nx=1                ; 0.475 mA each, 2.9 ohm of emitter resistance per side switches harder than Nx=4
+* the pair's mismatch sets the LO leakage at rf. Each side is therefore fifteen Nx=1 devices.
+* One Nx=10 per side leaked up to -55 dBm over the samples, and ten Nx=1 up to -56 dBm once
+* the transconductor was in place.
+xqsp1 ifp bp com vss npn13G2 Nx=1                ; 0.27 mA each at tt, a low emitter resistance per side switches harder than Nx=4
 xqsp2 ifp bp com vss npn13G2 Nx=1
 xqsp3 ifp bp com vss npn13G2 Nx=1
 xqsp4 ifp bp com vss npn13G2 Nx=1
@@ -31,6 +32,11 @@ xqsp7 ifp bp com vss npn13G2 Nx=1
 xqsp8 ifp bp com vss npn13G2 Nx=1
 xqsp9 ifp bp com vss npn13G2 Nx=1
 xqsp10 ifp bp com vss npn13G2 Nx=1
+xqsp11 ifp bp com vss npn13G2 Nx=1
+xqsp12 ifp bp com vss npn13G2 Nx=1
+xqsp13 ifp bp com vss npn13G2 Nx=1
+xqsp14 ifp bp com vss npn13G2 Nx=1
+xqsp15 ifp bp com vss npn13G2 Nx=1
 xqsn1 ifn bn com vss npn13G2 Nx=1
 xqsn2 ifn bn com vss npn13G2 Nx=1
 xqsn3 ifn bn com vss npn13G2 Nx=1
@@ -41,6 +47,11 @@ xqsn7 ifn bn com vss npn13G2 Nx=1
 xqsn8 ifn bn com vss npn13G2 Nx=1
 xqsn9 ifn bn com vss npn13G2 Nx=1
 xqsn10 ifn bn com vss npn13G2 Nx=1
+xqsn11 ifn bn com vss npn13G2 Nx=1
+xqsn12 ifn bn com vss npn13G2 Nx=1
+xqsn13 ifn bn com vss npn13G2 Nx=1
+xqsn14 ifn bn com vss npn13G2 Nx=1
+xqsn15 ifn bn com vss npn13G2 Nx=1
 
 * IF LOADS
 xrlp vcc ifp vss rppd w=20u l=7.5u               ; 100 ohm, for the gain at slow_hot, 0.4 V drop
