@@ -2,7 +2,10 @@ import math
 
 import pytest
 
+import numpy as np
+
 from conftest import assert_fails, cut, figures, run_measure, run_ngspice
+from measure.mixer_sparam import if_bandwidth
 
 
 def db(value):
@@ -63,4 +66,39 @@ def test_missing_truncated_and_garbled(known, tmp_path):
     cut(copy)
     assert_fails(run_measure("mixer_sparam", tmp_path))
     copy.write_bytes(blob.replace(b"No. Points:", b"No. Pints:"))
+    assert_fails(run_measure("mixer_sparam", tmp_path))
+
+
+def test_if_bandwidth_of_the_rc(known):
+    """100 ohm and 0.3 pF: a pole at 5.31 GHz, 1 dB down at 0.509 of it."""
+    values = figures(run_measure("mixer_sparam", known))
+    pole = 1 / (2 * math.pi * 100 * 0.3e-12)
+    assert values["if_bandwidth_ghz"] == pytest.approx(pole * math.sqrt(10 ** 0.1 - 1) / 1e9, rel=0.01)
+
+
+@pytest.mark.parametrize("pole", [4e9, 8e9])
+def test_if_bandwidth_follows_the_pole(pole):
+    frequency = np.linspace(0.1e9, 20e9, 400)
+    response = 1 / (1 + 1j * frequency / pole)
+    assert if_bandwidth(frequency, response) == pytest.approx(0.5088 * pole, rel=0.01)
+
+
+def test_if_bandwidth_from_a_peak():
+    """A response that rises to a peak is read from the peak, not from its first sample."""
+    frequency = np.linspace(0.1e9, 20e9, 400)
+    response = np.where(frequency < 2e9, 0.5, 1 / (1 + 1j * frequency / 10e9))
+    start = frequency[frequency >= 2e9][0]
+    expected = 10e9 * math.sqrt(10 ** 0.1 * (1 + (start / 10e9) ** 2) - 1)
+    assert if_bandwidth(frequency, response) == pytest.approx(expected, rel=0.01)
+    assert expected > 5.3e9
+
+
+def test_if_bandwidth_beyond_the_sweep_fails():
+    frequency = np.linspace(0.1e9, 2e9, 50)
+    with pytest.raises(ValueError):
+        if_bandwidth(frequency, 1 / (1 + 1j * frequency / 10e9))
+
+
+def test_missing_if_response(known, tmp_path):
+    (tmp_path / "mixer_sparam.raw").write_bytes((known / "mixer_sparam.raw").read_bytes())
     assert_fails(run_measure("mixer_sparam", tmp_path))
