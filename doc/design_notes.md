@@ -176,3 +176,33 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Seen: the model bench of the perfect-ground model, run on the mounted, extracted core, stopped with an interstage fit error above its 5 % bound or judged the model unstable by its impulse-response check (`signoff sim` of model at tt, during the ground work).
 - Cause: the model had one ideal ground. On the mounted core vss and vss2 move at RF, the cascode bases are decoupled to vss, so stage 1's couplings sense the core's vss, and in the blocks n1's current per volt on vss2 followed the mode's share.
 - Fix: the model carries vss, vss2 and vcc as nets with the mounting's straps and feed, Cgg between vss and vss2, the rest of the core from vss to vcc, and the bounce of the core's vss on stage 1's control through a copy of the input loop. The fits run in rounds through the model's own transfer until they settle. The mounted model meets both model rows at every corner in the run named in the README, and the cc_doubled fault moves its zero to 26.1 to 28.3 GHz.
+
+# Mixer
+
+## Noise figure estimate
+ngspice has no periodic noise analysis, so `benches/mixer_noise.sp` estimates the SSB noise figure from three small-signal runs with the pair held balanced (both LO inputs at the same DC, no LO drive), and `measure/mixer_noise.py` prints it as an estimate.
+- Transconductor: Qg's emitter current returns to the plane only through the via-stack estimate of its coil, so `.noise` of the voltage across that estimate, referred to the source EMF, gives the noise of the current that Qg hands to the pair. An AC run gives Gm at 28 GHz (signal) and at 21 GHz (image). The source resistor is noiseless and its 290 K noise is added in both bands.
+- IF side: `.noise` of the differential IF voltage is referred to a differential test current at the IF nodes. The loads' thermal part is 4kT Re(Y) of the port's own admittance, and the rest is taken as the pair's noise at balance.
+- Switching: the pair is a tanh switch driven at -6 dBm per side from 50 ohm. Signal and image each reach the IF with half the switching fundamental (2/pi for an ideal switch). The pair's own noise is weighted by the cycle average of sech^2, which bounds both its shot noise and its base-referred noise.
+- Assumptions: the emitter current stands for the collector current (a copy with a sense resistor in the collector agreed within 0.1 dB on the transconductor's own noise figure); the bands around the LO's harmonics are left out (the third harmonic's would add about 0.15 dB at tt); the pair's noise is white; the IF load is noiseless. `tests/test_rppd_noise.py` shows that rppd makes thermal noise in `.noise`, and Rbg is the largest single source at tt.
+- The chain's noise figure is Friis's sum of the LNA's `.noise` figure and this estimate, with the LNA's available gain, and is an estimate too.
+
+## Mirror slow to settle with the transconductor's decoupling
+- Seen: with 2 pF on Qg's bias node Qg reached 21.8 mA after the reference step at fast_hot. With 0.5 pF and Cin at 0.9 pF the line took about 30 ns at slow_cold, the pin rose to 1.35 V and the helper's gate-drain pair reached 1.21 V (`signoff sim` of a scratch mixer bench, schematic).
+- Cause: the mirror charges its line through Rpu until its push switch engages, and the load was about three times the LNA's.
+- Fix: Cin 0.3 pF with Lb at 220 pH, and 0.2 pF on the bias node. Qg settles about 20 ns after the reference step.
+
+## Switching pair above 1.5 V at the end of the supply ramp
+- Seen: the pair reached 1.71 V at tt in the mixer bench (schematic, stand-in transconductor).
+- Cause: the base line lagged vcc through its 16 kohm feed into the coupling capacitors, while the IF nodes followed vcc.
+- Fix: Rhold from vcc to the common node, and the line's decoupling returned to vcc instead of vss, so the line rises with the supply.
+
+## LO leakage set by the pair's units
+- Seen: with one Nx=10 per side, 4 of 30 mismatch samples leaked more than -60 dBm at rf (worst -55 dBm). With ten Nx=1 per side and the real transconductor, 3 of 30 did (worst -56.6 dBm, `signoff sim` of mixer_leak with 30 samples at tt, schematic). Restoring the IF capacitors, one differential IF capacitor, two Nx=10 for Qg and 80 ohm loads each left 3 or 4 samples above -60 dBm.
+- Cause: the kit draws the HBT area mismatch once per instance, about 10 % whatever its Nx. The pair's offset leaves an LO component on the common node, which reaches rf through Qg's collector-base capacitance.
+- Fix: fifteen Nx=1 per side. The worst of 30 samples is -65.4 dBm, and the gain at slow_hot rose by 0.1 dB.
+
+## Qg saturated at slow_hot
+- Seen: with the first cuts joined, the conversion gain was -0.40 dB at 3.5 GHz IF and -1.14 dB at 5 GHz at slow_hot, and rf S11 -8.9 dB there (mixer and mixer_sparam benches, schematic). A larger emitter coil met S11 but cost Gm, and more Qg current lowered Gm.
+- Cause: the pair's base current through the 16 kohm line feed held the line at 1.10 V at slow_hot, so Qg's Vce was 0.31 V and its fT fell.
+- Fix: the line feed at 8 kohm, with the hold and bleed on the common node doubled to keep the standby current, Qg as two Nx=8 at a higher current density, 100 ohm loads and 0.2 pF IF capacitors. The lowest gain is now +0.68 dB at 5 GHz IF at slow_hot, S11 at most -11.9 dB.
