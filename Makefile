@@ -2,12 +2,13 @@ CONFIG := signoff/lna.toml
 BENCHES := sparam sparam_mount2x noise p1db function standby mirror mirror_ramp model
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 CROSSINGS := slow_cold_high fast_hot_low passives_slow passives_fast
+MIXER_CROSSINGS := $(CROSSINGS) lo_weak lo_strong
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 GDS := build/gds/lna_core.gds
 MODEL := build/model/lna.osdi
 
-.PHONY: sim check test signoff corners rules crossings layout plot-layout model iip3 wideband oppoint touchstone plots
+.PHONY: sim check test signoff corners rules crossings mixer-crossings layout plot-layout model iip3 wideband oppoint touchstone plots
 
 # every bench at typical, side by side with one ngspice thread each, then one table
 sim: $(MODEL) $(GDS)
@@ -49,6 +50,15 @@ crossings: layout
 		grep '^row ' build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no rows, see build/crossings/$$bench.$$corner.log"; status=1; }; \
 		cp build/signoff/lna_crossings.sim.$$bench/spec/$$bench/$$corner/post.log build/crossings/$$bench.$$corner.figures || status=1; \
 	done; done; exit $$status
+
+# the mixer bench at the crossings and at the LO 3 dB either side, never run by CI
+mixer-crossings:
+	@mkdir -p build/crossings
+	@status=0; for corner in $(MIXER_CROSSINGS); do \
+		signoff sim crossings/mixer.toml mixer --corner $$corner --samples 0 > build/crossings/mixer.$$corner.log 2>&1 || status=1; \
+		grep '^row ' build/crossings/mixer.$$corner.log || { echo "mixer $$corner: no rows, see build/crossings/mixer.$$corner.log"; status=1; }; \
+		cp build/signoff/mixer_crossings.sim.mixer/spec/mixer/$$corner/post.log build/crossings/mixer.$$corner.figures || status=1; \
+	done; exit $$status
 
 # S-parameters of the extracted core at every corner, both modes, in build/touchstone
 touchstone: layout
