@@ -30,8 +30,8 @@ xmix rf lop lon ifp ifn vcc vss vss_leg iref3 mixer
 
 .control
 set num_threads=1
-save v(rfemf) v(loemf_p) v(ifp) v(ifn) v(vcc) v(vss) v(xmix.eg) v(xmix.xcore.com) v(xmix.xcore.pin3) v(xmix.xcore.line3)
-+ v(xmix.xcore.xm3.sense) v(xmix.xcore.xm3.gate) v(xmix.xcore.xm3.arm)
+save v(rfemf) v(loemf_p) v(ifp) v(ifn) v(vcc) v(vss) v(xmix.eg) v(xmix.xcore.com) v(xmix.xcore.line) v(xmix.xcore.x)
++ v(xmix.xcore.pin3) v(xmix.xcore.line3) v(xmix.xcore.xm3.sense) v(xmix.xcore.xm3.gate) v(xmix.xcore.xm3.arm)
 
 * SWEEP, LO -6 DBM PER SIDE
 let index = 0
