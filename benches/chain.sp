@@ -87,13 +87,15 @@ let if_v = v(ifp)-v(ifn)
 write chain_image.raw v(rfemf) v(loemf_p) if_v
 
 * LOW-GAIN SWEEP AT 28 GHZ
+* A strong tone moves the mixer's bias for some tens of ns. Each step runs 50 ns, after
+* which the chain's gain stayed within 0.02 dB of its value at 150 ns at slow_cold.
 alterparam mode=1.2
 alterparam amp_image=0
-foreach level -40 -30 -26 -23 -20 -17 -14 -11
+foreach level -40 -26 -23 -20 -17 -14
   let amplitude = sqrt(0.4*10^($level/10))
   alterparam amp_mid=$&amplitude
   reset
-  tran 1p 10n 0 1p
+  tran 1p 50n 0 1p
   let if_v = v(ifp)-v(ifn)
   write chain_lg_{$&index}.raw v(rfemf) v(loemf_p) if_v
   let index = index + 1

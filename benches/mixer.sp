@@ -13,9 +13,12 @@ cref3 0 iref3_src 1p
 vsense3 iref3_src iref3 0
 
 * LO AT 24.5 GHZ, -6 DBM AVAILABLE PER SIDE
-vlop lop_emf 0 dc 0 sin(0 0.31698 24.5e9)
+* The crossings set lo_dbm to -9 and -3 dBm.
+.param lo_dbm=-6
+.param lo_amp={sqrt(0.4*pow(10, lo_dbm/10))}
+vlop lop_emf 0 dc 0 sin(0 {lo_amp} 24.5e9)
 rlop lop_emf lop 50
-vlon lon_emf 0 dc 0 sin(0 -0.31698 24.5e9)
+vlon lon_emf 0 dc 0 sin(0 {-lo_amp} 24.5e9)
 rlon lon_emf lon 50
 
 * THREE TONES OF -40 DBM AVAILABLE

@@ -34,12 +34,14 @@ save v(rfemf) v(loemf_p) v(ifp) v(ifn) v(vcc) v(vss) v(xmix.eg) v(xmix.xcore.com
 + v(xmix.xcore.pin3) v(xmix.xcore.line3) v(xmix.xcore.xm3.sense) v(xmix.xcore.xm3.gate) v(xmix.xcore.xm3.arm)
 
 * SWEEP, LO -6 DBM PER SIDE
+* A strong tone pulls the pair's base line down, and at 1.71 V the line settles over
+* about 100 ns. Each step therefore runs 150 ns and is read over its last 2 ns.
 let index = 0
-foreach level -40 -20 -15 -12 -10 -8 -6 -4
+foreach level -40 -12 -10 -8 -6 -4
   let amplitude = sqrt(0.4*10^($level/10))
   alterparam amp=$&amplitude
   reset
-  tran 1p 10n 0 1p
+  tran 1p 150n 0 1p
   let if_v = v(ifp)-v(ifn)
   write mixer_p1db_{$&index}.raw v(rfemf) v(loemf_p) if_v
   let index = index + 1
@@ -48,7 +50,7 @@ end
 * STRONGEST TONE, LO -3 DBM PER SIDE
 alterparam lo_dbm=-3
 reset
-tran 1p 10n 0 1p
+tran 1p 150n 0 1p
 let if_v = v(ifp)-v(ifn)
 .include benches/mixer_stress.sp
 write mixer_p1db_strong.raw v(rfemf) v(loemf_p) if_v $stress_vectors
