@@ -1,5 +1,7 @@
 CONFIG := signoff/lna.toml
 BENCHES := sparam sparam_mount2x noise p1db function standby mirror mirror_ramp model
+MIXER_CONFIG := signoff/mixer.toml
+MIXER_BENCHES := mixer mixer_leak mixer_p1db mixer_sparam mixer_noise chain
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 CROSSINGS := slow_cold_high fast_hot_low passives_slow passives_fast
 MIXER_CROSSINGS := $(CROSSINGS) lo_weak lo_strong
@@ -12,12 +14,17 @@ MODEL := build/model/lna.osdi
 
 # every bench at typical, side by side with one ngspice thread each, then one table
 sim: $(MODEL) $(GDS)
-	@rm -rf build/sim && mkdir -p build/sim
-	@$(MAKE) --no-print-directory -j $(words $(BENCHES)) $(BENCHES:%=build/sim/%.log)
-	@$(PYTHON) -m measure.table $(foreach bench,$(BENCHES),build/signoff/lna.sim.$(bench)/spec/table.md)
+	@rm -rf build/sim && mkdir -p build/sim/lna build/sim/mixer
+	@$(MAKE) --no-print-directory -j 8 $(BENCHES:%=build/sim/lna/%.log) $(MIXER_BENCHES:%=build/sim/mixer/%.log)
+	@$(PYTHON) -m measure.table $(foreach bench,$(BENCHES),build/signoff/lna.sim.$(bench)/spec/table.md) \
+		$(foreach bench,$(MIXER_BENCHES),build/signoff/mixer.sim.$(bench)/spec/table.md)
 
-build/sim/%.log:
+build/sim/lna/%.log:
 	@signoff sim $(CONFIG) $* --corner tt --samples 0 > $@.part 2>&1 || { tail -20 $@.part; echo "bench $* failed, see $@.part"; exit 1; }
+	@mv $@.part $@
+
+build/sim/mixer/%.log:
+	@signoff sim $(MIXER_CONFIG) $* --corner tt --samples 0 > $@.part 2>&1 || { tail -20 $@.part; echo "bench $* failed, see $@.part"; exit 1; }
 	@mv $@.part $@
 
 check: test layout rules model signoff
@@ -25,10 +32,11 @@ check: test layout rules model signoff
 test: $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core alone first, then every row on the extracted core
+# the drawn core alone first, then every row on the extracted core, then the mixer and the chain
 signoff: $(MODEL)
 	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
+	signoff run $(MIXER_CONFIG)
 
 # LU.b and wide-line spacing of the drawn core
 rules:
