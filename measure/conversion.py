@@ -12,7 +12,7 @@ Z_IF = 100.0                # differential IF load
 GRID = 0.5e9                # every tone, the LO and the IF are whole multiples of it
 LO = 24.5e9
 LEVEL_DB = 0.05             # largest error of a source's set level
-ABSENT = 1e-2               # largest EMF of a tone that is off, as a share of the weakest one on; resampling leaks about 1e-4
+ABSENT = 1e-2               # largest EMF of a tone that is off, against the weakest one on; resampling leaks 1e-4
 REQUIRED = ("time", "v(rfemf)", "v(loemf_p)", "if_v")
 
 
