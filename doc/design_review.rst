@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by working concrete cases through it at the worst corner, and a second reading of the plan found three more cases. The table keeps each serious finding, its fix, and the run or test that covers it. Rows 16 to 21 are the findings of the review of the revised plan (its rows 13 to 18), which added the common return of the coil pair and the drawn core. Rows 22 to 25 are its rows 19 to 22, on the ground, the reference pins and standby. Results are from the ``.ci/run`` of commit 0d921bb on a fresh clone with an empty HOME, named in the README, which simulates the core from its Magic extraction with the schematic's lumped coils, unless a row names another run. The mirror loop (row 9) is simulated on the mirror's schematic.
+The plan was reviewed before any design work, by working concrete cases through it at the worst corner, and a second reading of the plan found three more cases. The table keeps each serious finding, its fix, and the run or test that covers it. Rows 16 to 21 are the findings of the review of the revised plan (its rows 13 to 18), which added the common return of the coil pair and the drawn core. Rows 22 to 25 are its rows 19 to 22, on the ground, the reference pins and standby. Rows 26 to 29 are its rows 23 to 26, on the mixer, whose figures come from the mixer's schematic with its estimated wire loads and, for row 28, from the chain with the LNA's extracted core, in the ``.ci/run`` of commit 2de734a. Results are from the ``.ci/run`` of commit 0d921bb on a fresh clone with an empty HOME, named in the README, which simulates the core from its Magic extraction with the schematic's lumped coils, unless a row names another run. The mirror loop (row 9) is simulated on the mirror's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -84,7 +84,7 @@ The plan was reviewed before any design work, by working concrete cases through 
      - medium
      - Sixteen 8 ns transients per corner.
      - CI wall time in the README
-     - 1805 s for the whole ``.ci/run`` of commit 0d921bb, of which 688 s for the spec check of ``signoff/lna.toml`` and 1053 s for its four faults
+     - 2652 s for the whole ``.ci/run`` of commit 2de734a, of which 534 s for the spec check of ``signoff/lna.toml``, 401 s for its four faults and 1631 s for the spec check of ``signoff/mixer.toml``
    * - 13
      - A strong signal in high gain takes Q5 above 1.5 V beyond the high-gain 1 dB point. Simulation showed Q2 worse, near 2 V at -10 dBm.
      - high
@@ -164,5 +164,29 @@ The plan was reviewed before any design work, by working concrete cases through 
      - With the PMOS helper the pin and its drain both sit near the line. The line's pull-up is a PMOS switch that Qs opens only when the helper runs short, through 12 kohm. Rkeep (34 kohm) holds the switch's drain within 1.1 V of vcc while it is off, and a divider holds Qs under 1.5 V. Q1's Vce in standby with a 0 dBm tone was mended by a shorter Le1 and a smaller Cin.
      - standby_mos, standby_vce, standby_current and turn_on in the standby bench, function_mos and reference_ramp_mos at every corner; the fault rkeep_dropped
      - standby 0.97 V at tt, worst 1.04 V at fast_hot; Vce 1.48 V worst at fast_hot; 0.160 mA worst at fast_hot; turn-on 26 ns at tt, worst 33 ns at slow_cold; function 0.99 V and ramp 1.00 V worst at fast_hot; with Rkeep left out the standby row reads 1.56 to 1.65 V and the fault is caught
+   * - 26
+     - The mixer's conversion gain was budgeted twice too high, and 1 mA IF followers lost another 3.6 to 4.2 dB into 50 ohm and would clip on the LO ripple. The mixer came out near -1 dB, under its 0 dB row.
+     - high
+     - No followers: the loads drive the 100 ohm differential load. Qg (two Nx=8, 8.2 mA at tt) sits behind a lossy match, Gm from the EMF about 45 mS at tt, with 100 ohm loads and 0.2 pF IF capacitors.
+     - gain_if_2ghz, gain_if_3p5ghz and gain_if_5ghz, compression and power in ``signoff/mixer.toml``, at every corner
+     - tt 3.00, 2.50 and 1.94 dB at 2, 3.5 and 5 GHz IF, lowest 0.68 dB at 5 GHz at slow_hot; compression -8.0 dBm at tt, worst -8.6 dBm at slow_cold; power 16.0 mW at tt
+   * - 27
+     - In standby with the LO running, the pair's common node is left to the line and the LO, and the pair or Qg sees 1.5 to 1.9 V.
+     - high
+     - The common node has a bleed of 40 kohm to vss and a hold of 54 kohm to vcc. The base line is fed from vcc through 8 kohm and decoupled to vcc, so it is held up while the reference is off and rises with the supply ramp.
+     - standby_vce, standby_mos and standby_current (the mixer bench's standby part with the LO on), vce and mos over the ramp, at every corner
+     - standby Vce 1.16 V at tt, worst 1.25 V at fast_cold; standby sg13_lv pair 0.91 V worst at fast_hot; standby current 0.178 mA worst at fast_hot; ramp and tones 1.33 V and 1.00 V worst
+   * - 28
+     - The chain's gain row spans the band, but the planned chain bench swept a 28 GHz tone only, and the LNA's lowest in-band gain and the IF roll-off both fall at 29.5 GHz.
+     - medium
+     - The chain bench uses the mixer bench's three tones in both modes, then a 28 GHz sweep in low gain.
+     - chain_gain_if_2ghz, chain_gain_if_3p5ghz and chain_gain_if_5ghz at every corner
+     - 24.5, 25.0 and 24.6 dB at tt, lowest 16.8 dB at 5 GHz IF at slow_hot
+   * - 29
+     - An sg13_lv NMOS switching pair needs 0.73 to 0.86 V of Vgs at slow_cold or becomes so wide that its capacitance takes the 28 GHz current, so the HBT pair is the first candidate, with Qg into quasi-saturation at slow_cold.
+     - high
+     - An npn13G2 pair of fifteen Nx=1 per side, whose base line sits at two diode drops where vcc allows. At 1.71 V the line is set by its 8 kohm feed: with 16 kohm it fell to 1.10 V at slow_hot and Qg saturated, which cost 1.5 dB. The folded transconductor was not needed.
+     - gain and noise rows at slow_cold and slow_hot; vce and strong_vce
+     - gain 3.19, 2.63 and 2.01 dB at slow_cold and 1.89, 1.32 and 0.68 dB at slow_hot; noise estimate 8.7 dB at slow_cold and 10.3 dB at slow_hot; Vce 1.33 V worst (fast_cold), 1.31 V with the LO at -3 dBm (fast_cold)
 
-Every figure in the table comes from the extracted core, except row 9's and the reference_ramp and reference_ramp_mos figures of rows 3, 15 and 25, which come from the mirror's schematic with its wire estimates, and row 20's and the model's zero, which come from the model fitted on the extracted core at each corner.
+Every figure in the table comes from the extracted core, except row 9's and the reference_ramp and reference_ramp_mos figures of rows 3, 15 and 25, which come from the mirror's schematic with its wire estimates, row 20's and the model's zero, which come from the model fitted on the extracted core at each corner, and rows 26 to 29, which come from the mixer's schematic.

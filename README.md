@@ -1,6 +1,6 @@
 # Two-range 28 GHz LNA on IHP SG13G2
 
-This hard IP is a two-stage npn13G2 low-noise amplifier for the n257 band (26.5 to 29.5 GHz) of a 5G millimetre-wave receiver. A static pin, `low_gain`, switches it from a high-gain mode for weak signals to a low-gain mode about 14 dB lower for strong ones. The interstage is a pair of coupled resonators whose own transmission zero rejects the 37 to 40 GHz band without a separate trap. With both reference currents at 0 A the IP is in standby, as a time-division receiver is while its transmitter sends.
+This hard IP is a two-stage npn13G2 low-noise amplifier for the n257 band (26.5 to 29.5 GHz) of a 5G millimetre-wave receiver. A static pin, `low_gain`, switches it from a high-gain mode for weak signals to a low-gain mode about 14 dB lower for strong ones. The interstage is a pair of coupled resonators whose own transmission zero rejects the 37 to 40 GHz band without a separate trap. With both reference currents at 0 A the IP is in standby, as a time-division receiver is while its transmitter sends. A matched single-balanced down-conversion mixer to a 2 to 5 GHz IF, which can follow the LNA, has a section of its own below.
 
 ```
                           vcc                vcc                        vcc
@@ -27,14 +27,14 @@ Two commands run it on a fresh machine with the kit under `PDK_ROOT` (default `/
 
 | command | what it runs | what it installs or needs |
 |---|---|---|
-| `python3 -m pip install -r requirements.txt && make sim` | builds the drawn core and the model, then every bench once at tt side by side (one ngspice thread each) and prints one table of the rows they judge | numpy, scikit-rf, pytest and klayout from PyPI; `PDK_ROOT`, `signoff`, `openvaf` |
-| `bash .ci/run` | the test command: installs make and ngspice if they are missing (apt) and the Python packages, then `make check` (the measurement tests, the drawn core and its rule checks, `signoff run` on both configurations) and prints `signoff/pending` | the same, and apt for missing packages |
+| `python3 -m pip install -r requirements.txt && make sim` | builds the drawn core and the model, then every bench of the LNA, the mixer and the chain once at tt, eight side by side (one ngspice thread each), and prints one table of the rows they judge | numpy, scikit-rf, pytest and klayout from PyPI; `PDK_ROOT`, `signoff`, `openvaf` |
+| `bash .ci/run` | the test command: installs make and ngspice if they are missing (apt) and the Python packages, then `make check` (the measurement tests, the drawn core and its rule checks, `signoff run` on the three configurations) and prints `signoff/pending` | the same, and apt for missing packages |
 
-`signoff` is a required tool, and only a last line of `SIGNOFF PASS` is signed off. `make sim` takes about as long as its longest bench, the model bench.
+`signoff` is a required tool, and only a last line of `SIGNOFF PASS` is signed off. `make sim` takes about as long as its longest bench, the chain bench.
 
 ## Results
 
-All figures are from one run, the `.ci/run` of commit 0d921bb on a fresh clone with an empty HOME (2026-12-25), which called `make check`: the tests, the drawn core and its rule checks, `signoff run signoff/lna_core.toml` and `signoff run signoff/lna.toml`. Both ended SIGNOFF PASS, and `signoff/pending` was empty. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route estimates of `circuits/lna.sp`, and every RF bench includes the mounting estimates of `benches/mounting.sp`. The mirror rows simulate the mirror's schematic with its wire estimates, because the mirror benches drive the mirror alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
+All LNA figures are from one run, the `.ci/run` of commit 0d921bb on a fresh clone with an empty HOME (2026-12-25), which called `make check`: the tests, the drawn core and its rule checks, `signoff run signoff/lna_core.toml` and `signoff run signoff/lna.toml`. Both ended SIGNOFF PASS, and `signoff/pending` was empty. The `.ci/run` of commit 2de734a, which added the mixer and changed no LNA circuit, gave the same value for every LNA row. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route estimates of `circuits/lna.sp`, and every RF bench includes the mounting estimates of `benches/mounting.sp`. The mirror rows simulate the mirror's schematic with its wire estimates, because the mirror benches drive the mirror alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
 
 | row | limit | netlist | tt | worst | at |
 |---|---|---|---|---|---|
@@ -149,25 +149,102 @@ Magic extracts no inductance, so each route that carries a coil current is enter
 
 The picture is written by `doc/plot_layout.py` (`make plot-layout`).
 
+## Down-conversion mixer
+
+The mixer follows the LNA's rfout and converts n257 to an IF of 2 to 5 GHz with a low-side LO at 24.5 GHz (28 GHz to 3.5 GHz, image at 21 GHz). It is single-balanced, because the LNA's output is single-ended. The transconductor Qg, with an emitter coil and a deliberately lossy match to 50 ohm, drives a switching pair on its collector, and rppd loads with a cap_cmim each drive the 100 ohm differential IF load directly. The LO is AC-coupled onto the pair's bases, each side terminated in 50 ohm. The mixer has its own reference mirror on iref3, with the LNA's pin rule.
+
+The mixer is a schematic with estimated wire loads. It is not drawn, so none of its figures come from an extraction. Its noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis; the method and its assumptions are in `doc/design_notes.md`. The chain's noise figure is Friis's sum of the LNA's `.noise` figure and that estimate, and is an estimate too.
+
+```
+                          vcc                          vcc
+                           |                            |
+                         RL 100 || 0.2 pF            RL 100 || 0.2 pF
+                           |                            |
+                 ifp ------+                            +------ ifn
+                           |                            |
+  lop -1 pF-+-- bp --- Qsp (15 x Nx=1)          Qsn (15 x Nx=1) --- bn --+-1 pF- lon
+     50 ohm |   1 kohm to line       \            /      1 kohm to line |  50 ohm
+                                      +-- com ---+--- 40 kohm to vss, 54 kohm to vcc
+                                           |
+  rf --Lb 220 pH-- Cin 0.3 pF -- bg -- Qg (2 x Nx=8) -- eg -- Leg 45 pH -- vss_leg
+                                  |
+                            Rbg 190 ohm to bq (0.2 pF), fed from mirror 3 (iref3 through 1 kohm)
+
+  line: Qd1 and Qd2 as diodes to vss, fed from vcc through 8 kohm, 4 pF to vcc
+```
+
+| port | direction | value |
+|---|---|---|
+| rf | in | 50 ohm, matched over 26.5 to 29.5 GHz, DC-blocked by Cin; fed from the LNA's rfout |
+| lop, lon | in | differential LO at 24.5 GHz, -6 dBm available per side from 50 ohm, terminated in 50 ohm per side and AC-coupled |
+| ifp, ifn | out | differential IF, 2 to 5 GHz, into 100 ohm differential, DC at about vcc - 0.4 V |
+| vcc, vss | supply | shared with the LNA, through the same mounting estimates |
+| vss_leg | supply | grounded end of Leg, on its own via stack (5 pH estimate) |
+| iref3 | in | 0.5 mA into the pin, about 0.9 V below vcc; 0 A is standby |
+
+### Results
+
+All mixer and chain figures are from the `.ci/run` of commit 2de734a on a fresh clone with an empty HOME (2026-12-25), which ran `signoff run signoff/mixer.toml` after the LNA's two configurations. It ended SIGNOFF PASS with `signoff/pending` empty. The mixer is simulated from its schematic with the estimated wire loads of `circuits/mixer.sp` and the mounting estimates. In the chain the LNA's core is simulated from its extraction. These limits are the project's own, since the specification bounds the LNA alone. "Worst" is the worst of the five corners, and for the LO leakage also of the 30 mismatch samples at tt.
+
+| row | limit | netlist | tt | worst | at |
+|---|---|---|---|---|---|
+| conversion gain, 26.5 GHz to 2 GHz IF, LO -6 dBm per side | at least 0 dB | mixer schematic | 3.00 dB | 1.89 dB | slow_hot |
+| conversion gain, 28 GHz to 3.5 GHz IF | at least 0 dB | mixer schematic | 2.50 dB | 1.32 dB | slow_hot |
+| conversion gain, 29.5 GHz to 5 GHz IF | at least 0 dB | mixer schematic | 1.94 dB | 0.68 dB | slow_hot |
+| rf S11, highest 26.5 to 29.5 GHz | at most -10 dB | mixer schematic | -12.6 dB | -11.9 dB | fast_hot |
+| input 1 dB compression at 28 GHz | at least -10 dBm | mixer schematic | -8.0 dBm | -8.6 dBm | slow_cold |
+| SSB noise figure at 3.5 GHz IF, estimate | at most 15 dB | mixer schematic | 9.0 dB | 10.3 dB | slow_hot |
+| LO at rf | at most -60 dBm | mixer schematic | -105.5 dBm | -65.4 dBm | tt sample 11 |
+| supply power, LO on, reference included | at most 20 mW | mixer schematic | 16.0 mW | | tt only |
+| reference pin below vcc | at least 0.25 V | mixer schematic | 0.90 V | 0.77 V | slow_hot |
+| standby current, LO on | at most 0.2 mA | mixer schematic | 0.131 mA | 0.178 mA | fast_hot |
+| largest HBT Vce, supply ramp and tones | at most 1.5 V | mixer schematic | 1.27 V | 1.33 V | fast_cold |
+| largest sg13_lv terminal pair, same | at most 1.2 V | mixer schematic | 0.93 V | 1.00 V | fast_hot |
+| largest HBT Vce and sg13_lv pair in standby, LO on | 1.5 V and 1.2 V | mixer schematic | 1.16 V and 0.81 V | 1.25 V and 0.91 V | fast_cold and fast_hot |
+| largest HBT Vce and sg13_lv pair, LO -3 dBm and the strongest tone | 1.5 V and 1.2 V | mixer schematic | 1.20 V and 0.72 V | 1.31 V and 0.94 V | fast_cold and slow_hot |
+
+Printed with no limit, from the same run: the LO at the IF output (-6.2 dBm at tt, -6.1 to -6.3 dBm over the corners, in the 100 ohm load), and the IF port's 1 dB bandwidth, the frequency at which the loads' differential response with the 100 ohm load falls 1 dB below its peak, (5.0 GHz at tt, 4.3 GHz at slow_cold to 6.1 GHz at fast_hot). That response alone puts the 1 dB edge under 5 GHz at the slow corners; the conversion gain at 5 GHz IF includes it.
+
+| chain row, LNA into the mixer | limit | netlist | tt | worst | at |
+|---|---|---|---|---|---|
+| high-gain conversion gain, 2 GHz IF | at least 13 dB | LNA extracted, mixer schematic | 24.5 dB | 20.4 dB | slow_hot |
+| high-gain conversion gain, 3.5 GHz IF | at least 13 dB | same | 25.0 dB | 19.9 dB | slow_hot |
+| high-gain conversion gain, 5 GHz IF | at least 13 dB | same | 24.6 dB | 16.8 dB | slow_hot |
+| gain step at 28 GHz | 10 to 16 dB | same | 14.2 dB | 13.3 dB and 14.2 dB | fast_cold and fast_hot |
+| low-gain input 1 dB compression | at least -22 dBm | same | -18.8 dBm | -20.2 dBm | fast_cold |
+| high-gain noise figure by Friis, estimate | at most 6 dB | same | 2.76 dB | 4.40 dB | slow_hot |
+
+The chain rejects the image at 21 GHz by only 6.5 dB at tt and 4.7 to 7.5 dB over the corners (printed, no limit), because the LNA's passband reaches down to it. The chain's noise figure takes the mixer's estimate with 50 ohm of noise in the image band, while in the chain that band carries the LNA's output noise. Worked by hand and not simulated, the chain's noise figure could be 0.7 to 1.2 dB higher, which still holds the 6 dB row.
+
+The six crossings of the mixer bench (the LNA's four and the LO at -9 and -3 dBm) are recorded in `doc/crossings.md`, from a run of commit dd49de8, whose circuit is the same. Every row is met at each.
+
+| file | contents |
+|---|---|
+| `circuits/mixer_core.sp` | the mixer's core: Qg, the switching pair, the IF loads, the LO terminations, the base line, the standby hold and the mixer's mirror |
+| `circuits/mixer.sp` | the mixer's top level with Lb, Leg and the route estimates |
+| `signoff/mixer.toml`, `signoff/mixer.limits.toml` | the mixer's and the chain's configuration and their project rows, with the LNA's five corners |
+| `crossings/mixer.toml` | the mixer bench at the crossings and at the LO 3 dB either side, outside CI |
+
 ## Verification
 
 `signoff` runs the benches at the five locked corners (tt; slow_cold and slow_hot at ss, wcs and 1.71 V; fast_cold and fast_hot at ff, bcs and 1.89 V; -20 and 85 C) and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off. The run ends `SIGNOFF OPEN` while anything in `signoff/pending` is open.
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the drawn core and the model, runs every bench once at tt side by side, then prints one table of the rows they judge |
-| `make check` | the measurement tests (pytest), the drawn core and its own rule checks, then `signoff run` on `signoff/lna_core.toml` and `signoff/lna.toml` |
+| `make sim` | builds the drawn core and the model, runs every bench of the LNA, the mixer and the chain once at tt, eight side by side, then prints one table of the rows they judge |
+| `make check` | the measurement tests (pytest), the drawn core and its own rule checks, then `signoff run` on `signoff/lna_core.toml`, `signoff/lna.toml` and `signoff/mixer.toml` |
 | `make layout` | draws the core into `build/gds/lna_core.gds` and prints its route lengths |
 | `make corners` | every bench at every corner, one at a time, logs in `build/corners` |
 | `make rules` | LU.b and the wide-line spacing of `build/gds/lna_core.gds`, measured by `layout/rules.py` |
 | `make crossings` | the sparam and mirror benches at the four crossings in `crossings/lna.toml` on the extracted core, outside CI (`doc/crossings.md`) |
+| `make mixer-crossings` | the mixer bench at the six crossings in `crossings/mixer.toml`, outside CI (`doc/crossings.md`) |
 | `make model` | compiles `model/lna.va` with OpenVAF |
 | `make iip3`, `make wideband` | the model bench at every corner, then the model's two-tone and 1 to 70 GHz sweeps, outside CI (`doc/sweeps.md`) |
 | `make oppoint` | every HBT's operating point and Q1's noise parameters at every corner, kept in `build/sweeps/oppoint` |
 | `make touchstone` | one `.s2p` per corner and mode of the extracted core, in `build/touchstone` |
 | `make plots` | the datasheet's plots from the folders of the last full run |
 
-Five faults are planted by the sign-off in a copy of the project, and each must fail a row that passes without it. A slip inside the core patches the schematic and the layout script alike and is rebuilt with `make layout`, because the rows simulate the extracted core. In the run above each was caught as listed.
+Six faults are planted by the sign-off in a copy of the project, and each must fail a row that passes without it. A slip inside the core patches the schematic and the layout script alike and is rebuilt with `make layout`, because the rows simulate the extracted core. In the run above each was caught as listed.
 
 | fault | patch | caught by | in the run above |
 |---|---|---|---|
@@ -176,6 +253,7 @@ Five faults are planted by the sign-off in a copy of the project, and each must 
 | Cc entered at twice its area, in the schematic and so in the drawing | `tests/faults/cc_doubled.patch` | model_zero_window in `signoff/lna.toml` | 26.1 to 28.3 GHz |
 | Rkeep left out of both mirrors, so the push switch's drain falls to the line in standby | `tests/faults/rkeep_dropped.patch` | standby_mos in `signoff/lna.toml` | 1.56 to 1.65 V |
 | Q3's centre unit drawn with one emitter fewer | `tests/faults/q3_short_emitter.patch` | lvs in `signoff/lna_core.toml` | mismatch |
+| Leg entered as 4.5 pH, a decimal slip for 45 pH | `tests/faults/leg_decimal.patch` | rf_match in `signoff/mixer.toml` | -5.9 to -5.4 dB, every corner |
 
 The benches are plain ngspice decks in `benches/`, and the Python measurements in `measure/` read the raw files they write. Each measurement fails on a missing or truncated raw file and has tests with known answers in `tests/`.
 
@@ -191,8 +269,14 @@ The benches are plain ngspice decks in `benches/`, and the Python measurements i
 | mirror_ramp | both references from 0 to 0.5 mA over 2 us | largest Vce and sg13_lv pair of the mirrors and output devices |
 | model | command: block simulations of the extracted core, fit, model and transistors side by side | S21 difference at 28 GHz, the model's zero, IIP3 and noise figure |
 | oppoint | command: `.op` in both modes and Q1's noise parameters; no row uses it, so it runs from `make oppoint` only | Ic, Vce and Vbe of every HBT, Q1's NFmin |
+| mixer | 240 ns transient: vcc ramp, iref3 from 20 ns, LO at -6 dBm per side and three -40 dBm tones at 26.5, 28 and 29.5 GHz read from 148 to 150 ns, iref3 off at 150 ns with the LO on | conversion gain at 2, 3.5 and 5 GHz IF, LO at rf and at the IF, power, pin headroom, largest Vce and sg13_lv pair, standby current and stress |
+| mixer_leak | 6 ns transient with the LO alone, also over 30 mismatch samples at tt | LO at rf |
+| mixer_p1db | 28 GHz tone from -40 to -4 dBm, 150 ns a step, then -4 dBm with the LO at -3 dBm | input 1 dB point, largest Vce and sg13_lv pair |
+| mixer_sparam | .sp at rf and the LO ports with the pair held balanced, then the IF response to a differential test current | rf S11, LO S11, IF 1 dB bandwidth |
+| mixer_noise | .noise and .ac with the pair held balanced, the estimate in `doc/design_notes.md` | SSB noise figure, estimate |
+| chain | LNA into the mixer: the three tones in both modes, the 21 GHz image, a low-gain sweep at 28 GHz, then the LNA's `.noise` and the mixer's estimate | chain gain at each IF, step, low-gain 1 dB point, image rejection, Friis noise figure |
 
-CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. The `.ci/run` of commit 0d921bb took 1805 s on this machine (8 cores), of which the spec check of `signoff/lna.toml` took 688 s, its four planted faults 1053 s and the tests 48 s. The faults take longest because cc_doubled reruns the model bench, about 4.5 minutes a corner, at all five corners one after another.
+CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. The `.ci/run` of commit 2de734a took 2652 s on this machine (8 cores), over the 30 minutes CI aims at. The spec check of `signoff/lna.toml` took 534 s and its four planted faults 401 s, and the spec check of `signoff/mixer.toml` took 1631 s, most of it the chain bench, which runs the extracted LNA and the mixer through nine transients at each corner. The model bench's passive blocks now sweep three points, which took the LNA's part from 1741 s (commit 0d921bb) to 935 s.
 
 ## Packages
 

@@ -206,3 +206,11 @@ ngspice has no periodic noise analysis, so `benches/mixer_noise.sp` estimates th
 - Seen: with the first cuts joined, the conversion gain was -0.40 dB at 3.5 GHz IF and -1.14 dB at 5 GHz at slow_hot, and rf S11 -8.9 dB there (mixer and mixer_sparam benches, schematic). A larger emitter coil met S11 but cost Gm, and more Qg current lowered Gm.
 - Cause: the pair's base current through the 16 kohm line feed held the line at 1.10 V at slow_hot, so Qg's Vce was 0.31 V and its fT fell.
 - Fix: the line feed at 8 kohm, with the hold and bleed on the common node doubled to keep the standby current, Qg as two Nx=8 at a higher current density, 100 ohm loads and 0.2 pF IF capacitors. The lowest gain is now +0.68 dB at 5 GHz IF at slow_hot, S11 at most -11.9 dB.
+
+## Mixer compression read before the base line settled
+- Seen: with 10 ns steps the mixer's input 1 dB point read about 0.2 dB optimistic at tt and 0.4 dB at slow_cold, against 200 ns probe runs (`benches/mixer_p1db.sp`, schematic, circuit of commit c019e38).
+- Cause: a strong tone pulls the pair's base line down, and the line settled with a time constant of about 110 ns at slow_cold.
+- Fix: each compression step runs 150 ns and is read over its last 2 ns. Each step of the chain's low-gain sweep runs 50 ns, by which the gain was within 0.02 dB of its 150 ns value at slow_cold.
+
+## Chain noise figure and the image band
+- The mixer's estimate assumes 50 ohm of noise in the 21 GHz image band. Inside the chain the image band carries the LNA's own output noise, and the chain rejects the image by only 4.4 to 7.8 dB (chain bench). Worked by hand and not simulated, the chain's noise figure could be 0.7 to 1.2 dB higher than the Friis figure that the chain bench prints. The worst printed figure is 4.40 dB at slow_hot against the 6 dB row, so the row would still hold with that correction.
