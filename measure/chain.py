@@ -125,11 +125,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        celsius = args.temperature
-        if celsius is None:
-            if "SIGNOFF_TEMP" not in os.environ:
-                raise ValueError("no --temperature and no SIGNOFF_TEMP")
-            celsius = float(os.environ["SIGNOFF_TEMP"])
+        celsius = mixer_noise.temperature(args.temperature)
         figures = measure(args.directory, args.periods, args.lo_dbm, celsius)
         for name, value in figures.items():
             if not math.isfinite(value):

@@ -6,13 +6,11 @@ import sys
 import numpy as np
 
 from measure import rawfile
+from measure.conversion import GRID as GRID_HZ, LO as LO_HZ, Z0 as SOURCE_OHMS, Z_IF as LOAD_OHMS
+from measure.conversion import available_dbm, conversion_db
 from measure.spectrum import check_time, fundamental, mean
 from measure.stress import MOS_PREFIX, VCE_PREFIX, largest
 
-SOURCE_OHMS = 50.0          # rf source
-LOAD_OHMS = 100.0           # differential IF load between ifp and ifn
-LO_HZ = 24.5e9
-GRID_HZ = 0.5e9             # every tone, IF and the LO are whole multiples
 TONES = (                   # figure, rf tone, IF
     ("gain_2ghz_db", 26.5e9, 2e9),
     ("gain_3p5ghz_db", 28e9, 3.5e9),
@@ -81,11 +79,7 @@ def conversion_gain_db(window, emf, if_diff, rf_freq, if_freq):
     output = window.amplitude(if_diff, if_freq)
     if not output > 0:
         raise ValueError(f"no IF at {if_freq:g} Hz between ifp and ifn")
-    return 10 * math.log10((output ** 2 / (2 * LOAD_OHMS)) / (source ** 2 / (8 * SOURCE_OHMS)))
-
-
-def available_dbm(peak_emf):
-    return dbm(peak_emf / 2, SOURCE_OHMS, "source")
+    return conversion_db(source, output)
 
 
 def check_lo(window, plot, path):

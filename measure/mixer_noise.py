@@ -137,6 +137,15 @@ def estimate(directory, lo_hz, if_hz, lo_dbm, lo_ohms, celsius, rs, if_ohms):
     }
 
 
+def temperature(celsius):
+    """The circuit temperature given on the command line, else the one signoff sets."""
+    if celsius is not None:
+        return celsius
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise ValueError("no --temperature and no SIGNOFF_TEMP")
+    return float(os.environ["SIGNOFF_TEMP"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.mixer_noise",
                                      description="SSB noise figure estimate of the mixer from its .noise and AC runs.")
@@ -151,11 +160,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        celsius = args.temperature
-        if celsius is None:
-            if "SIGNOFF_TEMP" not in os.environ:
-                raise ValueError("no --temperature and no SIGNOFF_TEMP")
-            celsius = float(os.environ["SIGNOFF_TEMP"])
+        celsius = temperature(args.temperature)
         figures = estimate(args.directory, args.lo, args.if_freq, args.lo_dbm, args.lo_ohms, celsius,
                            args.rs, args.if_ohms)
         for name, value in figures.items():
