@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -179,3 +180,60 @@ def test_raw_without_probe_current_fails(tmp_path):
     code, figures = run_measure(tmp_path)
     assert code != 0
     assert not figures
+
+
+# CUTTING THE LOOPS IN THE EXTRACTED CORE
+CORE_PORTS = ["vcc", "vss", "iref1", "iref2"]
+CORE_BODY = [
+    "X21 line1 pin1 xm1_sense line1 sg13_lv_pmos w=5u l=0.13u",
+    "X25 line2 pin2 xm2_sense line2 sg13_lv_pmos w=5u l=0.13u",
+    "X52 vcc xm1_gate xm1_arm vcc sg13_lv_pmos w=4u l=0.5u",
+    "X48 pin1 vss cap_cmim w=73u l=73u",
+    "Xm1_xqr pin1 xm1_base vss vss npn13g2 nx=1",
+    "X37 pin1 iref1 vss rppd l=1.69u w=0.5u b=0",
+]
+
+
+def test_cut_core_gives_each_helper_gate_a_net_of_its_own():
+    text, ports = loop.cut_core(CORE_PORTS, CORE_BODY)
+    lines = text.splitlines()
+
+    assert ports == CORE_PORTS + ["pin1", "gate1", "pin2", "gate2"]
+    assert lines[0] == ".subckt lna_core_loop vcc vss iref1 iref2 pin1 gate1 pin2 gate2"
+    assert "X21 line1 gate1 xm1_sense line1 sg13_lv_pmos w=5u l=0.13u" in lines
+    assert "X25 line2 gate2 xm2_sense line2 sg13_lv_pmos w=5u l=0.13u" in lines
+    # the switch, Cp, Qr and Riso keep their nets, and every HBT loses its self-heating
+    assert "X52 vcc xm1_gate xm1_arm vcc sg13_lv_pmos w=4u l=0.5u" in lines
+    assert "X48 pin1 vss cap_cmim w=73u l=73u" in lines
+    assert "Xm1_xqr pin1 xm1_base vss vss npn13g2 nx=1 selft=0" in lines
+    assert "X37 pin1 iref1 vss rppd l=1.69u w=0.5u b=0" in lines
+    assert lines[-1] == ".ends lna_core_loop"
+
+
+@pytest.mark.parametrize("body", [
+    [line for line in CORE_BODY if not line.startswith("X25")],
+    CORE_BODY + ["X99 line1 pin1 other line1 sg13_lv_pmos w=5u l=0.13u"],
+])
+def test_cut_core_needs_exactly_one_helper_gate_on_each_pin(body):
+    with pytest.raises(loop.LoopError):
+        loop.cut_core(CORE_PORTS, body)
+
+
+def test_wrapper_puts_the_cut_core_in_place():
+    body = ["xlb rfin in coil l=342p", "xcore vcc vss in iref1 iref2 lna_core"]
+    ports = ["vcc", "vss", "in", "iref1", "iref2"]
+    lines = loop.wrapper_lines(body, ports, ports + ["pin1", "gate1", "pin2", "gate2"])
+    assert lines == ["xlb rfin in coil l=342p", "xcore vcc vss in iref1 iref2 pin1 gate1 pin2 gate2 lna_core_loop"]
+
+
+def test_wrapper_refuses_a_core_with_other_ports():
+    with pytest.raises(loop.LoopError):
+        loop.wrapper_lines(["xcore vcc vss lna_core"], ["vcc", "vss", "in"], ["vcc", "vss", "in", "pin1"])
+
+
+def test_command_outside_signoff_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "measure.loop"], cwd=ROOT, capture_output=True,
+                            text=True, env=environment)
+    assert result.returncode != 0
+    assert "phase_margin_deg" not in result.stdout
