@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 GDS := build/gds/lna_core.gds
 MODEL := build/model/lna.osdi
 
-.PHONY: sim check test signoff corners rules crossings mixer-crossings layout plot-layout model iip3 wideband oppoint touchstone plots
+.PHONY: sim check test signoff corners rules crossings mixer-crossings mirror-transients layout plot-layout model iip3 wideband oppoint touchstone plots
 
 # every bench at typical, side by side with one ngspice thread each, then one table
 sim: $(MODEL) $(GDS)
@@ -66,6 +66,16 @@ mixer-crossings:
 		signoff sim crossings/mixer.toml mixer --corner $$corner --samples 0 > build/crossings/mixer.$$corner.log 2>&1 || status=1; \
 		grep '^row ' build/crossings/mixer.$$corner.log || { echo "mixer $$corner: no rows, see build/crossings/mixer.$$corner.log"; status=1; }; \
 		cp build/signoff/mixer_crossings.sim.mixer/spec/mixer/$$corner/post.log build/crossings/mixer.$$corner.figures || status=1; \
+	done; exit $$status
+
+# the mirror loops' transients in place at every corner, never run by CI: both references
+# stepping by 10 % in each mode, and a -11 dBm tone held in low gain; figures in build/mirror_transients
+mirror-transients: layout
+	@rm -rf build/mirror_transients && mkdir -p build/mirror_transients
+	@status=0; for bench in mirror_step mirror_tone; do \
+		signoff sim $(CONFIG) $$bench --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 5 --samples 0 \
+			> build/mirror_transients/$$bench.log 2>&1 || status=1; \
+		grep "^$$bench " build/mirror_transients/$$bench.log || { echo "$$bench: no figures, see build/mirror_transients/$$bench.log"; status=1; }; \
 	done; exit $$status
 
 # S-parameters of the extracted core at every corner, both modes, in build/touchstone

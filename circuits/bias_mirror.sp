@@ -3,7 +3,8 @@
 * REFERENCE
 xqr iref base vss vss npn13G2 Nx=1 selft={selft}      ; collector on the pin, 1:12 to Q1 and 1:10 to Q4
 xrb line base vss rppd w=0.5u l=61.17u                ; 31.2 kohm, under the 36 kohm that matches the base drops, offsets Qr's low Vce
-xcp iref vss cap_cmim w=73u l=73u                     ; 8 pF, dominant pole
+xrz iref comp vss rppd w=2u l=2.81u                   ; 400 ohm, with Cp a zero at 50 MHz, under the loop's crossover
+xcp comp vss cap_cmim w=73u l=73u                     ; 8 pF, dominant pole
 xqlim iref iref drive vss npn13G2 Nx=1 selft={selft}  ; off in use, see below
 
 * HELPER
@@ -24,6 +25,7 @@ xrgd1 gate gd1 vss rppd w=0.5u l=78.5u               ; 120 kohm in three, holds 
 xrgd2 gd1 gd2 vss rppd w=0.5u l=78.5u
 xrgd3 gd2 sense vss rppd w=0.5u l=78.5u
 xmp arm gate vcc vcc sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; long, leaks a few uA at 0.4 V
+xcg gate vcc cap_cmim w=8.17u l=8.17u                 ; 0.1 pF, a pole near 50 MHz with Rg and the chain, cuts the push's gain at the crossover and keeps it fast
 xrpu arm drive vss rppd w=0.5u l=23.36u               ; 12 kohm, up to 55 uA at slow_hot with the switch on
 xrkeep vcc arm vss rppd w=0.5u l=66.68u               ; 34 kohm, keeps the switch's drain within 1.1 V of vcc in standby
 

@@ -52,13 +52,13 @@ ELECTRICAL = (
     ("Largest sg13_lv terminal pair in standby", "0 dBm at 28 GHz into rfin, then turn-on", "standby", "mos_max_v",
      "V", 2, "core"),
     ("Turn-on time", "references stepped to 0.5 mA, gain within 1 dB", "standby", "turn_on_ns", "ns", 1, "core"),
-    ("Bias loop phase margin", "both mirrors, with and without 1 pF", "mirror", "phase_margin_deg", "deg", 1,
-     "mirror"),
+    ("Bias loop phase margin", "both mirrors in place, both modes, 50 fF or 1 pF at the pins", "mirror",
+     "phase_margin_deg", "deg", 1, "core"),
     ("Model S21 less transistor S21, largest", "28 GHz, both modes", "model", "s21_error_db", "dB", 2, "model"),
     ("Model interstage zero", "Y21 of the model's pair", "model", "zero_ghz", "GHz", 2, "model"),
     ("Model noise figure", "28 GHz, high gain", "model", "hg_nf_db", "dB", 2, "model"),
 )
-SOURCES = {"core": "extracted core", "model": "model", "mirror": "mirror schematic"}
+SOURCES = {"core": "extracted core", "model": "model"}
 ROLES = ("q1", "q2", "q3", "q4", "q5", "qc", "qp", "qk", "qm", "m1_ref", "m1_clamp", "m1_sense",
          "m2_ref", "m2_clamp", "m2_sense")
 

@@ -329,15 +329,32 @@ def mirror_row(parts, x, y, side):
     return parts
 
 
-def reference(parts, riso, cap):
-    """A mirror's pin riser onto Cp's top plate and Riso, Riso's other end down to a port on the bottom edge."""
-    x, y = pad(riso.b, "TopMetal1")
+def reference(parts, riso, rz, cap):
+    """A mirror's pin riser onto Riso and Rz, Rz's far end onto Cp's top plate, and Riso's other end down to a port on the bottom edge."""
+    x, y = pad(riso.b, "Metal4")
     path("Metal4", 0.6, (parts.lanes["pin"], min(parts.joins["pin"])), (parts.lanes["pin"], y), (x, y))
+    near, far = sorted((rz.a, rz.b), key=lambda pin: (middle(pin) - x) ** 2 + (pin.center().y - y) ** 2)
+    box("Metal1", min(near.left, riso.b.left), near.bottom, max(near.right, riso.b.right), near.top)
+    box("Metal1", riso.b.left, min(riso.b.bottom, near.bottom), riso.b.right, max(riso.b.top, near.top))
+    x, y = pad(far, "TopMetal1")
     box("TopMetal1", min(x - 0.82, cap.top.right - 2.0), min(y - 0.82, cap.top.top - 1.0), max(x + 0.82, cap.top.left + 2.0), y + 0.82)
     x, y = pad(riso.a, "Metal3")
     tab = stack("Metal3", "TopMetal1", x, cap.box.bottom + 1.5)
     path("Metal3", 0.6, (x, y), (x, tab.center().y))
     return box("TopMetal1", tab.left, cap.box.bottom, tab.right, tab.top)
+
+
+def compensation(parts, cap, gate_at, vcc_at):
+    """Cg's top plate to the gate riser and its bottom plate to the vcc riser, each on a Metal3 spur from a stack beside Cg."""
+    taken = [level for net in LANES for level in parts.joins[net]]
+    for net, at in (("gate", gate_at), ("vcc", vcc_at)):
+        if any(abs(level - at[1]) < 1.5 for level in taken):
+            raise ValueError(f"{parts.prefix}: the {net} spur of Cg at {at[1]:.2f} um runs into another spur")
+    onto(cap, stack("Metal3", "TopMetal1", *gate_at))
+    area, plate = stack("Metal3", "Metal5", *vcc_at), cap.bot
+    box("Metal5", min(area.left, plate.right - 1.0), min(area.bottom, plate.top - 1.0), max(area.right, plate.left + 1.0), max(area.top, plate.bottom + 1.0))
+    for net, at in (("gate", gate_at), ("vcc", vcc_at)):
+        parts.joins[net].append(spur(at, parts.lanes[net]))
 
 
 # PLACEMENT
@@ -356,7 +373,7 @@ row1_y = cin.box.bottom - 1.0 - 3.78
 cb1 = place("xcb1", 1.0, row1_y - 3.33 - 4.0)
 rb1a = place("xrb1a", cb1.box.right + 1.5, cb1.box.top - 2.0)
 bank_top = cb1.box.bottom - 5.5
-m1 = mirror_row(mirror_bank("xm1", 1.0 + 3 * BANK, bank_top), 4.35, row1_y, 1)
+m1 = mirror_bank("xm1", 1.0 + 3 * BANK, bank_top)
 bank = {name: place(name, 1.0 + column * BANK, bank_top) for column, name in enumerate(["xrbp", "xrin", "xrcs2"])}
 
 # cascode and steering row, common centroid, base feeds in a channel under it
@@ -414,6 +431,11 @@ rdamp = place("xrdamp", cout.box.left - 2.0, cout.box.top, anchor="ne")
 rout = place("xrout", rdamp.box.left - 2.0, cout.box.top, anchor="ne")
 cvb2 = place("xcvb2", edge - 0.5, min(cout.box.bottom, rout.box.bottom) - GAP - 2.0, anchor="ne")
 cvout = place("xcvout", edge - 0.5, cvb2.box.bottom - GAP, anchor="ne")
+# mirror 2's Cg right of its risers, under Cvb2's top edge
+cg2 = place("xm2.xcg", m2.right + 2.0, cvb2.box.top - 2.0)
+if cg2.box.right > cvb2.box.left - 0.7:
+    raise ValueError("no room for mirror 2's Cg between its risers and Cvb2")
+compensation(m2, cg2, (cg2.box.left + 2.5, cg2.box.top + 1.8), (cg2.box.left + 2.5, cg2.box.bottom - 1.2))
 m2 = mirror_row(m2, rb4a.box.left - 6.35, -14.0, -1)          # Qr towards Q4, clear of the line2 riser
 
 # mirror capacitors along the bottom with Cgg between them under Cdec, each Riso beside its Cp
@@ -423,7 +445,17 @@ cgg = place("xcgg", cp1.box.right + GAP, cp_top)
 cp2 = place("xm2.xcp", cgg.box.right + GAP, cp_top)
 riso1 = place("xriso1", cp1.box.left - 2.9, cp1.box.top + 4.0)
 riso2 = place("xriso2", cp2.box.right + 2.0, min(cp2.box.top + 4.0, cvout.box.bottom - 2.0))
+rz1 = place("xm1.xrz", riso1.box.left, riso1.box.top + 1.0 + MIRROR["xrz"][1] + 1.22)              # above Riso1
+rz2 = place("xm2.xrz", riso2.box.left - 1.0 - MIRROR["xrz"][0] - 0.4,                             # beside Riso2, its lower
+            cp2.box.top + 0.83 + MIRROR["xrz"][1] + 1.22)                                          # via stack 0.4 um over Cp2
 bottom = cp1.box.bottom
+
+# mirror 1's Cg under its rppd, left of the risers, then its row
+cg1 = place("xm1.xcg", 2.0, bottom + 1.0 + MIRROR["xcg"][1] + 1.2)
+if cg1.box.top > bank["xrbp"].box.bottom - 1.0:
+    raise ValueError("no room for mirror 1's Cg under its rppd")
+compensation(m1, cg1, (cg1.box.right + 1.8, cg1.box.top - 3.0), (cg1.box.right + 1.8, cg1.box.bottom + 3.0))
+m1 = mirror_row(m1, 4.35, row1_y, 1)
 
 # WIRING
 # e1 and e4: Q1 and Q4 emitters to the left and right edges
@@ -603,7 +635,7 @@ plane = box("Metal5", 0.5, m1.rs.b.center().y - 1.0, m1.columns[5] + 1.2, cb1.bo
 box("Metal5", plane.right - 1.0, plane.bottom, cp1.box.left + 0.3, plane.bottom + 4.0)
 for pin in (m1.rs.b, bank["xrcs2"].a):
     pad(pin, "Metal5")
-iref1 = reference(m1, riso1, cp1)
+iref1 = reference(m1, riso1, rz1, cp1)
 y = spur((m1.right + 1.7, (cvb1.box.bottom + cp1.box.top) / 2), m1.lanes["vcc"])
 branch1 = stack("Metal3", "TopMetal2", m1.right + 1.7, y)
 path("Metal4", 0.6, (m1.lanes["vcc"], y), (m1.lanes["vcc"], min(m1.joins["vcc"])))    # whichever join is highest
@@ -627,7 +659,7 @@ y = spur((m2.lanes["line"], m2.exits["line"][1]), line2_x)
 x, y_top = pad(rb4a.b, "Metal4")
 path("Metal4", 0.6, (line2_x, y), (line2_x, y_top + 0.6), (x, y_top + 0.6), (x, y_top))
 onto(cdec, stack("Metal1", "TopMetal1", *m2.vcc))
-iref2 = reference(m2, riso2, cp2)
+iref2 = reference(m2, riso2, rz2, cp2)
 
 # MODE SWITCH
 # park to Qc's emitter, Qp, Qk and Qm on the switch ground, Qk and Qm as a mirror

@@ -96,10 +96,10 @@ In standby (both references at 0 A) the IP draws at most 0.16 mA and stands a 0 
 | file | contents |
 |---|---|
 | `circuits/lna_core.sp` | the core: Q1 to Q5, the steering device Q3 in seven units, the mode switch, both cascode lines, both bias decouplings and ballasts, Cgg, every rppd and cap_cmim |
-| `circuits/bias_mirror.sp` | the reference mirror, two instances: diode-connected HBT on the pin, PMOS follower helper, the line's pull-up switch, dominant-pole capacitor |
+| `circuits/bias_mirror.sp` | the reference mirror, two instances: diode-connected HBT on the pin, PMOS follower helper, the line's pull-up switch, dominant-pole capacitor with its series resistor, the switch's gate capacitor |
 | `circuits/coil.sp`, `circuits/coupled_coils.sp` | lumped coils, the pair with K = +0.36 |
 | `circuits/lna.sp` | top level with the coils and the route estimates |
-| `circuits/bias_mirror_wired.sp` | the mirror with its wire estimates, for the mirror benches alone |
+| `circuits/bias_mirror_wired.sp` | the mirror with its wire estimates, for the mirror_ramp bench alone |
 | `benches/mounting.sp` | the mounting estimates, included by every RF bench and the model's block decks |
 | `model/lna.va` | the Verilog-A model |
 | `layout/lna_core.py` | the drawn core |
@@ -265,7 +265,9 @@ The benches are plain ngspice decks in `benches/`, and the Python measurements i
 | p1db | eight 28 GHz transients of 8 ns in each mode, from -40 to -9 dBm | input 1 dB points, largest Vce |
 | function | 220 ns transient: vcc ramp over 20 ns, references from 20 to 40 ns, -40 dBm tone from 40 ns, low gain from 100 to 160 ns | gain in each mode, power, largest Vce and sg13_lv pair, Q3's park depth, reference-pin headroom |
 | standby | references at 0 A with a 0 dBm tone for a few ns, then -40 dBm, then both references stepped to 0.5 mA at 40 ns | standby current, largest Vce and sg13_lv pair, turn-on time |
-| mirror | loop gain by Tian's method with and without the bench's 1 pF | phase margin |
+| mirror | command: each mirror's loop cut at its helper's gate in the extracted core, in the whole LNA on the mounting, loop gain by Tian's method in both modes with 50 fF and with 1 pF at each pin, each pin fed by a PMOS mirror on vcc | phase margin of each of the eight loops, the worst |
+| mirror_step | 330 ns transient in each mode: both references step from 0.5 to 0.55 mA at 200 ns; no row uses it, so it runs from `make mirror-transients` only | each line's overshoot and what is left of its step 30 ns later |
+| mirror_tone | 215 ns transient in low gain: a -11 dBm tone at 28 GHz rises over 5 ns from 60 ns and is held; `make mirror-transients` only | gain and its swing over the last 40 ns, the lines' slow swing, the time the gain takes to stay within 0.5 dB |
 | mirror_ramp | both references from 0 to 0.5 mA over 2 us | largest Vce and sg13_lv pair of the mirrors and output devices |
 | model | command: block simulations of the extracted core, fit, model and transistors side by side | S21 difference at 28 GHz, the model's zero, IIP3 and noise figure |
 | oppoint | command: `.op` in both modes and Q1's noise parameters; no row uses it, so it runs from `make oppoint` only | Ic, Vce and Vbe of every HBT, Q1's NFmin |
