@@ -56,7 +56,9 @@ crossings: layout
 	@status=0; for corner in $(CROSSINGS); do for bench in sparam mirror; do \
 		signoff sim crossings/lna.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
 		grep '^row ' build/crossings/$$bench.$$corner.log || { echo "$$bench $$corner: no rows, see build/crossings/$$bench.$$corner.log"; status=1; }; \
-		cp build/signoff/lna_crossings.sim.$$bench/spec/$$bench/$$corner/post.log build/crossings/$$bench.$$corner.figures || status=1; \
+		run=build/signoff/lna_crossings.sim.$$bench/spec/$$bench/$$corner; \
+		cp $$run/post.log build/crossings/$$bench.$$corner.figures 2>/dev/null \
+			|| cp $$run/command.log build/crossings/$$bench.$$corner.figures || status=1; \
 	done; done; exit $$status
 
 # the mixer bench at the crossings and at the LO 3 dB either side, never run by CI

@@ -11,20 +11,20 @@ The five locked corners move process, supply, temperature and the passive corner
 
 ## Results
 
-All figures come from one `make crossings` run of commit edf8713 (2026-12-25). The core was simulated from its Magic extraction, with the lumped coils, the route estimates of `circuits/lna.sp` and the mounting estimates of `benches/mounting.sp` (both core ground straps, the vcc feed and the emitter coils' vias). The mirror bench simulates the mirror's schematic with its wire estimates.
+All figures come from one `make crossings` run of commit 81a1513 with the Makefile's copy step of the next commit (2026-12-25). The core was simulated from its Magic extraction, with the lumped coils, the route estimates of `circuits/lna.sp` and the mounting estimates of `benches/mounting.sp` (both core ground straps, the vcc feed and the emitter coils' vias). The mirror bench measures both loops in place in the whole LNA on that extraction, in both modes and with 50 fF and 1 pF at the pins.
 
 | row | limit | slow_cold_high | fast_hot_low | passives_slow | passives_fast |
 |---|---|---|---|---|---|
 | high-gain S21, lowest in band | at least 11 dB | 19.8 dB | 22.3 dB | 23.6 dB | 19.0 dB |
-| high-gain S11, highest in band | at most -8 dB | -11.7 dB | -10.6 dB | -11.6 dB | -10.8 dB |
-| low-gain S11, highest in band | at most -8 dB | -11.6 dB | -10.0 dB | -10.9 dB | -10.9 dB |
+| high-gain S11, highest in band | at most -8 dB | -11.6 dB | -10.6 dB | -11.6 dB | -10.8 dB |
+| low-gain S11, highest in band | at most -8 dB | -11.6 dB | -10.1 dB | -11.0 dB | -11.0 dB |
 | gain step at 28 GHz | 10 to 16 dB | 13.5 dB | 14.5 dB | 14.3 dB | 13.5 dB |
-| rejection, S21 at 28 GHz over 39 GHz | at least 15 dB | 37.7 dB | 32.8 dB | 36.2 dB | 33.1 dB |
-| rejection, lowest over 37 to 40 GHz | none | 35.8 dB | 21.6 dB | 34.6 dB | 22.2 dB |
-| Rollett K, lowest, worse mode | above 1 | 7.0 | 5.2 | 4.3 | 8.3 |
-| abs(delta), highest, worse mode | below 1 | 0.969 | 0.973 | 0.971 | 0.969 |
-| interstage zero | 35 to 43 GHz | 37.29 GHz | 40.85 GHz | 37.22 GHz | 40.97 GHz |
-| mirror phase margin, worse loop | at least 45 deg | 63.0 deg | 53.6 deg | 54.5 deg | 57.3 deg |
+| rejection, S21 at 28 GHz over 39 GHz | at least 15 dB | 37.8 dB | 32.8 dB | 36.3 dB | 33.0 dB |
+| rejection, lowest over 37 to 40 GHz | none | 35.9 dB | 21.6 dB | 34.6 dB | 22.2 dB |
+| Rollett K, lowest, worse mode | above 1 | 7.1 | 5.2 | 4.3 | 8.4 |
+| abs(delta), highest, worse mode | below 1 | 0.969 | 0.973 | 0.972 | 0.970 |
+| interstage zero | 35 to 43 GHz | 37.30 GHz | 40.86 GHz | 37.23 GHz | 40.99 GHz |
+| mirror phase margin, worst of the eight loops | at least 45 deg | 76.7 deg | 72.6 deg | 79.4 deg | 68.2 deg |
 
 Every row is met at every crossing.
 
