@@ -75,7 +75,7 @@ def figures(path):
 
 
 def bench_figures(spec, bench, corner):
-    log = "command.log" if bench == "model" else "post.log"
+    log = "command.log" if bench in ("model", "mirror") else "post.log"
     return figures(os.path.join(spec, bench, corner, log))
 
 

@@ -34,7 +34,7 @@ Two commands run it on a fresh machine with the kit under `PDK_ROOT` (default `/
 
 ## Results
 
-All LNA figures are from one run, the `.ci/run` of commit 0d921bb on a fresh clone with an empty HOME (2026-12-25), which called `make check`: the tests, the drawn core and its rule checks, `signoff run signoff/lna_core.toml` and `signoff run signoff/lna.toml`. Both ended SIGNOFF PASS, and `signoff/pending` was empty. The `.ci/run` of commit 2de734a, which added the mixer and changed no LNA circuit, gave the same value for every LNA row. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route estimates of `circuits/lna.sp`, and every RF bench includes the mounting estimates of `benches/mounting.sp`. The mirror rows simulate the mirror's schematic with its wire estimates, because the mirror benches drive the mirror alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
+All LNA figures are from one run, the `.ci/run` of commit 500e0c3 on a fresh clone with an empty HOME (2026-12-25), which called `make check`: the tests, the drawn core and its rule checks, `signoff run signoff/lna_core.toml`, `signoff run signoff/lna.toml` and `signoff run signoff/mixer.toml`. All three ended SIGNOFF PASS, and `signoff/pending` was empty. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route estimates of `circuits/lna.sp`, and every RF bench includes the mounting estimates of `benches/mounting.sp`. The mirror bench measures both mirror loops in place in the whole LNA on that extraction. The reference-ramp rows simulate the mirror's schematic with its wire estimates, because that bench drives the mirrors alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row but the mirror's and the model's, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
 
 | row | limit | netlist | tt | worst | at |
 |---|---|---|---|---|---|
@@ -42,31 +42,33 @@ All LNA figures are from one run, the `.ci/run` of commit 0d921bb on a fresh clo
 | same, core configuration (`core_hg_gain`) | at least 11 dB | extracted core | 22.1 dB | 16.4 dB | slow_hot |
 | high-gain S11, highest in band | at most -8 dB | extracted core | -11.6 dB | -10.2 dB | fast_cold |
 | low-gain S11, highest in band | at most -8 dB | extracted core | -11.0 dB | -9.7 dB | fast_cold |
-| gain step at 28 GHz | 10 to 16 dB | extracted core | 14.1 dB | 13.3 dB and 15.1 dB | tt samples 3 and 15 |
-| S21 at 28 GHz over S21 at 39 GHz | at least 15 dB (stretch 25) | extracted core | 55.2 dB | 32.3 dB | fast_cold |
-| interstage zero in high-gain S21 (project rows) | found, 35 to 43 GHz | extracted core | 38.90 GHz | 37.27 and 40.88 GHz | slow_hot and fast_cold |
-| Rollett K, 1 to 60 GHz, high gain and low gain | above 1 | extracted core | 6.0 and 15.1 | 3.52 and 10.6 | fast_cold |
-| abs(delta), 1 to 60 GHz, both modes | below 1 | extracted core | 0.970 | 0.975 | fast_cold |
+| gain step at 28 GHz | 10 to 16 dB | extracted core | 14.1 dB | 13.0 dB and 15.0 dB | tt samples 4 and 13 |
+| S21 at 28 GHz over S21 at 39 GHz | at least 15 dB (stretch 25) | extracted core | 55.4 dB | 32.3 dB | fast_cold |
+| interstage zero in high-gain S21 (project rows) | found, 35 to 43 GHz | extracted core | 38.91 GHz | 37.28 and 40.89 GHz | slow_hot and fast_cold |
+| Rollett K, 1 to 60 GHz, high gain and low gain | above 1 | extracted core | 6.0 and 15.1 | 3.53 and 10.6 | fast_cold |
+| abs(delta), 1 to 60 GHz, both modes | below 1 | extracted core | 0.971 | 0.976 | fast_cold |
 | Rollett K with twice the mounting (project rows) | above 1 | extracted core | 4.1 and 15.0 | 2.37 and 10.5 | fast_cold |
 | abs(delta) with twice the mounting (project rows) | below 1 | extracted core | 0.971 | 0.976 | fast_cold |
-| mirror loop phase margin | at least 45 deg | mirror schematic | 58.6 deg | 50.9 deg | fast_cold |
+| mirror loop phase margin, worst of eight loops in place | at least 45 deg | extracted core | 74.1 deg | 66.0 deg | slow_cold |
 | high-gain noise figure at 28 GHz | at most 6 dB (stretch 4.5) | extracted core | 2.67 dB | 4.18 dB | slow_hot |
-| low-gain input 1 dB compression | at least -18 dBm | extracted core | -14.3 dBm | -15.4 dBm | slow_cold |
+| low-gain input 1 dB compression | at least -18 dBm | extracted core | -14.7 dBm | -15.5 dBm | slow_cold |
 | largest HBT Vce, both compression sweeps | at most 1.5 V | extracted core | 1.30 V | 1.43 V | fast_hot |
 | high-gain gain in transient | at least 11 dB | extracted core | 22.5 dB | 18.2 dB | slow_hot |
-| largest HBT Vce, supply ramp and mode changes | at most 1.5 V | extracted core | 1.27 V | 1.39 V | fast_hot |
-| largest sg13_lv terminal pair, same (project row) | at most 1.2 V | extracted core | 0.93 V | 0.99 V | fast_hot |
+| largest HBT Vce, supply ramp and mode changes | at most 1.5 V | extracted core | 1.28 V | 1.38 V | fast_hot |
+| largest sg13_lv terminal pair, same (project row) | at most 1.2 V | extracted core | 0.94 V | 0.98 V | fast_hot |
 | reference pin below vcc (project row) | at least 0.25 V | extracted core | 0.91 V | 0.79 V | slow_cold |
 | supply power in high gain, references included | at most 26 mW | extracted core | 21.6 mW | | tt only |
 | standby supply current (project row) | at most 0.2 mA | extracted core | 0.132 mA | 0.160 mA | fast_hot |
-| largest HBT Vce in standby, 0 dBm tone (project row) | at most 1.5 V | extracted core | 1.30 V | 1.48 V | fast_hot |
-| largest sg13_lv terminal pair in standby (project row) | at most 1.2 V | extracted core | 0.97 V | 1.04 V | fast_hot |
-| turn-on, high-gain gain within 1 dB (project row) | at most 50 ns | extracted core | 26 ns | 33 ns | slow_cold |
+| largest HBT Vce in standby, 0 dBm tone (project row) | at most 1.5 V | extracted core | 1.31 V | 1.48 V | fast_hot |
+| largest sg13_lv terminal pair in standby (project row) | at most 1.2 V | extracted core | 0.97 V | 1.03 V | fast_hot |
+| turn-on, high-gain gain within 1 dB (project row) | at most 50 ns | extracted core | 15 ns | 23.5 ns | slow_cold |
 | largest HBT Vce and sg13_lv pair, references from zero (project rows) | 1.5 V and 1.2 V | mirror schematic | 1.19 V and 0.92 V | 1.24 V and 1.00 V | fast_cold and fast_hot |
-| model S21 at 28 GHz against transistors, both modes | within 1 dB | model on extracted core | 0.11 dB | 0.11 dB | tt |
-| model's interstage zero (project row) | 35 to 43 GHz | model on extracted core | 38.46 GHz | 36.83 and 40.40 GHz | slow_hot and fast_cold |
+| model S21 at 28 GHz against transistors, both modes | within 1 dB | model on extracted core | 0.12 dB | 0.12 dB | tt |
+| model's interstage zero (project row) | 35 to 43 GHz | model on extracted core | 38.46 GHz | 36.84 and 40.41 GHz | slow_hot and fast_cold |
 
-The lowest high-gain S21 over the 30 mismatch samples was 21.3 dB. The project's other rows in the same run: the largest Vce in high gain up to the strongest low-gain input (1.43 V worst, fast_hot) and the depth to which Q3's base is parked after a return from low gain (0.35 V at tt, 0.27 V at slow_hot). The four crossings of the corner ranges are recorded in `doc/crossings.md` (a run of commit edf8713, whose circuit is the same). The datasheet, `doc/datasheet.md`, gives minimum, typical and maximum of every figure over the corners, the operating point of every HBT, Q1's NFmin, the model's IIP3 and its plots.
+The lowest high-gain S21 over the 30 mismatch samples was 21.2 dB. The project's other rows in the same run: the largest Vce in high gain up to the strongest low-gain input (1.43 V worst, fast_hot) and the depth to which Q3's base is parked after a return from low gain (0.35 V at tt, 0.27 V at slow_hot). The four crossings of the corner ranges are recorded in `doc/crossings.md` (a run of commit 81a1513, whose circuit is the same). The datasheet, `doc/datasheet.md`, gives minimum, typical and maximum of every figure over the corners, the operating point of every HBT, Q1's NFmin, the model's IIP3 and its plots.
+
+The mirror bench cuts each mirror's loop at its helper's gate in the extracted core and runs the whole LNA on its mounting, with rfin and rfout in 50 ohm, low_gain through 1 kohm and each reference pin fed by a PMOS mirror on vcc, with 50 fF and then 1 pF at the pin. Both modes, both loads and both mirrors make eight loops, and the row takes the worst. The weakest is mirror 1 in low gain with 1 pF, where the park network loads line1. Over 30 mismatch samples at slow_cold the worst loop lay between 55.9 and 72.4 degrees (`signoff sim signoff/lna.toml mirror --corner slow_cold --samples 30` on the circuit of commit 81a1513). `make mirror-transients`, run once on the same circuit, steps both references by 10 % in each mode and holds a -11 dBm tone at 28 GHz in low gain, at every corner. After the step, line1 overshot by at most 14.5 % (slow_cold, low gain) and every line was within 0.5 % of its step 30 ns later. With the tone, the gain stayed within 0.5 dB of its final value from at most 17.5 ns after the tone reached full level (slow_cold), and over the last 40 ns the gain moved by at most 0.006 dB and the lines' means by at most 0.04 mV. Before the mend the same tone made the gain swing by about 5 dB at slow_cold without settling, as `doc/design_notes.md` records.
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
@@ -89,7 +91,7 @@ Both plots are written by `doc/plot_results.py` from the run folder of that run.
 
 Every RF figure includes `benches/mounting.sp`, our estimate of the carrier: 20 pH and 0.1 ohm on the vss strap, on the vss2 strap and on the vcc feed, and 5 pH on each emitter coil's via stack. The stability rows are met with twice these estimates as well. A mounting with more than twice the estimates is outside what was simulated. The lumped coils (Lb, Le1, L1 and L2, Le2, Lout) lie outside the drawn core, as `circuits/lna.sp` shows. Each is modelled with Q = 12 at 28 GHz.
 
-In standby (both references at 0 A) the IP draws at most 0.16 mA and stands a 0 dBm tone at rfin. After both references step to 0.5 mA, the high-gain gain is within 1 dB of its final value in at most 33 ns.
+In standby (both references at 0 A) the IP draws at most 0.16 mA and stands a 0 dBm tone at rfin. After both references step to 0.5 mA, the high-gain gain is within 1 dB of its final value in at most 23.5 ns.
 
 ## Circuit
 
@@ -107,7 +109,7 @@ In standby (both references at 0 A) the IP draws at most 0.16 mA and stands a 0 
 
 Q1 (two Nx=6 devices at 5.6 mA) drives the cascode Q2 (two Nx=2 units) and the steering device Q3 (seven units, 17 emitters). In low gain both bases sit on vb1 and Q3 takes about 17/21 of the DC current into vcc. In high gain Qp pulls 0.4 mA through Q3's 1 kohm base feed and parks it about 0.35 V below Q2's base. The coupled coils return to vcoil, 0.3 V below vcc, and the output coil to vout, 0.15 V below vcc, so Q2 and Q5 stay under 1.5 V when a strong signal arrives in high gain. The coil pair's joined end returns through Rm (5.4 ohm of rppd), which keeps the interstage zero in spite of the coils' loss. Q4 (Nx=10, 4.8 mA) is fed from n2 through a 177 fF tap.
 
-Stage 2's bias and output decoupling and the supply decoupling return on vss2, so that stage 2's return current does not cross the strap that grounds the interstage. Cgg (4 pF) joins vss2 to vss at RF, because the extraction puts every net's capacitance to the substrate on vss. Each mirror holds its pin one Vgs of a PMOS follower below its line, and the pin reaches the mirror through 1 kohm, so the capacitance of whatever source feeds the pin has no say at RF. A PMOS switch pushes the line only when the follower runs short, which keeps the standby current low. The design notes in `doc/design_notes.md` record what failed on the way, and `doc/design_review.rst` records the review findings and the runs that cover them.
+Stage 2's bias and output decoupling and the supply decoupling return on vss2, so that stage 2's return current does not cross the strap that grounds the interstage. Cgg (4 pF) joins vss2 to vss at RF, because the extraction puts every net's capacitance to the substrate on vss. Each mirror holds its pin one Vgs of a PMOS follower below its line, and the pin reaches the mirror through 1 kohm, so the capacitance of whatever source feeds the pin has no say at RF. A PMOS switch pushes the line only when the follower runs short, which keeps the standby current low. Each mirror's 8 pF dominant-pole capacitor has 400 ohm in series, a zero at 50 MHz, and the push switch's gate has 0.1 pF to vcc, which cuts the push path's gain at the loop's crossover and leaves it fast enough to follow a strong tone's load. The design notes in `doc/design_notes.md` record what failed on the way, and `doc/design_review.rst` records the review findings and the runs that cover them.
 ## Verilog-A model
 
 `model/lna.va` describes the LNA on its mounting as two tanh transconductors around the coupled-resonator interstage. The core's vss, vss2 and vcc are nets of the model, and each reaches the bench's plane through its own strap or feed. Cgg ties vss to vss2 as a series R and C, and a second series R and C from vss to vcc stands for the rest of the core on its vss. OpenVAF compiles the model (`make model`) to `build/model/lna.osdi`, which `signoff/lna.toml` loads in every run.
@@ -184,24 +186,24 @@ The mixer is a schematic with estimated wire loads. It is not drawn, so none of 
 
 ### Results
 
-All mixer and chain figures are from the `.ci/run` of commit 2de734a on a fresh clone with an empty HOME (2026-12-25), which ran `signoff run signoff/mixer.toml` after the LNA's two configurations. It ended SIGNOFF PASS with `signoff/pending` empty. The mixer is simulated from its schematic with the estimated wire loads of `circuits/mixer.sp` and the mounting estimates. In the chain the LNA's core is simulated from its extraction. These limits are the project's own, since the specification bounds the LNA alone. "Worst" is the worst of the five corners, and for the LO leakage also of the 30 mismatch samples at tt.
+All mixer and chain figures are from the `.ci/run` of commit 500e0c3 named above, which ran `signoff run signoff/mixer.toml` after the LNA's two configurations. The mixer's reference mirror is the LNA's `bias_mirror`, so the mirrors' mend moved some of its figures slightly against the run of commit 2de734a (the largest moves: 0.03 V on an sg13_lv pair, 0.02 V on an HBT's Vce, 0.006 mA of standby current and 0.2 dB of LO leakage). It ended SIGNOFF PASS with `signoff/pending` empty. The mixer is simulated from its schematic with the estimated wire loads of `circuits/mixer.sp` and the mounting estimates. In the chain the LNA's core is simulated from its extraction. These limits are the project's own, since the specification bounds the LNA alone. "Worst" is the worst of the five corners, and for the LO leakage also of the 30 mismatch samples at tt.
 
 | row | limit | netlist | tt | worst | at |
 |---|---|---|---|---|---|
 | conversion gain, 26.5 GHz to 2 GHz IF, LO -6 dBm per side | at least 0 dB | mixer schematic | 3.00 dB | 1.89 dB | slow_hot |
 | conversion gain, 28 GHz to 3.5 GHz IF | at least 0 dB | mixer schematic | 2.50 dB | 1.32 dB | slow_hot |
 | conversion gain, 29.5 GHz to 5 GHz IF | at least 0 dB | mixer schematic | 1.94 dB | 0.68 dB | slow_hot |
-| rf S11, highest 26.5 to 29.5 GHz | at most -10 dB | mixer schematic | -12.6 dB | -11.9 dB | fast_hot |
+| rf S11, highest 26.5 to 29.5 GHz | at most -10 dB | mixer schematic | -12.6 dB | -11.8 dB | fast_hot |
 | input 1 dB compression at 28 GHz | at least -10 dBm | mixer schematic | -8.0 dBm | -8.6 dBm | slow_cold |
 | SSB noise figure at 3.5 GHz IF, estimate | at most 15 dB | mixer schematic | 9.0 dB | 10.3 dB | slow_hot |
-| LO at rf | at most -60 dBm | mixer schematic | -105.5 dBm | -65.4 dBm | tt sample 11 |
+| LO at rf | at most -60 dBm | mixer schematic | -105.6 dBm | -65.6 dBm | tt sample 24 |
 | supply power, LO on, reference included | at most 20 mW | mixer schematic | 16.0 mW | | tt only |
 | reference pin below vcc | at least 0.25 V | mixer schematic | 0.90 V | 0.77 V | slow_hot |
-| standby current, LO on | at most 0.2 mA | mixer schematic | 0.131 mA | 0.178 mA | fast_hot |
-| largest HBT Vce, supply ramp and tones | at most 1.5 V | mixer schematic | 1.27 V | 1.33 V | fast_cold |
-| largest sg13_lv terminal pair, same | at most 1.2 V | mixer schematic | 0.93 V | 1.00 V | fast_hot |
-| largest HBT Vce and sg13_lv pair in standby, LO on | 1.5 V and 1.2 V | mixer schematic | 1.16 V and 0.81 V | 1.25 V and 0.91 V | fast_cold and fast_hot |
-| largest HBT Vce and sg13_lv pair, LO -3 dBm and the strongest tone | 1.5 V and 1.2 V | mixer schematic | 1.20 V and 0.72 V | 1.31 V and 0.94 V | fast_cold and slow_hot |
+| standby current, LO on | at most 0.2 mA | mixer schematic | 0.138 mA | 0.184 mA | fast_hot |
+| largest HBT Vce, supply ramp and tones | at most 1.5 V | mixer schematic | 1.30 V | 1.35 V | fast_cold |
+| largest sg13_lv terminal pair, same | at most 1.2 V | mixer schematic | 0.95 V | 1.02 V | fast_hot |
+| largest HBT Vce and sg13_lv pair in standby, LO on | 1.5 V and 1.2 V | mixer schematic | 1.16 V and 0.81 V | 1.25 V and 0.90 V | fast_cold and fast_hot |
+| largest HBT Vce and sg13_lv pair, LO -3 dBm and the strongest tone | 1.5 V and 1.2 V | mixer schematic | 1.22 V and 0.71 V | 1.33 V and 0.91 V | fast_cold and slow_hot |
 
 Printed with no limit, from the same run: the LO at the IF output (-6.2 dBm at tt, -6.1 to -6.3 dBm over the corners, in the 100 ohm load), and the IF port's 1 dB bandwidth, the frequency at which the loads' differential response with the 100 ohm load falls 1 dB below its peak, (5.0 GHz at tt, 4.3 GHz at slow_cold to 6.1 GHz at fast_hot). That response alone puts the 1 dB edge under 5 GHz at the slow corners; the conversion gain at 5 GHz IF includes it.
 
@@ -210,13 +212,13 @@ Printed with no limit, from the same run: the LO at the IF output (-6.2 dBm at t
 | high-gain conversion gain, 2 GHz IF | at least 13 dB | LNA extracted, mixer schematic | 24.5 dB | 20.4 dB | slow_hot |
 | high-gain conversion gain, 3.5 GHz IF | at least 13 dB | same | 25.0 dB | 19.9 dB | slow_hot |
 | high-gain conversion gain, 5 GHz IF | at least 13 dB | same | 24.6 dB | 16.8 dB | slow_hot |
-| gain step at 28 GHz | 10 to 16 dB | same | 14.2 dB | 13.3 dB and 14.2 dB | fast_cold and fast_hot |
-| low-gain input 1 dB compression | at least -22 dBm | same | -18.8 dBm | -20.2 dBm | fast_cold |
+| gain step at 28 GHz | 10 to 16 dB | same | 14.1 dB | 13.2 dB and 14.1 dB | fast_cold and tt |
+| low-gain input 1 dB compression | at least -22 dBm | same | -18.9 dBm | -20.2 dBm | fast_cold |
 | high-gain noise figure by Friis, estimate | at most 6 dB | same | 2.76 dB | 4.40 dB | slow_hot |
 
 The chain rejects the image at 21 GHz by only 6.5 dB at tt and 4.7 to 7.5 dB over the corners (printed, no limit), because the LNA's passband reaches down to it. The chain's noise figure takes the mixer's estimate with 50 ohm of noise in the image band, while in the chain that band carries the LNA's output noise. Worked by hand and not simulated, the chain's noise figure could be 0.7 to 1.2 dB higher, which still holds the 6 dB row.
 
-The six crossings of the mixer bench (the LNA's four and the LO at -9 and -3 dBm) are recorded in `doc/crossings.md`, from a run of commit dd49de8, whose circuit is the same. Every row is met at each.
+The six crossings of the mixer bench (the LNA's four and the LO at -9 and -3 dBm) are recorded in `doc/crossings.md`, from a run on the circuit of commit 500e0c3. Every row is met at each.
 
 | file | contents |
 |---|---|
@@ -237,6 +239,7 @@ The six crossings of the mixer bench (the LNA's four and the LO at -9 and -3 dBm
 | `make corners` | every bench at every corner, one at a time, logs in `build/corners` |
 | `make rules` | LU.b and the wide-line spacing of `build/gds/lna_core.gds`, measured by `layout/rules.py` |
 | `make crossings` | the sparam and mirror benches at the four crossings in `crossings/lna.toml` on the extracted core, outside CI (`doc/crossings.md`) |
+| `make mirror-transients` | the mirror_step and mirror_tone benches at every corner on the extracted core, outside CI, figures in `build/mirror_transients` (recorded in the Results section) |
 | `make mixer-crossings` | the mixer bench at the six crossings in `crossings/mixer.toml`, outside CI (`doc/crossings.md`) |
 | `make model` | compiles `model/lna.va` with OpenVAF |
 | `make iip3`, `make wideband` | the model bench at every corner, then the model's two-tone and 1 to 70 GHz sweeps, outside CI (`doc/sweeps.md`) |
@@ -251,7 +254,7 @@ Six faults are planted by the sign-off in a copy of the project, and each must f
 | mode switch inputs swapped, so low_gain at 0 V gives low gain | `tests/faults/mode_inputs_swapped.patch` | hg_gain in `signoff/lna.toml` | 3.4 dB at slow_hot |
 | Rm shorted, so the coil pair returns straight to vcoil | `tests/faults/rm_dropped.patch` | hg_zero_found in `signoff/lna.toml` | no zero at any corner |
 | Cc entered at twice its area, in the schematic and so in the drawing | `tests/faults/cc_doubled.patch` | model_zero_window in `signoff/lna.toml` | 26.1 to 28.3 GHz |
-| Rkeep left out of both mirrors, so the push switch's drain falls to the line in standby | `tests/faults/rkeep_dropped.patch` | standby_mos in `signoff/lna.toml` | 1.56 to 1.65 V |
+| Rkeep left out of both mirrors, so the push switch's drain falls to the line in standby | `tests/faults/rkeep_dropped.patch` | standby_mos in `signoff/lna.toml` | 1.60 to 1.66 V |
 | Q3's centre unit drawn with one emitter fewer | `tests/faults/q3_short_emitter.patch` | lvs in `signoff/lna_core.toml` | mismatch |
 | Leg entered as 4.5 pH, a decimal slip for 45 pH | `tests/faults/leg_decimal.patch` | rf_match in `signoff/mixer.toml` | -5.9 to -5.4 dB, every corner |
 
@@ -278,7 +281,7 @@ The benches are plain ngspice decks in `benches/`, and the Python measurements i
 | mixer_noise | .noise and .ac with the pair held balanced, the estimate in `doc/design_notes.md` | SSB noise figure, estimate |
 | chain | LNA into the mixer: the three tones in both modes, the 21 GHz image, a low-gain sweep at 28 GHz, then the LNA's `.noise` and the mixer's estimate | chain gain at each IF, step, low-gain 1 dB point, image rejection, Friis noise figure |
 
-CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. The `.ci/run` of commit 2de734a took 2652 s on this machine (8 cores), over the 30 minutes CI aims at. The spec check of `signoff/lna.toml` took 534 s and its four planted faults 401 s, and the spec check of `signoff/mixer.toml` took 1631 s, most of it the chain bench, which runs the extracted LNA and the mixer through nine transients at each corner. The model bench's passive blocks now sweep three points, which took the LNA's part from 1741 s (commit 0d921bb) to 935 s.
+CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. The `.ci/run` of commit 500e0c3 took 2489 s on this machine (8 cores), over the 30 minutes CI aims at. The spec check of `signoff/lna.toml` took 459 s and its four planted faults 386 s, and the spec check of `signoff/mixer.toml` took 1573 s, most of it the chain bench, which runs the extracted LNA and the mixer through nine transients at each corner.
 
 ## Packages
 

@@ -34,19 +34,19 @@ Every row is met at every crossing.
 
 ## Mixer
 
-The mixer bench ran at the same four crossings and at two more, with the LO 3 dB under and over its -6 dBm per side at tt, from `crossings/mixer.toml` (`make mixer-crossings`). All figures come from one run of that configuration on the circuit of commit dd49de8 (2026-12-25), with the mixer simulated from its schematic with its estimated wire loads and the mounting estimates.
+The mixer bench ran at the same four crossings and at two more, with the LO 3 dB under and over its -6 dBm per side at tt, from `crossings/mixer.toml` (`make mixer-crossings`). All figures come from one run of that configuration on the circuit of commit 500e0c3 (2026-12-25), with the mixer simulated from its schematic with its estimated wire loads and the mounting estimates. It was rerun after the mirrors' mend, because the mixer's reference mirror is the same subcircuit.
 
 | row | limit | slow_cold_high | fast_hot_low | passives_slow | passives_fast | lo_weak | lo_strong |
 |---|---|---|---|---|---|---|---|
 | conversion gain, 2 GHz IF | at least 0 dB | 3.22 dB | 2.56 dB | 4.20 dB | 1.64 dB | 2.44 dB | 3.16 dB |
 | conversion gain, 3.5 GHz IF | at least 0 dB | 2.68 dB | 2.09 dB | 3.69 dB | 1.15 dB | 1.93 dB | 2.66 dB |
 | conversion gain, 5 GHz IF | at least 0 dB | 2.06 dB | 1.59 dB | 3.11 dB | 0.61 dB | 1.36 dB | 2.10 dB |
-| LO at rf, no mismatch | at most -60 dBm | -131.6 dBm | -116.9 dBm | -135.0 dBm | -123.5 dBm | -114.1 dBm | -134.6 dBm |
+| LO at rf, no mismatch | at most -60 dBm | -146.5 dBm | -146.9 dBm | -146.1 dBm | -136.1 dBm | -148.1 dBm | -145.8 dBm |
 | reference pin below vcc | at least 0.25 V | 0.97 V | 0.84 V | 0.89 V | 0.90 V | 0.90 V | 0.90 V |
-| standby current, LO on | at most 0.2 mA | 0.121 mA | 0.148 mA | 0.126 mA | 0.136 mA | 0.130 mA | 0.132 mA |
-| largest HBT Vce, ramp and tones | at most 1.5 V | 1.35 V | 1.19 V | 1.28 V | 1.27 V | 1.27 V | 1.27 V |
-| largest sg13_lv pair, ramp and tones | at most 1.2 V | 0.99 V | 0.90 V | 0.94 V | 0.92 V | 0.93 V | 0.93 V |
-| largest HBT Vce in standby, LO on | at most 1.5 V | 1.23 V | 1.09 V | 1.19 V | 1.17 V | 1.16 V | 1.16 V |
-| largest sg13_lv pair in standby, LO on | at most 1.2 V | 0.84 V | 0.79 V | 0.82 V | 0.81 V | 0.81 V | 0.81 V |
+| standby current, LO on | at most 0.2 mA | 0.130 mA | 0.153 mA | 0.135 mA | 0.141 mA | 0.137 mA | 0.139 mA |
+| largest HBT Vce, ramp and tones | at most 1.5 V | 1.38 V | 1.22 V | 1.30 V | 1.29 V | 1.30 V | 1.30 V |
+| largest sg13_lv pair, ramp and tones | at most 1.2 V | 1.01 V | 0.91 V | 0.97 V | 0.93 V | 0.95 V | 0.95 V |
+| largest HBT Vce in standby, LO on | at most 1.5 V | 1.22 V | 1.09 V | 1.19 V | 1.16 V | 1.16 V | 1.16 V |
+| largest sg13_lv pair in standby, LO on | at most 1.2 V | 0.83 V | 0.79 V | 0.81 V | 0.81 V | 0.81 V | 0.81 V |
 
 Every row is met at every crossing, so nothing was mended for them. The gain is lowest with the passives at bcs against slow transistors (passives_fast), where the smaller IF capacitors and Cin of the bcs corner still leave 0.6 dB at 5 GHz. The power row is judged at tt alone; the bench printed 14.7 to 17.1 mW here.

@@ -45,7 +45,7 @@ Only 0 V and 1.2 V on low_gain were simulated. The five corners are tt (1.8 V, 2
 
 ## Electrical characteristics
 
-All figures are from the `.ci/run` of commit 0d921bb on a fresh clone with an empty HOME (2026-12-25), in which both configurations ended SIGNOFF PASS. Min and max are over the five corners, typ is tt. Mismatch was run at tt for the gain and the gain step only, over 30 samples, as the README records. "Extracted core" means the Magic extraction of the drawn core (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route and supply estimates of the benches. "Model" means the Verilog-A model with the parameters that the model bench fitted at that corner on the extracted core. "Mirror schematic" means the bias mirror alone with its wire estimates.
+All figures are from the `.ci/run` of commit 500e0c3 on a fresh clone with an empty HOME (2026-12-25), in which all three configurations ended SIGNOFF PASS. Min and max are over the five corners, typ is tt. Mismatch was run at tt for the gain and the gain step only, over 30 samples, as the README records. "Extracted core" means the Magic extraction of the drawn core (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route and supply estimates of the benches. "Model" means the Verilog-A model with the parameters that the model bench fitted at that corner on the extracted core.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -54,35 +54,35 @@ All figures are from the `.ci/run` of commit 0d921bb on a fresh clone with an em
 | Low-gain S21 | 28 GHz | 4.7 | 8.4 | 11.8 | dB | extracted core |
 | Gain step | 28 GHz | 13.4 | 14.1 | 14.6 | dB | extracted core |
 | High-gain S11, highest in band | 26.5 to 29.5 GHz | -11.6 | -11.6 | -10.2 | dB | extracted core |
-| Low-gain S11, highest in band | 26.5 to 29.5 GHz | -11.5 | -11.0 | -9.7 | dB | extracted core |
-| Rejection | S21 at 28 GHz over S21 at 39 GHz, high gain | 32.3 | 55.2 | 55.2 | dB | extracted core |
-| Rejection, lowest over 37 to 40 GHz | high gain | 21.2 | 30.7 | 36.3 | dB | extracted core |
-| Interstage zero | high-gain S21 | 37.27 | 38.90 | 40.88 | GHz | extracted core |
+| Low-gain S11, highest in band | 26.5 to 29.5 GHz | -11.6 | -11.0 | -9.7 | dB | extracted core |
+| Rejection | S21 at 28 GHz over S21 at 39 GHz, high gain | 32.3 | 55.4 | 55.4 | dB | extracted core |
+| Rejection, lowest over 37 to 40 GHz | high gain | 21.2 | 30.7 | 36.4 | dB | extracted core |
+| Interstage zero | high-gain S21 | 37.28 | 38.91 | 40.89 | GHz | extracted core |
 | Rollett K, lowest | 1 to 60 GHz, high gain | 4 | 6 | 10 |  | extracted core |
 | Rollett K, lowest | 1 to 60 GHz, low gain | 11 | 15 | 22 |  | extracted core |
-| abs(delta), highest | 1 to 60 GHz, high gain | 0.962 | 0.970 | 0.975 |  | extracted core |
+| abs(delta), highest | 1 to 60 GHz, high gain | 0.962 | 0.971 | 0.976 |  | extracted core |
 | abs(delta), highest | 1 to 60 GHz, low gain | 0.959 | 0.968 | 0.973 |  | extracted core |
 | Rollett K, lowest, twice the mounting | 1 to 60 GHz, high gain | 2.4 | 4.1 | 6.9 |  | extracted core |
 | Rollett K, lowest, twice the mounting | 1 to 60 GHz, low gain | 10.5 | 15.0 | 22.1 |  | extracted core |
 | Noise figure | 28 GHz, high gain | 1.80 | 2.67 | 4.18 | dB | extracted core |
-| Input 1 dB compression | 28 GHz, low gain | -15.4 | -14.3 | -12.9 | dBm | extracted core |
-| Input 1 dB compression | 28 GHz, high gain | -28.1 | -23.7 | -20.9 | dBm | extracted core |
-| Input IP3 | two tones at 28.00 and 28.01 GHz, high gain | -19.9 | -15.0 | -11.0 | dBm | model |
-| Input IP3 | two tones at 28.00 and 28.01 GHz, low gain | -8.2 | -6.1 | -5.3 | dBm | model |
+| Input 1 dB compression | 28 GHz, low gain | -15.5 | -14.7 | -13.3 | dBm | extracted core |
+| Input 1 dB compression | 28 GHz, high gain | -28.1 | -23.7 | -21.0 | dBm | extracted core |
+| Input IP3 | two tones at 28.00 and 28.01 GHz, high gain | -19.9 | -14.9 | -11.0 | dBm | model |
+| Input IP3 | two tones at 28.00 and 28.01 GHz, low gain | -8.0 | -5.9 | -5.1 | dBm | model |
 | High-gain gain in transient | -40 dBm at 28 GHz, after a mode change | 18.2 | 22.5 | 26.3 | dB | extracted core |
 | Supply power | high gain, references included | 19.8 | 21.6 | 23.7 | mW | extracted core |
 | Largest HBT Vce | both compression sweeps | 1.25 | 1.30 | 1.43 | V | extracted core |
-| Largest HBT Vce | supply ramp and mode changes | 1.20 | 1.27 | 1.39 | V | extracted core |
-| Largest sg13_lv terminal pair | supply ramp and mode changes | 0.90 | 0.93 | 0.99 | V | extracted core |
+| Largest HBT Vce | supply ramp and mode changes | 1.21 | 1.28 | 1.38 | V | extracted core |
+| Largest sg13_lv terminal pair | supply ramp and mode changes | 0.92 | 0.94 | 0.98 | V | extracted core |
 | Reference pin below vcc | 0.5 mA, the lower of the two pins | 0.79 | 0.91 | 1.05 | V | extracted core |
-| Standby supply current | both references at 0 A | 0.114 | 0.132 | 0.160 | mA | extracted core |
-| Largest HBT Vce in standby | 0 dBm at 28 GHz into rfin, then turn-on | 1.22 | 1.30 | 1.48 | V | extracted core |
-| Largest sg13_lv terminal pair in standby | 0 dBm at 28 GHz into rfin, then turn-on | 0.94 | 0.97 | 1.04 | V | extracted core |
-| Turn-on time | references stepped to 0.5 mA, gain within 1 dB | 21.0 | 26.0 | 33.0 | ns | extracted core |
-| Bias loop phase margin | both mirrors, with and without 1 pF | 50.9 | 58.6 | 58.8 | deg | mirror schematic |
-| Model S21 less transistor S21, largest | 28 GHz, both modes | 0.05 | 0.11 | 0.11 | dB | model |
-| Model interstage zero | Y21 of the model's pair | 36.83 | 38.46 | 40.40 | GHz | model |
-| Model noise figure | 28 GHz, high gain | 1.80 | 2.66 | 4.13 | dB | model |
+| Standby supply current | both references at 0 A | 0.113 | 0.132 | 0.160 | mA | extracted core |
+| Largest HBT Vce in standby | 0 dBm at 28 GHz into rfin, then turn-on | 1.24 | 1.31 | 1.48 | V | extracted core |
+| Largest sg13_lv terminal pair in standby | 0 dBm at 28 GHz into rfin, then turn-on | 0.95 | 0.97 | 1.03 | V | extracted core |
+| Turn-on time | references stepped to 0.5 mA, gain within 1 dB | 13.5 | 15.0 | 23.5 | ns | extracted core |
+| Bias loop phase margin | both mirrors in place, both modes, 50 fF or 1 pF at the pins | 66.0 | 74.1 | 84.4 | deg | extracted core |
+| Model S21 less transistor S21, largest | 28 GHz, both modes | 0.07 | 0.12 | 0.12 | dB | model |
+| Model interstage zero | Y21 of the model's pair | 36.84 | 38.46 | 40.41 | GHz | model |
+| Model noise figure | 28 GHz, high gain | 1.80 | 2.67 | 4.14 | dB | model |
 
 The rejection band figure has no limit in the specification and is given for the receiver's planning. The interstage zero moves with the cap_cmim corners, from the slow corners' low end to the fast corners' high end.
 
@@ -131,7 +131,7 @@ Low gain (low_gain at 1.2 V):
 | q3 | 4.608 / 0.83 / 0.822 | 4.517 / 0.88 / 0.871 | 4.464 / 0.80 / 0.779 | 4.807 / 0.86 / 0.856 | 4.765 / 0.77 / 0.761 |
 | q4 | 4.801 / 0.91 / 0.842 | 4.694 / 0.77 / 0.891 | 4.620 / 0.84 / 0.803 | 5.056 / 0.98 / 0.872 | 4.973 / 1.06 / 0.781 |
 | q5 | 4.793 / 0.69 / 0.876 | 4.686 / 0.73 / 0.925 | 4.601 / 0.67 / 0.844 | 5.053 / 0.71 / 0.900 | 4.967 / 0.64 / 0.817 |
-| qc | 0.000 / 0.59 / 0.324 | 0.000 / 0.69 / 0.439 | 0.000 / 0.45 / 0.206 | 0.000 / 0.72 / 0.435 | 0.000 / 0.47 / 0.190 |
+| qc | 0.000 / 0.59 / 0.324 | 0.000 / 0.69 / 0.439 | 0.000 / 0.45 / 0.206 | 0.000 / 0.72 / 0.435 | 0.000 / 0.47 / 0.191 |
 | qp | 0.000 / 1.20 / 0.209 | 0.000 / 1.01 / 0.341 | 0.000 / 1.24 / 0.139 | 0.000 / 1.16 / 0.294 | 0.000 / 1.41 / 0.094 |
 | qk | 0.012 / 0.21 / 0.731 | 0.009 / 0.34 / 0.787 | 0.012 / 0.14 / 0.671 | 0.012 / 0.29 / 0.780 | 0.014 / 0.09 / 0.661 |
 | qm | 0.012 / 0.73 / 0.731 | 0.009 / 0.79 / 0.787 | 0.012 / 0.67 / 0.671 | 0.012 / 0.78 / 0.780 | 0.015 / 0.66 / 0.661 |
@@ -176,8 +176,8 @@ These two are drawn by `measure/sweeps.py` (`make wideband`, `make iip3`), whose
 The model bench (`measure/model.py`) cuts the extracted core apart at n1, n2 and Q4's base, gives its vss2 a port, and simulates both stages, the pair, Lout, Ct, Cout, Cgg and the mounting alone at the corner being judged. It fits the input and Q4's base to series R, L and C from 24 to 32 GHz, the node shunts, the common return, the rest of the core on vss and the bounce's s^2 term from 20 to 50 GHz, each stage's gain and lag and the couplings at 28 GHz, and the tanh limits from 28 GHz transients at five levels. The cards it fitted at tt in the run above:
 
 ```
-.model hg lna_model mode=0 rcoil=2.05251 lcoil=1.4e-10 mcoil=5.04e-11 rout=6.15752 lout=4.2e-10 ct=1.76687e-13 cout=7.31461e-14 rgg=0.055 cgg=4.0083e-12 rfeed=0.1 lfeed=2e-11 rstrap=0.1 lstrap=2e-11 rstrap2=0.1 lstrap2=2e-11 r1=36.1565 l1=3.27701e-10 c1=1.00707e-13 lg_r1=36.455 lg_l1=3.10161e-10 lg_c1=9.10453e-14 gm1=0.10113 tau1=3.07736e-12 lg_tau1=2.50236e-12 lg_share=0.19891 bounce_s2=1.4044e-23 g1=0.000373789 cn1=1.6745e-13 g2=0.000372674 cn2=1.40544e-13 cp1=5.00361e-15 cp2=2.30542e-15 cc=5.76846e-14 rm=5.35278 lroute=1.39484e-11 ccoil=4.6722e-12 rtap=128.839 rbias=8.98058 cbias=6.09492e-13 lg_dg1=0.000217074 lg_dc1=-2.10158e-15 g5=0.00420488 cn5=1.49618e-14 cs5=1.94845e-14 cvout=1.21198e-12 rvout=26.37 rsupply=0.0277732 csupply=4.50885e-12 r4=48.9226 l4=0 c4=7.20125e-14 gb4=0.00143985 gm2=0.106346 tau2=1.54747e-12 tau_coupling=1.59155e-12 input_g=-0.00661151 input_c=-3.28142e-14 reverse1_g=-1.21532e-05 reverse1_c=-4.09868e-16 bounce_g=0.13038 bounce_c=-5.02965e-14 cascode_g=-0.000161508 cascode_c=-2.5637e-15 base1_g=-0.0660569 base1_c=1.52702e-12 lg_base1_g=0.0520775 lg_base1_c=1.05456e-12 q4_g=-0.000720901 q4_c=2.66944e-14 base2_g=0.104762 base2_c=9.39377e-13 substrate2_g=-0.0191526 substrate2_c=1.61988e-13 reverse2_g=6.28129e-05 reverse2_c=-7.63647e-17 feedback1_g=5.17769e-05 feedback1_c=2.08171e-16 feedback2_g=-1.86365e-05 feedback2_c=2.86785e-17 vn1=5.30505e-19 vn2=3.35051e-19 imax1=0.0124939 imax2=0.00822882
-.model lg lna_model mode=1 rcoil=2.05251 lcoil=1.4e-10 mcoil=5.04e-11 rout=6.15752 lout=4.2e-10 ct=1.76687e-13 cout=7.31461e-14 rgg=0.055 cgg=4.0083e-12 rfeed=0.1 lfeed=2e-11 rstrap=0.1 lstrap=2e-11 rstrap2=0.1 lstrap2=2e-11 r1=36.1565 l1=3.27701e-10 c1=1.00707e-13 lg_r1=36.455 lg_l1=3.10161e-10 lg_c1=9.10453e-14 gm1=0.10113 tau1=3.07736e-12 lg_tau1=2.50236e-12 lg_share=0.19891 bounce_s2=1.4044e-23 g1=0.000373789 cn1=1.6745e-13 g2=0.000372674 cn2=1.40544e-13 cp1=5.00361e-15 cp2=2.30542e-15 cc=5.76846e-14 rm=5.35278 lroute=1.39484e-11 ccoil=4.6722e-12 rtap=128.839 rbias=8.98058 cbias=6.09492e-13 lg_dg1=0.000217074 lg_dc1=-2.10158e-15 g5=0.00420488 cn5=1.49618e-14 cs5=1.94845e-14 cvout=1.21198e-12 rvout=26.37 rsupply=0.0277732 csupply=4.50885e-12 r4=48.9226 l4=0 c4=7.20125e-14 gb4=0.00143985 gm2=0.106346 tau2=1.54747e-12 tau_coupling=1.59155e-12 input_g=-0.00661151 input_c=-3.28142e-14 reverse1_g=-1.21532e-05 reverse1_c=-4.09868e-16 bounce_g=0.13038 bounce_c=-5.02965e-14 cascode_g=-0.000161508 cascode_c=-2.5637e-15 base1_g=-0.0660569 base1_c=1.52702e-12 lg_base1_g=0.0520775 lg_base1_c=1.05456e-12 q4_g=-0.000720901 q4_c=2.66944e-14 base2_g=0.104762 base2_c=9.39377e-13 substrate2_g=-0.0191526 substrate2_c=1.61988e-13 reverse2_g=6.28129e-05 reverse2_c=-7.63647e-17 feedback1_g=5.17769e-05 feedback1_c=2.08171e-16 feedback2_g=-1.86365e-05 feedback2_c=2.86785e-17 vn1=5.30505e-19 vn2=3.35051e-19 imax1=0.0124939 imax2=0.00822882
+.model hg lna_model mode=0 rcoil=2.05251 lcoil=1.4e-10 mcoil=5.04e-11 rout=6.15752 lout=4.2e-10 ct=1.76687e-13 cout=7.31461e-14 rgg=0.055 cgg=4.0083e-12 rfeed=0.1 lfeed=2e-11 rstrap=0.1 lstrap=2e-11 rstrap2=0.1 lstrap2=2e-11 r1=36.1532 l1=3.27685e-10 c1=1.00708e-13 lg_r1=36.4728 lg_l1=3.10011e-10 lg_c1=9.10772e-14 gm1=0.101131 tau1=3.07776e-12 lg_tau1=2.50475e-12 lg_share=0.199048 bounce_s2=1.40387e-23 g1=0.00038657 cn1=1.67468e-13 g2=0.000382244 cn2=1.40517e-13 cp1=4.95756e-15 cp2=2.30425e-15 cc=5.76993e-14 rm=5.34902 lroute=1.40917e-11 ccoil=4.56331e-12 rtap=116.511 rbias=8.03482 cbias=6.08467e-13 lg_dg1=0.000223492 lg_dc1=-2.09782e-15 g5=0.0042097 cn5=1.49356e-14 cs5=1.95033e-14 cvout=1.21758e-12 rvout=26.5115 rsupply=0.0275126 csupply=4.51307e-12 r4=48.9481 l4=0 c4=7.20091e-14 gb4=0.00143721 gm2=0.106362 tau2=1.54649e-12 tau_coupling=1.59155e-12 input_g=-0.00662943 input_c=-3.28394e-14 reverse1_g=-1.1189e-05 reverse1_c=-4.15827e-16 bounce_g=0.129643 bounce_c=-4.87882e-14 cascode_g=-0.000169953 cascode_c=-2.57986e-15 base1_g=-0.0659864 base1_c=1.53016e-12 lg_base1_g=0.0508362 lg_base1_c=1.06173e-12 q4_g=-0.000720046 q4_c=2.67117e-14 base2_g=0.104736 base2_c=9.4179e-13 substrate2_g=-0.0192209 substrate2_c=1.61344e-13 reverse2_g=6.2804e-05 reverse2_c=-7.61018e-17 feedback1_g=5.10946e-05 feedback1_c=2.07574e-16 feedback2_g=-1.82136e-05 feedback2_c=2.83372e-17 vn1=5.30526e-19 vn2=3.35053e-19 imax1=0.0129569 imax2=0.00822982
+.model lg lna_model mode=1 rcoil=2.05251 lcoil=1.4e-10 mcoil=5.04e-11 rout=6.15752 lout=4.2e-10 ct=1.76687e-13 cout=7.31461e-14 rgg=0.055 cgg=4.0083e-12 rfeed=0.1 lfeed=2e-11 rstrap=0.1 lstrap=2e-11 rstrap2=0.1 lstrap2=2e-11 r1=36.1532 l1=3.27685e-10 c1=1.00708e-13 lg_r1=36.4728 lg_l1=3.10011e-10 lg_c1=9.10772e-14 gm1=0.101131 tau1=3.07776e-12 lg_tau1=2.50475e-12 lg_share=0.199048 bounce_s2=1.40387e-23 g1=0.00038657 cn1=1.67468e-13 g2=0.000382244 cn2=1.40517e-13 cp1=4.95756e-15 cp2=2.30425e-15 cc=5.76993e-14 rm=5.34902 lroute=1.40917e-11 ccoil=4.56331e-12 rtap=116.511 rbias=8.03482 cbias=6.08467e-13 lg_dg1=0.000223492 lg_dc1=-2.09782e-15 g5=0.0042097 cn5=1.49356e-14 cs5=1.95033e-14 cvout=1.21758e-12 rvout=26.5115 rsupply=0.0275126 csupply=4.51307e-12 r4=48.9481 l4=0 c4=7.20091e-14 gb4=0.00143721 gm2=0.106362 tau2=1.54649e-12 tau_coupling=1.59155e-12 input_g=-0.00662943 input_c=-3.28394e-14 reverse1_g=-1.1189e-05 reverse1_c=-4.15827e-16 bounce_g=0.129643 bounce_c=-4.87882e-14 cascode_g=-0.000169953 cascode_c=-2.57986e-15 base1_g=-0.0659864 base1_c=1.53016e-12 lg_base1_g=0.0508362 lg_base1_c=1.06173e-12 q4_g=-0.000720046 q4_c=2.67117e-14 base2_g=0.104736 base2_c=9.4179e-13 substrate2_g=-0.0192209 substrate2_c=1.61344e-13 reverse2_g=6.2804e-05 reverse2_c=-7.61018e-17 feedback1_g=5.10946e-05 feedback1_c=2.07574e-16 feedback2_g=-1.82136e-05 feedback2_c=2.83372e-17 vn1=5.30526e-19 vn2=3.35053e-19 imax1=0.0129569 imax2=0.00822982
 ```
 
 Parameters for the other corners are written by the same bench into `lna_model.cards` in its run folder.
@@ -190,7 +190,7 @@ The core is drawn by `layout/lna_core.py`. It holds both stages, the mode switch
 |---|---|
 | size | 244.6 x 218.5 um |
 | area (signoff, `lna_core.area_um2`) | 53451 um^2 |
-| extracted wiring capacitance (signoff, `lna_core.wiring_fF`) | 975.0 fF |
+| extracted wiring capacitance (signoff, `lna_core.wiring_fF`) | 1003.2 fF |
 | DRC (kit deck) and LVS (Magic and netgen) | clean, in the same run |
 
 ![Drawn core](layout_core.png)
@@ -199,6 +199,7 @@ The core is drawn by `layout/lna_core.py`. It holds both stages, the mode switch
 
 - Every RF figure includes the mounting estimates of `benches/mounting.sp`: 20 pH and 0.1 ohm on each core ground strap (vss and vss2) and on the vcc feed, and 5 pH on the grounded end of each emitter coil. The stability rows are also met with twice these estimates. A carrier whose straps are longer than twice the estimates is outside what was simulated.
 - The reference pins reach their mirrors through 1 kohm each, so the reference source's own capacitance does not act at RF.
+- The bias loop phase margin is measured in place: each mirror's loop is cut at its helper's gate in the extracted core, with the whole LNA on its mounting, each pin fed by a PMOS mirror on vcc with 50 fF or 1 pF at the pin, in both modes. A source with more capacitance at the pin than 1 pF, or a source of other kind, was not simulated.
 - A 0 dBm tone at rfin in standby draws several mA of rectified current while it lasts (the standby current row is taken with the tone at -40 dBm).
 - Magic extracts no inductance, so the routes that carry coil current are entered as estimates in `circuits/lna.sp` (15 pH on the common return, 5 pH on each emitter).
 - Touchstone files of the extracted core at every corner and mode are written by `make touchstone` into `build/touchstone/`.

@@ -43,7 +43,7 @@ Only 0 V and 1.2 V on low_gain were simulated. The five corners are tt (1.8 V, 2
 
 ## Electrical characteristics
 
-{{run}} Min and max are over the five corners, typ is tt. Mismatch was run at tt for the gain and the gain step only, over 30 samples, as the README records. "Extracted core" means the Magic extraction of the drawn core (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route and supply estimates of the benches. "Model" means the Verilog-A model with the parameters that the model bench fitted at that corner on the extracted core. "Mirror schematic" means the bias mirror alone with its wire estimates.
+{{run}} Min and max are over the five corners, typ is tt. Mismatch was run at tt for the gain and the gain step only, over 30 samples, as the README records. "Extracted core" means the Magic extraction of the drawn core (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route and supply estimates of the benches. "Model" means the Verilog-A model with the parameters that the model bench fitted at that corner on the extracted core.
 
 {{electrical}}
 
@@ -121,6 +121,7 @@ The core is drawn by `layout/lna_core.py`. It holds both stages, the mode switch
 
 - Every RF figure includes the mounting estimates of `benches/mounting.sp`: 20 pH and 0.1 ohm on each core ground strap (vss and vss2) and on the vcc feed, and 5 pH on the grounded end of each emitter coil. The stability rows are also met with twice these estimates. A carrier whose straps are longer than twice the estimates is outside what was simulated.
 - The reference pins reach their mirrors through 1 kohm each, so the reference source's own capacitance does not act at RF.
+- The bias loop phase margin is measured in place: each mirror's loop is cut at its helper's gate in the extracted core, with the whole LNA on its mounting, each pin fed by a PMOS mirror on vcc with 50 fF or 1 pF at the pin, in both modes. A source with more capacitance at the pin than 1 pF, or a source of other kind, was not simulated.
 - A 0 dBm tone at rfin in standby draws several mA of rectified current while it lasts (the standby current row is taken with the tone at -40 dBm).
 - Magic extracts no inductance, so the routes that carry coil current are entered as estimates in `circuits/lna.sp` (15 pH on the common return, 5 pH on each emitter).
 - Touchstone files of the extracted core at every corner and mode are written by `make touchstone` into `build/touchstone/`.

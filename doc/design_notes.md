@@ -180,7 +180,7 @@ Each entry is a failure met while building the first circuit, with its cause and
 ## Mirror loops ringing in place in low gain
 - Seen: measured in place in the whole LNA on the extracted core of commit 104494d (the present mirror bench), mirror 1's loop had 20.2 degrees of phase margin at tt and 11.0 degrees at slow_cold in low gain, and 36.7 degrees at slow_cold in high gain; mirror 2's worst was 42.2 degrees at slow_hot. With a -11 dBm tone at 28 GHz held in low gain at slow_cold, the gain swung by about 5 dB with a period of about 25 ns and did not settle (standalone deck of benches/mirror_tone.sp on that extraction). The bench it replaced, which drove the mirror's schematic alone into a fixed collector, had given 50.9 degrees worst.
 - Cause: in low gain the park network draws 10 uA from line1, and the push switch carries about three times its high-gain current. The push path (line, Qs, switch, Rpu, line) is a local positive feedback, and with the switch's larger gain it raised the loop's gain at 10 MHz by 1.7 times and added lag near the 70 to 110 MHz crossover. The extraction's wiring on the pin, the line and the switch's gate added lag in both modes.
-- Fix: 400 ohm of rppd in series with each Cp, a zero at 50 MHz, and 0.1 pF from each push switch's gate to vcc, a pole near 50 MHz that cuts the push path's gain at the crossover and leaves it fast enough to follow a strong tone's load. Both mirrors were redrawn and re-extracted. The in-place margins are in the README, and the transients of `make mirror-transients` in the next note.
+- Fix: 400 ohm of rppd in series with each Cp, a zero at 50 MHz, and 0.1 pF from each push switch's gate to vcc, a pole near 50 MHz that cuts the push path's gain at the crossover and leaves it fast enough to follow a strong tone's load. Both mirrors were redrawn and re-extracted. In the `.ci/run` of commit 500e0c3 the worst in-place margin is 66.0 degrees (slow_cold, low gain, mirror 1 with 1 pF), and the README's Results section gives the mismatch spread and the transients of `make mirror-transients`. The mixer's reference mirror is the same subcircuit and took the mend with it; its rows all held in that run.
 - Attempts that failed, each on a copy of the extraction of commit 104494d with the parts added unless marked drawn: (1) Rz alone, 300 or 400 ohm: 49.8 and 50.1 degrees worst, at slow_cold in low gain. (2) Rz 300 ohm with 0.5 pF on the switch's gate, drawn: 76.4 degrees worst, and every row held in a full `signoff run signoff/lna.toml`, but the -11 dBm tone in low gain at slow_cold drove line1 100 mV high and the gain 2.6 dB high about 70 ns after the tone arrived before it settled. The slow push lets the helper cut off while the pin winds up. 0.25 pF, 0.25 to 1 pF with 5 to 20 kohm in series, and a Miller capacitor of 0.3 to 1 pF from the pin to Qr's base did the same or settled later. (3) Rg 20 kohm, Rpu 24 kohm or a 20 kohm source resistor on the switch: the loop lost the line at slow_cold or slow_hot, because the push could no longer carry the load.
 
 # Mixer
