@@ -11,7 +11,7 @@ phase_margin_deg is the worst of them.
 Self-heating is off in these decks. ngspice's AC model of it has the wrong sign below the
 thermal pole: at the fast corners it turned the loop's gain at 1 kHz negative, and its
 phase came back to -96 deg only above 1 MHz, where the loops cross unity between 50 and
-100 MHz. Transient steps with self-heating on ring at the frequencies these loops give.
+100 MHz. benches/mirror_step.sp and benches/mirror_tone.sp run the loops with self-heating on.
 
 With a folder as its argument it measures the loop_*.raw files found there.
 """
@@ -91,20 +91,14 @@ def loop_name(path):
 
 # DECK
 
-def instance(line):
-    """Name, nodes and model of an X line."""
-    plain = [word for word in line.split()[1:] if "=" not in word]
-    return line.split()[0], plain[:-1], plain[-1].lower()
-
-
 def cut_core(ports, body):
     """The extracted core as lna_core_loop, each helper's gate on a net gateN of its own,
     with pinN and gateN added to its ports, and every HBT's self-heating off."""
-    lines = [f"{line} selft=0" if line[0] in "xX" and instance(line)[2] == "npn13g2" else line for line in body]
+    lines = [f"{line} selft=0" if line[0] in "xX" and spice.instance(line)[2].lower() == "npn13g2" else line for line in body]
     for mirror in MIRRORS:
         pin = f"pin{mirror}"
         helpers = [index for index, line in enumerate(lines) if line[0] in "xX"
-                   and instance(line)[2] == "sg13_lv_pmos" and instance(line)[1][1].lower() == pin]
+                   and spice.instance(line)[2].lower() == "sg13_lv_pmos" and spice.instance(line)[1][1].lower() == pin]
         if len(helpers) != 1:
             raise LoopError(f"{len(helpers)} sg13_lv_pmos gates on {pin} in the extracted core, one expected")
         words = lines[helpers[0]].split()
@@ -120,8 +114,8 @@ def wrapper_lines(body, core_ports, cut_ports):
     """The body of lna.sp at the deck's top level, its core replaced by the cut one."""
     lines = []
     for line in body:
-        if line[0] in "xX" and instance(line)[2] == "lna_core":
-            name, nodes, _ = instance(line)
+        if line[0] in "xX" and spice.instance(line)[2].lower() == "lna_core":
+            name, nodes, _, _ = spice.instance(line)
             if len(nodes) != len(core_ports):
                 raise LoopError(f"circuits/lna.sp gives lna_core {len(nodes)} nodes, the extraction has {len(core_ports)} ports")
             extra = cut_ports[len(core_ports):]

@@ -64,24 +64,17 @@ class ModelError(Exception):
 
 # NETLISTS
 
-def instance(line):
-    """Name, nodes, model and parameters of an X line."""
-    words = line.split()
-    plain = [word for word in words[1:] if "=" not in word]
-    return words[0], plain[:-1], plain[-1], [word for word in words[1:] if "=" in word]
-
-
 def find_instance(lines, model, nodes):
     """The one X line of a model between exactly these nodes, in any order."""
-    found = [line for line in lines if line[0] in "xX" and instance(line)[2].lower() == model
-             and sorted(node.lower() for node in instance(line)[1]) == sorted(nodes)]
+    found = [line for line in lines if line[0] in "xX" and spice.instance(line)[2].lower() == model
+             and sorted(node.lower() for node in spice.instance(line)[1]) == sorted(nodes)]
     if len(found) != 1:
         raise ModelError(f"{len(found)} {model} instances between {' and '.join(nodes)}, one expected")
     return found[0]
 
 
 def renamed(line, name, nodes):
-    _, _, model, parameters = instance(line)
+    _, _, model, parameters = spice.instance(line)
     return " ".join([name, *nodes, model, *parameters])
 
 
@@ -97,7 +90,7 @@ def cut_wrapper(body):
     lines = []
     for line in body:
         if line[0] in "xX":
-            name, nodes, model, parameters = instance(line)
+            name, nodes, model, parameters = spice.instance(line)
             if model.lower() == "coupled_coils":
                 nodes = [{"n1": "p1", "n2": "p2"}.get(node.lower(), node) for node in nodes]
             elif model.lower() == "lna_core":
@@ -181,7 +174,7 @@ def stages_deck(decks):
 
 
 def passives_deck(decks):
-    pairs = [line for line in decks.wrapper_lines if line[0] in "xX" and instance(line)[2].lower() == "coupled_coils"]
+    pairs = [line for line in decks.wrapper_lines if line[0] in "xX" and spice.instance(line)[2].lower() == "coupled_coils"]
     if len(pairs) != 1:
         raise ModelError(f"{len(pairs)} coupled_coils instances in circuits/lna.sp, one expected")
     pair = pairs[0]

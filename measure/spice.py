@@ -45,6 +45,14 @@ def subckt(text, name, where):
     raise SpiceError(f"{where}: .subckt {name} has no .ends")
 
 
+
+def instance(line):
+    """Name, nodes, model and parameters of an X line."""
+    words = line.split()
+    plain = [word for word in words[1:] if "=" not in word]
+    return words[0], plain[:-1], plain[-1], [word for word in words[1:] if "=" in word]
+
+
 # RUNS
 
 def run(deck, directory):
