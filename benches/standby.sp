@@ -6,13 +6,13 @@ LNA standby with a 0 dBm tone at rfin, then both references stepping on
 
 .param mount=1
 
-* SUPPLY RAMP, REFERENCES OFF UNTIL 40 NS
+* SUPPLY RAMP, REFERENCES OFF UNTIL 65 NS
 vcc supply 0 pwl(0 0 20n {vdd})
-iref1 0 iref1_src pwl(0 0 40n 0 41n 0.5m)
+iref1 0 iref1_src pwl(0 0 65n 0 66n 0.5m)
 rref1 0 iref1_src 100k
 cref1 0 iref1_src 1p
 vsense1 iref1_src iref1 0
-iref2 0 iref2_src pwl(0 0 40n 0 41n 0.5m)
+iref2 0 iref2_src pwl(0 0 65n 0 66n 0.5m)
 rref2 0 iref2_src 100k
 cref2 0 iref2_src 1p
 vsense2 iref2_src iref2 0
@@ -21,9 +21,10 @@ vsense2 iref2_src iref2 0
 vmode mode_src 0 0
 rmode mode_src low_gain 1k
 
-* 28 GHZ TONE, 0 DBM AVAILABLE UNTIL 30 NS, THEN -40 DBM
-* The strong tone is on through the supply ramp as well, which costs no run time.
-vlevel level 0 pwl(0 0.63246 30n 0.63246 30.1n 6.3246m)
+* 28 GHZ TONE, A 0 DBM BURST IN STANDBY, THEN -40 DBM
+* The burst arrives 10 ns after vcc has settled, as a burst reaches a receiver that
+* has been in standby, rises over 2.5 ns and stays at 0 dBm available for 22.5 ns.
+vlevel level 0 pwl(0 0 30n 0 32.5n 0.63246 55n 0.63246 55.1n 6.3246m)
 bemf rfemf 0 v=v(level)*sin(2*pi*28e9*time)
 rsource rfemf rfin 50
 rload rfout 0 50
@@ -42,7 +43,7 @@ save v(rfemf) v(rfout) v(supply) v(vcc) v(vss) v(iref1) v(iref2) v(xdut.e1) v(xd
 + vcc#branch vsense1#branch vsense2#branch
 * The run ends 64 ns after the step, so a turn-on of up to 60 ns is read against
 * a final gain from the last 4 ns.
-tran 1p 104n 0 1p
+tran 1p 129n 0 1p
 
 let supply_v = v(supply)
 let supply_i = -i(vcc)
