@@ -1,7 +1,7 @@
 * Two-range 28 GHz LNA, core with its lumped coils
 .subckt lna rfin rfout vcc vss vss2 vss_le1 vss_le2 iref1 iref2 low_gain
 xlb rfin in coil l=342p                         ; base coil, tunes out Q1's input with Cin
-xle1 e1_coil vss_le1 coil l=24p                 ; with the e1 route and the via, the input match; kept short so that a 0 dBm tone in standby rings Q1's emitter less
+xle1 e1_coil vss_le1 coil l=20p                 ; with the e1 route and the via, the input match; kept short so that a 0 dBm burst in standby rings Q1's emitter less
 xpair ret_coil n1 n2 coupled_coils l=140p k=0.36
 xle2 e4_coil vss_le2 coil l=20p                 ; stage 2 degeneration
 xlout c5 vout coil l=420p                       ; shunt arm of the output match

@@ -84,6 +84,14 @@ xrb4a line2 bias2 vss rppd w=0.5u l=1.69u       ; 1 kohm
 xcb4 bias2 vss2 cap_cmim w=11.55u l=11.55u      ; 0.2 pF
 xrb4b bias2 b4 vss rppd w=0.5u l=4.84u          ; 2.6 kohm ballast on the device side of Ct
 
+* HOLDER OF C4
+* In standby Q4 only leaks, so Q5 would leave c4 a leakage Vbe under vb2, near vcc, and
+* a burst at rfin would then ring Q4's emitter from there. The holder's current sets Q5's
+* Vbe instead. In use Q5 carries it beside Q4's 5 mA. It returns on vss2 with stage 2.
+xrh4a c4 h4a vss rppd w=0.5u l=64u              ; 33 kohm each, 100 kohm for the three, 14 uA at fast_hot
+xrh4b h4a h4b vss rppd w=0.5u l=64u
+xrh4c h4b vss2 vss rppd w=0.5u l=64u
+
 * CASCODE LINE VB2 AND OUTPUT
 xrvb2 vcc vb2 vss rppd w=0.5u l=1.65u           ; 1 kohm, small drop keeps Q5's Vce low
 xcvb2 vb2 vss2 cap_cmim w=36.51u l=36.51u       ; 2 pF beside Q5

@@ -436,6 +436,10 @@ cg2 = place("xm2.xcg", m2.right + 2.0, cvb2.box.top - 2.0)
 if cg2.box.right > cvb2.box.left - 0.7:
     raise ValueError("no room for mirror 2's Cg between its risers and Cvb2")
 compensation(m2, cg2, (cg2.box.left + 2.5, cg2.box.top + 1.8), (cg2.box.left + 2.5, cg2.box.bottom - 1.2))
+# holder of c4 upright right of Cg2, from under Q5's base line down towards the vss2 strip
+hold = [place(name, cg2.box.right + GAP + index * 2.4, -31.0) for index, name in enumerate(["xrh4a", "xrh4b", "xrh4c"])]
+if hold[-1].box.right > cvb2.box.left - GAP:
+    raise ValueError("no room for the holder of c4 between Cg2 and Cvb2")
 m2 = mirror_row(m2, rb4a.box.left - 6.35, -14.0, -1)          # Qr towards Q4, clear of the line2 riser
 
 # mirror capacitors along the bottom with Cgg between them under Cdec, each Riso beside its Cp
@@ -585,6 +589,15 @@ box("Metal1", q4.c.left, joint[0], q4.c.right, q4.c.bottom)
 box("Metal1", q5.e.left, joint[0], q4.c.right, joint[1])
 box("Metal2", q5.e.left, q5.e.top - 0.5, q5.e.right, joint[1])
 via("Metal1", "Metal2", q5.e.left, joint[0], q5.e.right, joint[1])
+
+# holder of c4: a chain from Q5's emitters across under Rvb2's riser, its end down to the vss2 strip
+box("Metal1", hold[0].a + hold[1].a)
+box("Metal1", hold[1].b + hold[2].b)
+hold_y = -29.75
+via("Metal2", "Metal3", q5.e.left, hold_y - 0.5, q5.e.right, hold_y + 0.5)
+x, y = pad(hold[0].b, "Metal3")
+path("Metal3", 0.6, (x, y), (x, hold_y), (middle(q5.e), hold_y))
+hold_end = hold[-1].a
 
 # c5: Q5 collectors to the right edge, Cout's top plate and Rdamp
 c5_stack = via("Metal1", "TopMetal2", q5.c.left, q5.box.bottom - 0.2, edge - 0.5, q5.c.top)
@@ -750,6 +763,7 @@ if top_y - bottom_y < 2.0:
 box("Metal5", cdec.bot.right - 1.0, bottom_y, cvout.bot.left + 1.0, top_y)
 box("Metal5", cb4.bot.left + 0.05, cvb2.bot.top, cb4.bot.left + 1.55, cb4.bot.bottom)
 vss2_port = box("Metal5", cvout.bot.right - 1.0, cvout.bot.bottom, edge, cvout.bot.top)
+drop("Metal1", "Metal5", (middle(hold_end), (top_y + bottom_y) / 2), hold_end.bottom)
 
 # Cgg: its top plate onto Cdec's bottom plate through one row of TopVia1 across the gap
 x1, x2 = max(cdec.box.left, cgg.box.left) + 1.0, min(cdec.box.right, cgg.box.right) - 1.0
