@@ -590,13 +590,13 @@ box("Metal1", q5.e.left, joint[0], q4.c.right, joint[1])
 box("Metal2", q5.e.left, q5.e.top - 0.5, q5.e.right, joint[1])
 via("Metal1", "Metal2", q5.e.left, joint[0], q5.e.right, joint[1])
 
-# holder of c4: a chain from Q5's emitters across under Rvb2's riser, its end down to the vss2 strip
+# holder of c4: a chain from Q5's emitters on Metal2 under Rvb2's riser, clear of mirror 2's
+# Metal3 base run, which moves with Cvcoil, and its end down to the vss2 strip
 box("Metal1", hold[0].a + hold[1].a)
 box("Metal1", hold[1].b + hold[2].b)
 hold_y = -29.75
-via("Metal2", "Metal3", q5.e.left, hold_y - 0.5, q5.e.right, hold_y + 0.5)
-x, y = pad(hold[0].b, "Metal3")
-path("Metal3", 0.6, (x, y), (x, hold_y), (middle(q5.e), hold_y))
+x, y = pad(hold[0].b, "Metal2")
+path("Metal2", 0.6, (x, y), (x, hold_y), (middle(q5.e), hold_y))
 hold_end = hold[-1].a
 
 # c5: Q5 collectors to the right edge, Cout's top plate and Rdamp

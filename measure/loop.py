@@ -168,7 +168,11 @@ def write_deck(root, directory, header, netlist):
              "vcc supply 0 {vdd}",
              f".include {os.path.join(root, 'benches', 'mounting.sp')}",
              "vmode mode_src 0 {mode}", "rmode mode_src low_gain 1k",
-             "rsource rfin 0 50", "rload rfout 0 50"]
+             "rsource rfin 0 50", "rload rfout 0 50",
+             # 1 Tohm from every node to ground. Without it the operating point in high gain at
+             # slow_hot, with the holder of c4 in the core, failed to converge; at 1 kHz the
+             # loops' highest node impedance is some Mohm, so it moves no margin.
+             ".option rshunt=1e12"]
     for mirror in MIRRORS:
         lines += reference_source(mirror)
         lines += [f"vinj{mirror} pin{mirror} gate{mirror} dc 0 ac 0", f"iinj{mirror} 0 gate{mirror} dc 0 ac 0"]

@@ -138,6 +138,11 @@ Each entry is a failure met while building the first circuit, with its cause and
 - Fix: three rppd in series, 100 kohm, hold c4 from vss2, so that Q5 carries 14 uA in standby and c4 sits 0.1 V lower, and Le1 goes from 24 to 20 pH, which shortens Q1's ring. Drawn and re-extracted, the worst is 1.485 V (Q1, fast_hot), the standby current 0.173 mA (`signoff sim` of standby at the five corners), and at slow_hot the high-gain S11 moved from -10.4 to -9.7 dB and the noise figure from 4.18 to 4.13 dB. The README names the CI run of every row.
 - Tried on scratch copies of the extracted netlist at fast_hot, each leaving the burst's peak over 1.5 V or costing the standby current: (1) the same holder on c1: quiet c1 fell from 1.41 to 1.32 V, but the peak stayed at 1.515 V, because in the tone's state the followers hold c1 anyway. (2) Both helper PMOS twice as wide, to hold the lines 50 mV lower: Q1 1.486 V, but Q4 1.563 V, because Q4 then leaks less and c4 rises. With holders on both collectors as well: 1.488 V, and 0.206 mA before the burst. (3) Q1's ballast 1 kohm instead of 2 kohm: 1.490 V for Q1, but Q4 unchanged. (4) Q1's ballast 5 kohm: 1.525 V. (5) 150 fF from c1 to vss: 1.502 V for Q1 and 1.516 V for Q4.
 
+## The holder's route in a fault build, and the loop bench's operating point
+- Seen: in the `.ci/run` of commit 1951c5d two checks failed. (1) The planted fault cc_doubled was not caught: the model bench found no cap_cmim between b4 and n2, because the fault's extracted nets kept Magic's own names. Its layout failed LVS, with c4 merged into mirror 2's base. (2) The mirror bench at slow_hot stopped: ngspice found no operating point in high gain, so bias_loop had no value there.
+- Cause: (1) the holder's route to c4 ran on Metal3 at a fixed height, and mirror 2's Metal3 base run sits a fixed distance from mirror 2's rppd, which move down with Cvcoil when Cc grows (1.6 um in that fault). (2) The holder added a DC path that the operating-point search of the loop deck did not settle; without the holder the same deck converged only after gmin stepping had failed.
+- Fix: (1) the route is on Metal2, which nothing else uses in that band. Each of the five layout faults, rebuilt, passes DRC, and LVS matches except for q3_short_emitter, whose fault is the mismatch; cc_doubled's model zero then reads 27.1 GHz at tt. (2) The loop deck carries `.option rshunt=1e12`; at tt, slow_cold, fast_cold and fast_hot the margins read as in that run to 0.01 degree (`signoff sim` of the mirror bench).
+
 ## NMOS helper against the rating of its bulk
 - Seen: the plan's sg13_lv NMOS helper (W = 100 um) and cascode with its gate on vcc put 1.41 V between the helper's gate and bulk in use at slow_cold, 1.66 V between its drain and bulk in standby at fast_hot, and vcc between the cascode's gate or drain and its bulk at every corner (scratch deck, plain ngspice).
 - Cause: sg13_lv NMOS has no isolated well among our devices, so its bulk is the substrate at vss. Any NMOS whose source is the line (0.8 to 0.93 V) needs its gate above 1.2 V.
