@@ -34,41 +34,41 @@ Two commands run it on a fresh machine with the kit under `PDK_ROOT` (default `/
 
 ## Results
 
-All LNA figures are from one run, the `.ci/run` of commit 500e0c3 on a fresh clone with an empty HOME (2026-12-25), which called `make check`: the tests, the drawn core and its rule checks, `signoff run signoff/lna_core.toml`, `signoff run signoff/lna.toml` and `signoff run signoff/mixer.toml`. All three ended SIGNOFF PASS, and `signoff/pending` was empty. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route estimates of `circuits/lna.sp`, and every RF bench includes the mounting estimates of `benches/mounting.sp`. The mirror bench measures both mirror loops in place in the whole LNA on that extraction. The reference-ramp rows simulate the mirror's schematic with its wire estimates, because that bench drives the mirrors alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row but the mirror's and the model's, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
+All LNA figures are from one run, the `.ci/run` of commit 61f7beb on a fresh clone with an empty HOME (2026-12-26), which called `make check`: the tests, the drawn core and its rule checks, `signoff run signoff/lna_core.toml`, `signoff run signoff/lna.toml` and `signoff run signoff/mixer.toml`. All three ended SIGNOFF PASS, and `signoff/pending` was empty. The core is simulated from its Magic extraction (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route estimates of `circuits/lna.sp`, and every RF bench includes the mounting estimates of `benches/mounting.sp`. The mirror bench measures both mirror loops in place in the whole LNA on that extraction. The reference-ramp rows simulate the mirror's schematic with its wire estimates, because that bench drives the mirrors alone. "Worst" is the worst of the five corners, and the 30 mismatch samples at tt are included for S21 and the gain step. The status text of signoff's own table reads "met on the schematic" for every row but the mirror's and the model's, although the netlist of each run (`cells.spice` in its folder) is the extraction of `lna_core`.
 
 | row | limit | netlist | tt | worst | at |
 |---|---|---|---|---|---|
-| high-gain S21, lowest 26.5 to 29.5 GHz | at least 11 dB | extracted core | 22.1 dB | 16.4 dB | slow_hot |
-| same, core configuration (`core_hg_gain`) | at least 11 dB | extracted core | 22.1 dB | 16.4 dB | slow_hot |
-| high-gain S11, highest in band | at most -8 dB | extracted core | -11.6 dB | -10.2 dB | fast_cold |
-| low-gain S11, highest in band | at most -8 dB | extracted core | -11.0 dB | -9.7 dB | fast_cold |
-| gain step at 28 GHz | 10 to 16 dB | extracted core | 14.1 dB | 13.0 dB and 15.0 dB | tt samples 4 and 13 |
-| S21 at 28 GHz over S21 at 39 GHz | at least 15 dB (stretch 25) | extracted core | 55.4 dB | 32.3 dB | fast_cold |
-| interstage zero in high-gain S21 (project rows) | found, 35 to 43 GHz | extracted core | 38.91 GHz | 37.28 and 40.89 GHz | slow_hot and fast_cold |
-| Rollett K, 1 to 60 GHz, high gain and low gain | above 1 | extracted core | 6.0 and 15.1 | 3.53 and 10.6 | fast_cold |
+| high-gain S21, lowest 26.5 to 29.5 GHz | at least 11 dB | extracted core | 22.3 dB | 16.6 dB | slow_hot |
+| same, core configuration (`core_hg_gain`) | at least 11 dB | extracted core | 22.3 dB | 16.6 dB | slow_hot |
+| high-gain S11, highest in band | at most -8 dB | extracted core | -10.5 dB | -9.6 dB | fast_cold |
+| low-gain S11, highest in band | at most -8 dB | extracted core | -10.3 dB | -9.4 dB | fast_cold |
+| gain step at 28 GHz | 10 to 16 dB | extracted core | 14.0 dB | 13.4 dB and 15.3 dB | tt samples 24 and 2 |
+| S21 at 28 GHz over S21 at 39 GHz | at least 15 dB (stretch 25) | extracted core | 55.4 dB | 32.5 dB | fast_cold |
+| interstage zero in high-gain S21 (project rows) | found, 35 to 43 GHz | extracted core | 38.89 GHz | 37.27 and 40.87 GHz | slow_hot and fast_cold |
+| Rollett K, 1 to 60 GHz, high gain and low gain | above 1 | extracted core | 5.7 and 14.3 | 3.34 and 10.0 | fast_cold |
 | abs(delta), 1 to 60 GHz, both modes | below 1 | extracted core | 0.971 | 0.976 | fast_cold |
-| Rollett K with twice the mounting (project rows) | above 1 | extracted core | 4.1 and 15.0 | 2.37 and 10.5 | fast_cold |
+| Rollett K with twice the mounting (project rows) | above 1 | extracted core | 3.9 and 14.4 | 2.25 and 10.1 | fast_cold |
 | abs(delta) with twice the mounting (project rows) | below 1 | extracted core | 0.971 | 0.976 | fast_cold |
 | mirror loop phase margin, worst of eight loops in place | at least 45 deg | extracted core | 74.1 deg | 66.0 deg | slow_cold |
-| high-gain noise figure at 28 GHz | at most 6 dB (stretch 4.5) | extracted core | 2.67 dB | 4.18 dB | slow_hot |
-| low-gain input 1 dB compression | at least -18 dBm | extracted core | -14.7 dBm | -15.5 dBm | slow_cold |
-| largest HBT Vce, both compression sweeps | at most 1.5 V | extracted core | 1.30 V | 1.43 V | fast_hot |
-| high-gain gain in transient | at least 11 dB | extracted core | 22.5 dB | 18.2 dB | slow_hot |
+| high-gain noise figure at 28 GHz | at most 6 dB (stretch 4.5) | extracted core | 2.63 dB | 4.13 dB | slow_hot |
+| low-gain input 1 dB compression | at least -18 dBm | extracted core | -15.1 dBm | -15.8 dBm | slow_cold |
+| largest HBT Vce, both compression sweeps | at most 1.5 V | extracted core | 1.31 V | 1.41 V | fast_hot |
+| high-gain gain in transient | at least 11 dB | extracted core | 22.8 dB | 18.4 dB | slow_hot |
 | largest HBT Vce, supply ramp and mode changes | at most 1.5 V | extracted core | 1.28 V | 1.38 V | fast_hot |
 | largest sg13_lv terminal pair, same (project row) | at most 1.2 V | extracted core | 0.94 V | 0.98 V | fast_hot |
 | reference pin below vcc (project row) | at least 0.25 V | extracted core | 0.91 V | 0.79 V | slow_cold |
 | supply power in high gain, references included | at most 26 mW | extracted core | 21.6 mW | | tt only |
-| standby supply current (project row) | at most 0.2 mA | extracted core | 0.132 mA | 0.160 mA | fast_hot |
-| largest HBT Vce in standby, 0 dBm tone (project row) | at most 1.5 V | extracted core | 1.31 V | 1.48 V | fast_hot |
-| largest sg13_lv terminal pair in standby (project row) | at most 1.2 V | extracted core | 0.97 V | 1.03 V | fast_hot |
+| standby supply current (project row) | at most 0.2 mA | extracted core | 0.140 mA | 0.173 mA | fast_hot |
+| largest HBT Vce in standby, 0 dBm burst (project row) | at most 1.5 V | extracted core | 1.31 V | 1.485 V | fast_hot |
+| largest sg13_lv terminal pair in standby (project row) | at most 1.2 V | extracted core | 0.96 V | 1.03 V | fast_hot |
 | turn-on, high-gain gain within 1 dB (project row) | at most 50 ns | extracted core | 15 ns | 23.5 ns | slow_cold |
 | largest HBT Vce and sg13_lv pair, references from zero (project rows) | 1.5 V and 1.2 V | mirror schematic | 1.19 V and 0.92 V | 1.24 V and 1.00 V | fast_cold and fast_hot |
-| model S21 at 28 GHz against transistors, both modes | within 1 dB | model on extracted core | 0.12 dB | 0.12 dB | tt |
+| model S21 at 28 GHz against transistors, both modes | within 1 dB | model on extracted core | 0.20 dB | 0.21 dB | fast_cold |
 | model's interstage zero (project row) | 35 to 43 GHz | model on extracted core | 38.46 GHz | 36.84 and 40.41 GHz | slow_hot and fast_cold |
 
-The lowest high-gain S21 over the 30 mismatch samples was 21.2 dB. The project's other rows in the same run: the largest Vce in high gain up to the strongest low-gain input (1.43 V worst, fast_hot) and the depth to which Q3's base is parked after a return from low gain (0.35 V at tt, 0.27 V at slow_hot). The four crossings of the corner ranges are recorded in `doc/crossings.md` (a run of commit 81a1513, whose circuit is the same). The datasheet, `doc/datasheet.md`, gives minimum, typical and maximum of every figure over the corners, the operating point of every HBT, Q1's NFmin, the model's IIP3 and its plots.
+The lowest high-gain S21 over the 30 mismatch samples was 21.6 dB. The project's other rows in the same run: the largest Vce in high gain up to the strongest low-gain input (1.40 V worst, fast_hot) and the depth to which Q3's base is parked after a return from low gain (0.35 V at tt, 0.27 V at slow_hot). The four crossings of the corner ranges are recorded in `doc/crossings.md` (a run of commit 61f7beb). The datasheet, `doc/datasheet.md`, gives minimum, typical and maximum of every figure over the corners, the operating point of every HBT, Q1's NFmin, the model's IIP3 and its plots.
 
-The mirror bench cuts each mirror's loop at its helper's gate in the extracted core and runs the whole LNA on its mounting, with rfin and rfout in 50 ohm, low_gain through 1 kohm and each reference pin fed by a PMOS mirror on vcc, with 50 fF and then 1 pF at the pin. Both modes, both loads and both mirrors make eight loops, and the row takes the worst. The weakest is mirror 1 in low gain with 1 pF, where the park network loads line1. Over 30 mismatch samples at slow_cold the worst loop lay between 55.9 and 72.4 degrees (`signoff sim signoff/lna.toml mirror --corner slow_cold --samples 30` on the circuit of commit 81a1513). `make mirror-transients`, run once on the same circuit, steps both references by 10 % in each mode and holds a -11 dBm tone at 28 GHz in low gain, at every corner. After the step, line1 overshot by at most 14.5 % (slow_cold, low gain) and every line was within 0.5 % of its step 30 ns later. With the tone, the gain stayed within 0.5 dB of its final value from at most 17.5 ns after the tone reached full level (slow_cold), and over the last 40 ns the gain moved by at most 0.006 dB and the lines' means by at most 0.04 mV. Before the mend the same tone made the gain swing by about 5 dB at slow_cold without settling, as `doc/design_notes.md` records.
+The mirror bench cuts each mirror's loop at its helper's gate in the extracted core and runs the whole LNA on its mounting, with rfin and rfout in 50 ohm, low_gain through 1 kohm and each reference pin fed by a PMOS mirror on vcc, with 50 fF and then 1 pF at the pin. Both modes, both loads and both mirrors make eight loops, and the row takes the worst. The weakest is mirror 1 in low gain with 1 pF, where the park network loads line1. Over 30 mismatch samples at slow_cold the worst loop lay between 57.9 and 73.3 degrees (`signoff sim signoff/lna.toml mirror --corner slow_cold --samples 30` on commit 61f7beb). `make mirror-transients`, run once on the same commit, steps both references by 10 % in each mode and holds a -11 dBm tone at 28 GHz in low gain, at every corner. After the step, line1 overshot by at most 14.5 % (slow_cold, low gain) and every line was within 0.5 % of its step 30 ns later. With the tone, the gain stayed within 0.5 dB of its final value from at most 17.9 ns after the tone reached full level (slow_cold), and over the last 40 ns the gain moved by at most 0.012 dB and the lines' means by at most 0.044 mV. Before the mend the same tone made the gain swing by about 5 dB at slow_cold without settling, as `doc/design_notes.md` records.
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
@@ -91,13 +91,13 @@ Both plots are written by `doc/plot_results.py` from the run folder of that run.
 
 Every RF figure includes `benches/mounting.sp`, our estimate of the carrier: 20 pH and 0.1 ohm on the vss strap, on the vss2 strap and on the vcc feed, and 5 pH on each emitter coil's via stack. The stability rows are met with twice these estimates as well. A mounting with more than twice the estimates is outside what was simulated. The lumped coils (Lb, Le1, L1 and L2, Le2, Lout) lie outside the drawn core, as `circuits/lna.sp` shows. Each is modelled with Q = 12 at 28 GHz.
 
-In standby (both references at 0 A) the IP draws at most 0.16 mA and stands a 0 dBm tone at rfin. After both references step to 0.5 mA, the high-gain gain is within 1 dB of its final value in at most 23.5 ns.
+In standby (both references at 0 A) the IP draws at most 0.17 mA and stands a 0 dBm burst at rfin that arrives in standby. After both references step to 0.5 mA, the high-gain gain is within 1 dB of its final value in at most 23.5 ns.
 
 ## Circuit
 
 | file | contents |
 |---|---|
-| `circuits/lna_core.sp` | the core: Q1 to Q5, the steering device Q3 in seven units, the mode switch, both cascode lines, both bias decouplings and ballasts, Cgg, every rppd and cap_cmim |
+| `circuits/lna_core.sp` | the core: Q1 to Q5, the steering device Q3 in seven units, the mode switch, both cascode lines, both bias decouplings and ballasts, the holder of c4, Cgg, every rppd and cap_cmim |
 | `circuits/bias_mirror.sp` | the reference mirror, two instances: diode-connected HBT on the pin, PMOS follower helper, the line's pull-up switch, dominant-pole capacitor with its series resistor, the switch's gate capacitor |
 | `circuits/coil.sp`, `circuits/coupled_coils.sp` | lumped coils, the pair with K = +0.36 |
 | `circuits/lna.sp` | top level with the coils and the route estimates |
@@ -107,7 +107,7 @@ In standby (both references at 0 A) the IP draws at most 0.16 mA and stands a 0 
 | `layout/lna_core.py` | the drawn core |
 | `layout/rules.py` | our own measure of LU.b and the wide-line spacing on a GDS |
 
-Q1 (two Nx=6 devices at 5.6 mA) drives the cascode Q2 (two Nx=2 units) and the steering device Q3 (seven units, 17 emitters). In low gain both bases sit on vb1 and Q3 takes about 17/21 of the DC current into vcc. In high gain Qp pulls 0.4 mA through Q3's 1 kohm base feed and parks it about 0.35 V below Q2's base. The coupled coils return to vcoil, 0.3 V below vcc, and the output coil to vout, 0.15 V below vcc, so Q2 and Q5 stay under 1.5 V when a strong signal arrives in high gain. The coil pair's joined end returns through Rm (5.4 ohm of rppd), which keeps the interstage zero in spite of the coils' loss. Q4 (Nx=10, 4.8 mA) is fed from n2 through a 177 fF tap.
+Q1 (two Nx=6 devices at 5.6 mA) drives the cascode Q2 (two Nx=2 units) and the steering device Q3 (seven units, 17 emitters). In low gain both bases sit on vb1 and Q3 takes about 17/21 of the DC current into vcc. In high gain Qp pulls 0.4 mA through Q3's 1 kohm base feed and parks it about 0.35 V below Q2's base. The coupled coils return to vcoil, 0.3 V below vcc, and the output coil to vout, 0.15 V below vcc, so Q2 and Q5 stay under 1.5 V when a strong signal arrives in high gain. The coil pair's joined end returns through Rm (5.4 ohm of rppd), which keeps the interstage zero in spite of the coils' loss. Q4 (Nx=10, 4.8 mA) is fed from n2 through a 177 fF tap. In standby both stages only leak, and 100 kohm of rppd from c4 to vss2 holds Q4's collector a Vbe of Q5 at 14 uA under vb2, so that a burst arriving in standby finds c4 lower; Le1 is kept at 20 pH, which shortens the ring of Q1's emitter in such a burst.
 
 Stage 2's bias and output decoupling and the supply decoupling return on vss2, so that stage 2's return current does not cross the strap that grounds the interstage. Cgg (4 pF) joins vss2 to vss at RF, because the extraction puts every net's capacitance to the substrate on vss. Each mirror holds its pin one Vgs of a PMOS follower below its line, and the pin reaches the mirror through 1 kohm, so the capacitance of whatever source feeds the pin has no say at RF. A PMOS switch pushes the line only when the follower runs short, which keeps the standby current low. Each mirror's 8 pF dominant-pole capacitor has 400 ohm in series, a zero at 50 MHz, and the push switch's gate has 0.1 pF to vcc, which cuts the push path's gain at the loop's crossover and leaves it fast enough to follow a strong tone's load. The design notes in `doc/design_notes.md` record what failed on the way, and `doc/design_review.rst` records the review findings and the runs that cover them.
 ## Verilog-A model
@@ -186,7 +186,7 @@ The mixer is a schematic with estimated wire loads. It is not drawn, so none of 
 
 ### Results
 
-All mixer and chain figures are from the `.ci/run` of commit 500e0c3 named above, which ran `signoff run signoff/mixer.toml` after the LNA's two configurations. The mixer's reference mirror is the LNA's `bias_mirror`, so the mirrors' mend moved some of its figures slightly against the run of commit 2de734a (the largest moves: 0.03 V on an sg13_lv pair, 0.02 V on an HBT's Vce, 0.006 mA of standby current and 0.2 dB of LO leakage). It ended SIGNOFF PASS with `signoff/pending` empty. The mixer is simulated from its schematic with the estimated wire loads of `circuits/mixer.sp` and the mounting estimates. In the chain the LNA's core is simulated from its extraction. These limits are the project's own, since the specification bounds the LNA alone. "Worst" is the worst of the five corners, and for the LO leakage also of the 30 mismatch samples at tt.
+All mixer and chain figures are from the `.ci/run` of commit 61f7beb named above, which ran `signoff run signoff/mixer.toml` after the LNA's two configurations. It ended SIGNOFF PASS with `signoff/pending` empty. The mixer is simulated from its schematic with the estimated wire loads of `circuits/mixer.sp` and the mounting estimates. In the chain the LNA's core is simulated from its extraction. These limits are the project's own, since the specification bounds the LNA alone. "Worst" is the worst of the five corners, and for the LO leakage also of the 30 mismatch samples at tt.
 
 | row | limit | netlist | tt | worst | at |
 |---|---|---|---|---|---|
@@ -209,16 +209,16 @@ Printed with no limit, from the same run: the LO at the IF output (-6.2 dBm at t
 
 | chain row, LNA into the mixer | limit | netlist | tt | worst | at |
 |---|---|---|---|---|---|
-| high-gain conversion gain, 2 GHz IF | at least 13 dB | LNA extracted, mixer schematic | 24.5 dB | 20.4 dB | slow_hot |
-| high-gain conversion gain, 3.5 GHz IF | at least 13 dB | same | 25.0 dB | 19.9 dB | slow_hot |
-| high-gain conversion gain, 5 GHz IF | at least 13 dB | same | 24.6 dB | 16.8 dB | slow_hot |
-| gain step at 28 GHz | 10 to 16 dB | same | 14.1 dB | 13.2 dB and 14.1 dB | fast_cold and tt |
-| low-gain input 1 dB compression | at least -22 dBm | same | -18.9 dBm | -20.2 dBm | fast_cold |
-| high-gain noise figure by Friis, estimate | at most 6 dB | same | 2.76 dB | 4.40 dB | slow_hot |
+| high-gain conversion gain, 2 GHz IF | at least 13 dB | LNA extracted, mixer schematic | 24.7 dB | 20.6 dB | slow_hot |
+| high-gain conversion gain, 3.5 GHz IF | at least 13 dB | same | 25.3 dB | 20.1 dB | slow_hot |
+| high-gain conversion gain, 5 GHz IF | at least 13 dB | same | 24.8 dB | 17.0 dB | slow_hot |
+| gain step at 28 GHz | 10 to 16 dB | same | 14.0 dB | 12.9 dB and 14.1 dB | fast_cold and fast_hot |
+| low-gain input 1 dB compression | at least -22 dBm | same | -19.2 dBm | -20.7 dBm | fast_cold |
+| high-gain noise figure by Friis, estimate | at most 6 dB | same | 2.71 dB | 4.34 dB | slow_hot |
 
-The chain rejects the image at 21 GHz by only 6.5 dB at tt and 4.7 to 7.5 dB over the corners (printed, no limit), because the LNA's passband reaches down to it. The chain's noise figure takes the mixer's estimate with 50 ohm of noise in the image band, while in the chain that band carries the LNA's output noise. Worked by hand and not simulated, the chain's noise figure could be 0.7 to 1.2 dB higher, which still holds the 6 dB row.
+The chain rejects the image at 21 GHz by only 6.5 dB at tt and 4.7 to 7.6 dB over the corners (printed, no limit), because the LNA's passband reaches down to it. The chain's noise figure takes the mixer's estimate with 50 ohm of noise in the image band, while in the chain that band carries the LNA's output noise. Worked by hand and not simulated, the chain's noise figure could be 0.7 to 1.2 dB higher, which still holds the 6 dB row.
 
-The six crossings of the mixer bench (the LNA's four and the LO at -9 and -3 dBm) are recorded in `doc/crossings.md`, from a run on the circuit of commit 500e0c3. Every row is met at each.
+The six crossings of the mixer bench (the LNA's four and the LO at -9 and -3 dBm) are recorded in `doc/crossings.md`, from a run on the circuit of commit 500e0c3; the mixer has not changed since. Every row is met at each.
 
 | file | contents |
 |---|---|
@@ -251,10 +251,10 @@ Six faults are planted by the sign-off in a copy of the project, and each must f
 
 | fault | patch | caught by | in the run above |
 |---|---|---|---|
-| mode switch inputs swapped, so low_gain at 0 V gives low gain | `tests/faults/mode_inputs_swapped.patch` | hg_gain in `signoff/lna.toml` | 3.4 dB at slow_hot |
+| mode switch inputs swapped, so low_gain at 0 V gives low gain | `tests/faults/mode_inputs_swapped.patch` | hg_gain in `signoff/lna.toml` | 3.6 dB at slow_hot |
 | Rm shorted, so the coil pair returns straight to vcoil | `tests/faults/rm_dropped.patch` | hg_zero_found in `signoff/lna.toml` | no zero at any corner |
 | Cc entered at twice its area, in the schematic and so in the drawing | `tests/faults/cc_doubled.patch` | model_zero_window in `signoff/lna.toml` | 26.1 to 28.3 GHz |
-| Rkeep left out of both mirrors, so the push switch's drain falls to the line in standby | `tests/faults/rkeep_dropped.patch` | standby_mos in `signoff/lna.toml` | 1.60 to 1.66 V |
+| Rkeep left out of both mirrors, so the push switch's drain falls to the line in standby | `tests/faults/rkeep_dropped.patch` | standby_mos in `signoff/lna.toml` | 1.57 to 1.66 V |
 | Q3's centre unit drawn with one emitter fewer | `tests/faults/q3_short_emitter.patch` | lvs in `signoff/lna_core.toml` | mismatch |
 | Leg entered as 4.5 pH, a decimal slip for 45 pH | `tests/faults/leg_decimal.patch` | rf_match in `signoff/mixer.toml` | -5.9 to -5.4 dB, every corner |
 
@@ -267,7 +267,7 @@ The benches are plain ngspice decks in `benches/`, and the Python measurements i
 | noise | .noise 24 to 32 GHz in high gain, noiseless source resistor | noise figure at 28 GHz |
 | p1db | eight 28 GHz transients of 8 ns in each mode, from -40 to -9 dBm | input 1 dB points, largest Vce |
 | function | 220 ns transient: vcc ramp over 20 ns, references from 20 to 40 ns, -40 dBm tone from 40 ns, low gain from 100 to 160 ns | gain in each mode, power, largest Vce and sg13_lv pair, Q3's park depth, reference-pin headroom |
-| standby | references at 0 A with a 0 dBm tone for a few ns, then -40 dBm, then both references stepped to 0.5 mA at 40 ns | standby current, largest Vce and sg13_lv pair, turn-on time |
+| standby | 129 ns transient: vcc ramp over 20 ns with both references at 0 A, a 0 dBm burst at 28 GHz from 30 ns that rises over 2.5 ns and lasts to 55 ns, then -40 dBm, both references stepped to 0.5 mA at 65 ns | standby current, largest Vce and sg13_lv pair, turn-on time |
 | mirror | command: each mirror's loop cut at its helper's gate in the extracted core, in the whole LNA on the mounting, loop gain by Tian's method in both modes with 50 fF and with 1 pF at each pin, each pin fed by a PMOS mirror on vcc | phase margin of each of the eight loops, the worst |
 | mirror_step | 330 ns transient in each mode: both references step from 0.5 to 0.55 mA at 200 ns; no row uses it, so it runs from `make mirror-transients` only | each line's overshoot and what is left of its step 30 ns later |
 | mirror_tone | 215 ns transient in low gain: a -11 dBm tone at 28 GHz rises over 5 ns from 60 ns and is held; `make mirror-transients` only | gain and its swing over the last 40 ns, the lines' slow swing, the time the gain takes to stay within 0.5 dB |
@@ -281,7 +281,7 @@ The benches are plain ngspice decks in `benches/`, and the Python measurements i
 | mixer_noise | .noise and .ac with the pair held balanced, the estimate in `doc/design_notes.md` | SSB noise figure, estimate |
 | chain | LNA into the mixer: the three tones in both modes, the 21 GHz image, a low-gain sweep at 28 GHz, then the LNA's `.noise` and the mixer's estimate | chain gain at each IF, step, low-gain 1 dB point, image rejection, Friis noise figure |
 
-CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. The `.ci/run` of commit 500e0c3 took 2489 s on this machine (8 cores), over the 30 minutes CI aims at. The spec check of `signoff/lna.toml` took 459 s and its four planted faults 386 s, and the spec check of `signoff/mixer.toml` took 1573 s, most of it the chain bench, which runs the extracted LNA and the mixer through nine transients at each corner.
+CI runs `.ci/run`, which installs what the checks use, calls `make check` and prints `signoff/pending`. The `.ci/run` of commit 61f7beb took 2658 s on this machine (8 cores), over the 30 minutes CI aims at. The spec check of `signoff/lna.toml` took 625 s and its four planted faults 459 s, and the spec check of `signoff/mixer.toml` took 1493 s, most of it the chain bench, which runs the extracted LNA and the mixer through nine transients at each corner.
 
 ## Packages
 

@@ -11,24 +11,24 @@ The five locked corners move process, supply, temperature and the passive corner
 
 ## Results
 
-All figures come from one `make crossings` run of commit 81a1513 with the Makefile's copy step of the next commit (2026-12-25). The core was simulated from its Magic extraction, with the lumped coils, the route estimates of `circuits/lna.sp` and the mounting estimates of `benches/mounting.sp` (both core ground straps, the vcc feed and the emitter coils' vias). The mirror bench measures both loops in place in the whole LNA on that extraction, in both modes and with 50 fF and 1 pF at the pins.
+All figures come from one `make crossings` run of commit 61f7beb (2026-12-26), whose core holds c4 in standby and has Le1 at 20 pH. The core was simulated from its Magic extraction, with the lumped coils, the route estimates of `circuits/lna.sp` and the mounting estimates of `benches/mounting.sp` (both core ground straps, the vcc feed and the emitter coils' vias). The mirror bench measures both loops in place in the whole LNA on that extraction, in both modes and with 50 fF and 1 pF at the pins.
 
 | row | limit | slow_cold_high | fast_hot_low | passives_slow | passives_fast |
 |---|---|---|---|---|---|
-| high-gain S21, lowest in band | at least 11 dB | 19.8 dB | 22.3 dB | 23.6 dB | 19.0 dB |
-| high-gain S11, highest in band | at most -8 dB | -11.6 dB | -10.6 dB | -11.6 dB | -10.8 dB |
-| low-gain S11, highest in band | at most -8 dB | -11.6 dB | -10.1 dB | -11.0 dB | -11.0 dB |
-| gain step at 28 GHz | 10 to 16 dB | 13.5 dB | 14.5 dB | 14.3 dB | 13.5 dB |
-| rejection, S21 at 28 GHz over 39 GHz | at least 15 dB | 37.8 dB | 32.8 dB | 36.3 dB | 33.0 dB |
-| rejection, lowest over 37 to 40 GHz | none | 35.9 dB | 21.6 dB | 34.6 dB | 22.2 dB |
-| Rollett K, lowest, worse mode | above 1 | 7.1 | 5.2 | 4.3 | 8.4 |
+| high-gain S21, lowest in band | at least 11 dB | 20.0 dB | 22.6 dB | 23.9 dB | 19.3 dB |
+| high-gain S11, highest in band | at most -8 dB | -10.7 dB | -9.8 dB | -10.6 dB | -9.8 dB |
+| low-gain S11, highest in band | at most -8 dB | -10.7 dB | -9.5 dB | -10.3 dB | -10.2 dB |
+| gain step at 28 GHz | 10 to 16 dB | 13.4 dB | 14.5 dB | 14.3 dB | 13.5 dB |
+| rejection, S21 at 28 GHz over 39 GHz | at least 15 dB | 37.7 dB | 32.9 dB | 36.3 dB | 33.2 dB |
+| rejection, lowest over 37 to 40 GHz | none | 35.9 dB | 21.7 dB | 34.7 dB | 22.3 dB |
+| Rollett K, lowest, worse mode | above 1 | 6.7 | 4.9 | 4.1 | 8.0 |
 | abs(delta), highest, worse mode | below 1 | 0.969 | 0.973 | 0.972 | 0.970 |
-| interstage zero | 35 to 43 GHz | 37.30 GHz | 40.86 GHz | 37.23 GHz | 40.99 GHz |
-| mirror phase margin, worst of the eight loops | at least 45 deg | 76.7 deg | 72.6 deg | 79.4 deg | 68.2 deg |
+| interstage zero | 35 to 43 GHz | 37.29 GHz | 40.84 GHz | 37.22 GHz | 40.97 GHz |
+| mirror phase margin, worst of the eight loops | at least 45 deg | 76.7 deg | 72.7 deg | 79.4 deg | 68.2 deg |
 
 Every row is met at every crossing.
 
-- The zero follows the capacitor corner: 37.2 to 37.3 GHz wherever cap_cmim is at wcs and 40.9 to 41.0 GHz wherever it is at bcs.
+- The zero follows the capacitor corner: 37.2 to 37.3 GHz wherever cap_cmim is at wcs and 40.8 to 41.0 GHz wherever it is at bcs.
 - Mending on the way: with Rm at 4.9 ohm (l = 1.23 um each), the first run of the redrawn core with its mounting found no zero at passives_fast, where the dip at 40.9 GHz was only 3.4 dB deep, although the rejection at 39 GHz was 33.7 dB. Sweeping Rm on the extracted core over the five corners and the four crossings kept the zero everywhere from l = 1.3 to 1.5 um, and lost it at the fast corners below and at the slow ones above. Rm is now 5.4 ohm (l = 1.40 um), the middle of that range. The case stays covered by the zero rows at the locked corners, which run on the same Rm.
 - The band rejection is lowest where the zero sits near 41 GHz, because 37 GHz then lies on the near skirt of the zero. The locked 39 GHz figure stays above 32 dB.
 

@@ -45,44 +45,44 @@ Only 0 V and 1.2 V on low_gain were simulated. The five corners are tt (1.8 V, 2
 
 ## Electrical characteristics
 
-All figures are from the `.ci/run` of commit 500e0c3 on a fresh clone with an empty HOME (2026-12-25), in which all three configurations ended SIGNOFF PASS. Min and max are over the five corners, typ is tt. Mismatch was run at tt for the gain and the gain step only, over 30 samples, as the README records. "Extracted core" means the Magic extraction of the drawn core (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route and supply estimates of the benches. "Model" means the Verilog-A model with the parameters that the model bench fitted at that corner on the extracted core.
+All figures are from the `.ci/run` of commit 61f7beb on a fresh clone with an empty HOME (2026-12-26), in which all three configurations ended SIGNOFF PASS. Min and max are over the five corners, typ is tt. Mismatch was run at tt for the gain and the gain step only, over 30 samples, as the README records. "Extracted core" means the Magic extraction of the drawn core (wiring capacitance, no wire resistance or inductance) with the lumped coils and the route and supply estimates of the benches. "Model" means the Verilog-A model with the parameters that the model bench fitted at that corner on the extracted core.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| High-gain S21, lowest in band | 26.5 to 29.5 GHz | 16.4 | 22.1 | 25.6 | dB | extracted core |
-| High-gain S21 | 28 GHz | 18.3 | 22.5 | 26.3 | dB | extracted core |
-| Low-gain S21 | 28 GHz | 4.7 | 8.4 | 11.8 | dB | extracted core |
-| Gain step | 28 GHz | 13.4 | 14.1 | 14.6 | dB | extracted core |
-| High-gain S11, highest in band | 26.5 to 29.5 GHz | -11.6 | -11.6 | -10.2 | dB | extracted core |
-| Low-gain S11, highest in band | 26.5 to 29.5 GHz | -11.6 | -11.0 | -9.7 | dB | extracted core |
-| Rejection | S21 at 28 GHz over S21 at 39 GHz, high gain | 32.3 | 55.4 | 55.4 | dB | extracted core |
-| Rejection, lowest over 37 to 40 GHz | high gain | 21.2 | 30.7 | 36.4 | dB | extracted core |
-| Interstage zero | high-gain S21 | 37.28 | 38.91 | 40.89 | GHz | extracted core |
-| Rollett K, lowest | 1 to 60 GHz, high gain | 4 | 6 | 10 |  | extracted core |
-| Rollett K, lowest | 1 to 60 GHz, low gain | 11 | 15 | 22 |  | extracted core |
+| High-gain S21, lowest in band | 26.5 to 29.5 GHz | 16.6 | 22.3 | 26.0 | dB | extracted core |
+| High-gain S21 | 28 GHz | 18.5 | 22.8 | 26.7 | dB | extracted core |
+| Low-gain S21 | 28 GHz | 4.9 | 8.8 | 12.2 | dB | extracted core |
+| Gain step | 28 GHz | 13.3 | 14.0 | 14.5 | dB | extracted core |
+| High-gain S11, highest in band | 26.5 to 29.5 GHz | -10.5 | -10.5 | -9.6 | dB | extracted core |
+| Low-gain S11, highest in band | 26.5 to 29.5 GHz | -10.7 | -10.3 | -9.4 | dB | extracted core |
+| Rejection | S21 at 28 GHz over S21 at 39 GHz, high gain | 32.5 | 55.4 | 55.4 | dB | extracted core |
+| Rejection, lowest over 37 to 40 GHz | high gain | 21.3 | 30.8 | 36.3 | dB | extracted core |
+| Interstage zero | high-gain S21 | 37.27 | 38.89 | 40.87 | GHz | extracted core |
+| Rollett K, lowest | 1 to 60 GHz, high gain | 3 | 6 | 10 |  | extracted core |
+| Rollett K, lowest | 1 to 60 GHz, low gain | 10 | 14 | 21 |  | extracted core |
 | abs(delta), highest | 1 to 60 GHz, high gain | 0.962 | 0.971 | 0.976 |  | extracted core |
-| abs(delta), highest | 1 to 60 GHz, low gain | 0.959 | 0.968 | 0.973 |  | extracted core |
-| Rollett K, lowest, twice the mounting | 1 to 60 GHz, high gain | 2.4 | 4.1 | 6.9 |  | extracted core |
-| Rollett K, lowest, twice the mounting | 1 to 60 GHz, low gain | 10.5 | 15.0 | 22.1 |  | extracted core |
-| Noise figure | 28 GHz, high gain | 1.80 | 2.67 | 4.18 | dB | extracted core |
-| Input 1 dB compression | 28 GHz, low gain | -15.5 | -14.7 | -13.3 | dBm | extracted core |
-| Input 1 dB compression | 28 GHz, high gain | -28.1 | -23.7 | -21.0 | dBm | extracted core |
-| Input IP3 | two tones at 28.00 and 28.01 GHz, high gain | -19.9 | -14.9 | -11.0 | dBm | model |
-| Input IP3 | two tones at 28.00 and 28.01 GHz, low gain | -8.0 | -5.9 | -5.1 | dBm | model |
-| High-gain gain in transient | -40 dBm at 28 GHz, after a mode change | 18.2 | 22.5 | 26.3 | dB | extracted core |
-| Supply power | high gain, references included | 19.8 | 21.6 | 23.7 | mW | extracted core |
-| Largest HBT Vce | both compression sweeps | 1.25 | 1.30 | 1.43 | V | extracted core |
+| abs(delta), highest | 1 to 60 GHz, low gain | 0.959 | 0.968 | 0.974 |  | extracted core |
+| Rollett K, lowest, twice the mounting | 1 to 60 GHz, high gain | 2.2 | 3.9 | 6.6 |  | extracted core |
+| Rollett K, lowest, twice the mounting | 1 to 60 GHz, low gain | 10.1 | 14.4 | 21.4 |  | extracted core |
+| Noise figure | 28 GHz, high gain | 1.77 | 2.63 | 4.13 | dB | extracted core |
+| Input 1 dB compression | 28 GHz, low gain | -15.8 | -15.1 | -13.7 | dBm | extracted core |
+| Input 1 dB compression | 28 GHz, high gain | -28.3 | -23.9 | -21.3 | dBm | extracted core |
+| Input IP3 | two tones at 28.00 and 28.01 GHz, high gain | -20.1 | -15.1 | -11.2 | dBm | model |
+| Input IP3 | two tones at 28.00 and 28.01 GHz, low gain | -8.4 | -6.2 | -5.4 | dBm | model |
+| High-gain gain in transient | -40 dBm at 28 GHz, after a mode change | 18.4 | 22.8 | 26.7 | dB | extracted core |
+| Supply power | high gain, references included | 19.9 | 21.6 | 23.9 | mW | extracted core |
+| Largest HBT Vce | both compression sweeps | 1.25 | 1.31 | 1.41 | V | extracted core |
 | Largest HBT Vce | supply ramp and mode changes | 1.21 | 1.28 | 1.38 | V | extracted core |
 | Largest sg13_lv terminal pair | supply ramp and mode changes | 0.92 | 0.94 | 0.98 | V | extracted core |
 | Reference pin below vcc | 0.5 mA, the lower of the two pins | 0.79 | 0.91 | 1.05 | V | extracted core |
-| Standby supply current | both references at 0 A | 0.113 | 0.132 | 0.160 | mA | extracted core |
-| Largest HBT Vce in standby | 0 dBm at 28 GHz into rfin, then turn-on | 1.24 | 1.31 | 1.48 | V | extracted core |
-| Largest sg13_lv terminal pair in standby | 0 dBm at 28 GHz into rfin, then turn-on | 0.95 | 0.97 | 1.03 | V | extracted core |
+| Standby supply current | both references at 0 A | 0.117 | 0.140 | 0.173 | mA | extracted core |
+| Largest HBT Vce in standby | 0 dBm at 28 GHz into rfin, then turn-on | 1.24 | 1.31 | 1.49 | V | extracted core |
+| Largest sg13_lv terminal pair in standby | 0 dBm at 28 GHz into rfin, then turn-on | 0.92 | 0.96 | 1.03 | V | extracted core |
 | Turn-on time | references stepped to 0.5 mA, gain within 1 dB | 13.5 | 15.0 | 23.5 | ns | extracted core |
 | Bias loop phase margin | both mirrors in place, both modes, 50 fF or 1 pF at the pins | 66.0 | 74.1 | 84.4 | deg | extracted core |
-| Model S21 less transistor S21, largest | 28 GHz, both modes | 0.07 | 0.12 | 0.12 | dB | model |
+| Model S21 less transistor S21, largest | 28 GHz, both modes | 0.12 | 0.20 | 0.21 | dB | model |
 | Model interstage zero | Y21 of the model's pair | 36.84 | 38.46 | 40.41 | GHz | model |
-| Model noise figure | 28 GHz, high gain | 1.80 | 2.67 | 4.14 | dB | model |
+| Model noise figure | 28 GHz, high gain | 1.77 | 2.63 | 4.09 | dB | model |
 
 The rejection band figure has no limit in the specification and is given for the receiver's planning. The interstage zero moves with the cap_cmim corners, from the slow corners' low end to the fast corners' high end.
 
@@ -92,11 +92,11 @@ The noise figure is 1 plus the amplifier's own noise over kT0 with a noiseless 5
 
 | corner | Q1 NFmin (dB) | Q1 optimum source (ohm) | LNA noise figure (dB) |
 |---|---|---|---|
-| tt | 0.89 | 80.9 +79.4j | 2.67 |
-| slow_cold | 0.93 | 80.9 +77.8j | 2.82 |
-| slow_hot | 1.46 | 72.9 +68.5j | 4.18 |
-| fast_cold | 0.53 | 87.7 +90.6j | 1.80 |
-| fast_hot | 0.86 | 80.3 +84.9j | 2.68 |
+| tt | 0.89 | 80.9 +79.3j | 2.63 |
+| slow_cold | 0.93 | 80.9 +77.7j | 2.78 |
+| slow_hot | 1.46 | 72.9 +68.5j | 4.13 |
+| fast_cold | 0.53 | 87.7 +90.3j | 1.77 |
+| fast_hot | 0.86 | 80.3 +84.7j | 2.63 |
 
 ## Operating points
 
@@ -106,18 +106,18 @@ High gain (low_gain at 0 V):
 
 | HBT | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| q1 | 5.647 / 0.79 / 0.842 | 5.542 / 0.64 / 0.891 | 5.489 / 0.66 / 0.804 | 5.872 / 0.89 / 0.872 | 5.824 / 0.96 / 0.781 |
-| q2 | 5.637 / 0.68 / 0.900 | 5.531 / 0.73 / 0.951 | 5.437 / 0.71 / 0.872 | 5.869 / 0.69 / 0.920 | 5.815 / 0.62 / 0.841 |
-| q3 | 0.000 / 1.00 / 0.551 | 0.000 / 1.07 / 0.596 | 0.028 / 1.05 / 0.607 | 0.000 / 1.00 / 0.531 | 0.001 / 0.93 / 0.490 |
+| q1 | 5.675 / 0.79 / 0.842 | 5.566 / 0.64 / 0.891 | 5.504 / 0.66 / 0.804 | 5.920 / 0.89 / 0.872 | 5.855 / 0.96 / 0.781 |
+| q2 | 5.665 / 0.68 / 0.900 | 5.555 / 0.72 / 0.952 | 5.451 / 0.71 / 0.873 | 5.916 / 0.69 / 0.920 | 5.846 / 0.62 / 0.841 |
+| q3 | 0.000 / 1.00 / 0.551 | 0.000 / 1.07 / 0.596 | 0.028 / 1.05 / 0.608 | 0.000 / 1.00 / 0.532 | 0.001 / 0.93 / 0.491 |
 | q4 | 4.803 / 0.91 / 0.842 | 4.697 / 0.77 / 0.891 | 4.621 / 0.84 / 0.803 | 5.061 / 0.98 / 0.872 | 4.976 / 1.06 / 0.781 |
-| q5 | 4.796 / 0.69 / 0.876 | 4.688 / 0.73 / 0.925 | 4.603 / 0.67 / 0.844 | 5.058 / 0.71 / 0.901 | 4.970 / 0.64 / 0.817 |
+| q5 | 4.805 / 0.69 / 0.876 | 4.695 / 0.73 / 0.925 | 4.610 / 0.67 / 0.844 | 5.069 / 0.71 / 0.901 | 4.982 / 0.64 / 0.818 |
 | qc | 0.401 / 0.66 / 0.837 | 0.385 / 0.67 / 0.884 | 0.356 / 0.62 / 0.793 | 0.450 / 0.70 / 0.871 | 0.426 / 0.63 / 0.778 |
 | qp | 0.401 / 0.69 / 0.837 | 0.386 / 0.56 / 0.885 | 0.358 / 0.65 / 0.793 | 0.450 / 0.73 / 0.871 | 0.426 / 0.82 / 0.777 |
 | qk | 0.000 / 0.84 / -0.000 | 0.000 / 0.88 / -0.000 | 0.000 / 0.79 / -0.000 | 0.000 / 0.87 / -0.000 | 0.000 / 0.78 / -0.000 |
 | qm | -0.000 / -0.00 / -0.000 | -0.000 / -0.00 / -0.000 | -0.000 / -0.00 / -0.000 | -0.000 / -0.00 / -0.000 | -0.000 / -0.00 / -0.000 |
 | m1_ref | 0.491 / 0.40 / 0.846 | 0.491 / 0.39 / 0.895 | 0.491 / 0.39 / 0.810 | 0.491 / 0.42 / 0.875 | 0.492 / 0.39 / 0.785 |
-| m1_clamp | -0.000 / -0.47 / -0.468 | -0.000 / -0.53 / -0.532 | -0.000 / -0.48 / -0.482 | -0.000 / -0.46 / -0.465 | -0.000 / -0.41 / -0.406 |
-| m1_sense | 0.002 / 1.16 / 0.677 | 0.004 / 1.05 / 0.764 | 0.008 / 0.84 / 0.660 | 0.000 / 1.24 / 0.645 | 0.001 / 1.22 / 0.553 |
+| m1_clamp | -0.000 / -0.47 / -0.468 | -0.000 / -0.53 / -0.532 | -0.000 / -0.48 / -0.482 | -0.000 / -0.46 / -0.465 | -0.000 / -0.41 / -0.405 |
+| m1_sense | 0.002 / 1.16 / 0.677 | 0.004 / 1.05 / 0.765 | 0.008 / 0.84 / 0.660 | 0.000 / 1.24 / 0.645 | 0.001 / 1.22 / 0.553 |
 | m2_ref | 0.491 / 0.39 / 0.846 | 0.491 / 0.38 / 0.895 | 0.491 / 0.38 / 0.810 | 0.491 / 0.42 / 0.875 | 0.492 / 0.39 / 0.785 |
 | m2_clamp | -0.000 / -0.47 / -0.473 | -0.000 / -0.54 / -0.538 | -0.000 / -0.49 / -0.489 | -0.000 / -0.47 / -0.467 | -0.000 / -0.41 / -0.409 |
 | m2_sense | 0.001 / 1.17 / 0.670 | 0.003 / 1.07 / 0.760 | 0.007 / 0.87 / 0.656 | 0.000 / 1.24 / 0.641 | 0.000 / 1.22 / 0.546 |
@@ -126,18 +126,18 @@ Low gain (low_gain at 1.2 V):
 
 | HBT | tt | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| q1 | 5.696 / 0.97 / 0.841 | 5.582 / 0.83 / 0.890 | 5.520 / 0.91 / 0.803 | 5.941 / 1.03 / 0.872 | 5.889 / 1.12 / 0.780 |
-| q2 | 1.080 / 0.77 / 0.822 | 1.057 / 0.81 / 0.871 | 1.039 / 0.73 / 0.779 | 1.130 / 0.80 / 0.856 | 1.118 / 0.71 / 0.761 |
-| q3 | 4.608 / 0.83 / 0.822 | 4.517 / 0.88 / 0.871 | 4.464 / 0.80 / 0.779 | 4.807 / 0.86 / 0.856 | 4.765 / 0.77 / 0.761 |
+| q1 | 5.724 / 0.97 / 0.841 | 5.606 / 0.83 / 0.891 | 5.535 / 0.91 / 0.803 | 5.989 / 1.03 / 0.872 | 5.922 / 1.12 / 0.781 |
+| q2 | 1.085 / 0.77 / 0.822 | 1.062 / 0.81 / 0.871 | 1.041 / 0.73 / 0.779 | 1.140 / 0.80 / 0.856 | 1.125 / 0.71 / 0.761 |
+| q3 | 4.631 / 0.83 / 0.822 | 4.537 / 0.88 / 0.871 | 4.476 / 0.80 / 0.779 | 4.847 / 0.86 / 0.856 | 4.791 / 0.77 / 0.761 |
 | q4 | 4.801 / 0.91 / 0.842 | 4.694 / 0.77 / 0.891 | 4.620 / 0.84 / 0.803 | 5.056 / 0.98 / 0.872 | 4.973 / 1.06 / 0.781 |
-| q5 | 4.793 / 0.69 / 0.876 | 4.686 / 0.73 / 0.925 | 4.601 / 0.67 / 0.844 | 5.053 / 0.71 / 0.900 | 4.967 / 0.64 / 0.817 |
-| qc | 0.000 / 0.59 / 0.324 | 0.000 / 0.69 / 0.439 | 0.000 / 0.45 / 0.206 | 0.000 / 0.72 / 0.435 | 0.000 / 0.47 / 0.191 |
+| q5 | 4.803 / 0.69 / 0.876 | 4.693 / 0.73 / 0.925 | 4.609 / 0.67 / 0.844 | 5.064 / 0.71 / 0.901 | 4.979 / 0.64 / 0.818 |
+| qc | 0.000 / 0.59 / 0.324 | 0.000 / 0.69 / 0.439 | 0.000 / 0.45 / 0.205 | 0.000 / 0.72 / 0.435 | 0.000 / 0.47 / 0.191 |
 | qp | 0.000 / 1.20 / 0.209 | 0.000 / 1.01 / 0.341 | 0.000 / 1.24 / 0.139 | 0.000 / 1.16 / 0.294 | 0.000 / 1.41 / 0.094 |
 | qk | 0.012 / 0.21 / 0.731 | 0.009 / 0.34 / 0.787 | 0.012 / 0.14 / 0.671 | 0.012 / 0.29 / 0.780 | 0.014 / 0.09 / 0.661 |
 | qm | 0.012 / 0.73 / 0.731 | 0.009 / 0.79 / 0.787 | 0.012 / 0.67 / 0.671 | 0.012 / 0.78 / 0.780 | 0.015 / 0.66 / 0.661 |
 | m1_ref | 0.491 / 0.43 / 0.846 | 0.490 / 0.42 / 0.895 | 0.491 / 0.40 / 0.809 | 0.491 / 0.45 / 0.875 | 0.491 / 0.43 / 0.785 |
 | m1_clamp | -0.000 / -0.44 / -0.436 | -0.000 / -0.51 / -0.506 | -0.000 / -0.46 / -0.464 | -0.000 / -0.43 / -0.427 | -0.000 / -0.37 / -0.368 |
-| m1_sense | 0.004 / 1.10 / 0.704 | 0.006 / 0.97 / 0.777 | 0.011 / 0.77 / 0.667 | 0.000 / 1.27 / 0.707 | 0.002 / 1.20 / 0.602 |
+| m1_sense | 0.004 / 1.10 / 0.704 | 0.006 / 0.97 / 0.777 | 0.011 / 0.77 / 0.667 | 0.001 / 1.27 / 0.707 | 0.002 / 1.20 / 0.602 |
 | m2_ref | 0.491 / 0.39 / 0.846 | 0.491 / 0.38 / 0.895 | 0.491 / 0.38 / 0.810 | 0.491 / 0.42 / 0.875 | 0.492 / 0.39 / 0.785 |
 | m2_clamp | -0.000 / -0.47 / -0.473 | -0.000 / -0.54 / -0.538 | -0.000 / -0.49 / -0.489 | -0.000 / -0.47 / -0.467 | -0.000 / -0.41 / -0.409 |
 | m2_sense | 0.001 / 1.17 / 0.670 | 0.003 / 1.07 / 0.760 | 0.007 / 0.87 / 0.656 | 0.000 / 1.24 / 0.641 | 0.000 / 1.22 / 0.546 |
@@ -176,8 +176,8 @@ These two are drawn by `measure/sweeps.py` (`make wideband`, `make iip3`), whose
 The model bench (`measure/model.py`) cuts the extracted core apart at n1, n2 and Q4's base, gives its vss2 a port, and simulates both stages, the pair, Lout, Ct, Cout, Cgg and the mounting alone at the corner being judged. It fits the input and Q4's base to series R, L and C from 24 to 32 GHz, the node shunts, the common return, the rest of the core on vss and the bounce's s^2 term from 20 to 50 GHz, each stage's gain and lag and the couplings at 28 GHz, and the tanh limits from 28 GHz transients at five levels. The cards it fitted at tt in the run above:
 
 ```
-.model hg lna_model mode=0 rcoil=2.05251 lcoil=1.4e-10 mcoil=5.04e-11 rout=6.15752 lout=4.2e-10 ct=1.76687e-13 cout=7.31461e-14 rgg=0.055 cgg=4.0083e-12 rfeed=0.1 lfeed=2e-11 rstrap=0.1 lstrap=2e-11 rstrap2=0.1 lstrap2=2e-11 r1=36.1532 l1=3.27685e-10 c1=1.00708e-13 lg_r1=36.4728 lg_l1=3.10011e-10 lg_c1=9.10772e-14 gm1=0.101131 tau1=3.07776e-12 lg_tau1=2.50475e-12 lg_share=0.199048 bounce_s2=1.40387e-23 g1=0.00038657 cn1=1.67468e-13 g2=0.000382244 cn2=1.40517e-13 cp1=4.95756e-15 cp2=2.30425e-15 cc=5.76993e-14 rm=5.34902 lroute=1.40917e-11 ccoil=4.56331e-12 rtap=116.511 rbias=8.03482 cbias=6.08467e-13 lg_dg1=0.000223492 lg_dc1=-2.09782e-15 g5=0.0042097 cn5=1.49356e-14 cs5=1.95033e-14 cvout=1.21758e-12 rvout=26.5115 rsupply=0.0275126 csupply=4.51307e-12 r4=48.9481 l4=0 c4=7.20091e-14 gb4=0.00143721 gm2=0.106362 tau2=1.54649e-12 tau_coupling=1.59155e-12 input_g=-0.00662943 input_c=-3.28394e-14 reverse1_g=-1.1189e-05 reverse1_c=-4.15827e-16 bounce_g=0.129643 bounce_c=-4.87882e-14 cascode_g=-0.000169953 cascode_c=-2.57986e-15 base1_g=-0.0659864 base1_c=1.53016e-12 lg_base1_g=0.0508362 lg_base1_c=1.06173e-12 q4_g=-0.000720046 q4_c=2.67117e-14 base2_g=0.104736 base2_c=9.4179e-13 substrate2_g=-0.0192209 substrate2_c=1.61344e-13 reverse2_g=6.2804e-05 reverse2_c=-7.61018e-17 feedback1_g=5.10946e-05 feedback1_c=2.07574e-16 feedback2_g=-1.82136e-05 feedback2_c=2.83372e-17 vn1=5.30526e-19 vn2=3.35053e-19 imax1=0.0129569 imax2=0.00822982
-.model lg lna_model mode=1 rcoil=2.05251 lcoil=1.4e-10 mcoil=5.04e-11 rout=6.15752 lout=4.2e-10 ct=1.76687e-13 cout=7.31461e-14 rgg=0.055 cgg=4.0083e-12 rfeed=0.1 lfeed=2e-11 rstrap=0.1 lstrap=2e-11 rstrap2=0.1 lstrap2=2e-11 r1=36.1532 l1=3.27685e-10 c1=1.00708e-13 lg_r1=36.4728 lg_l1=3.10011e-10 lg_c1=9.10772e-14 gm1=0.101131 tau1=3.07776e-12 lg_tau1=2.50475e-12 lg_share=0.199048 bounce_s2=1.40387e-23 g1=0.00038657 cn1=1.67468e-13 g2=0.000382244 cn2=1.40517e-13 cp1=4.95756e-15 cp2=2.30425e-15 cc=5.76993e-14 rm=5.34902 lroute=1.40917e-11 ccoil=4.56331e-12 rtap=116.511 rbias=8.03482 cbias=6.08467e-13 lg_dg1=0.000223492 lg_dc1=-2.09782e-15 g5=0.0042097 cn5=1.49356e-14 cs5=1.95033e-14 cvout=1.21758e-12 rvout=26.5115 rsupply=0.0275126 csupply=4.51307e-12 r4=48.9481 l4=0 c4=7.20091e-14 gb4=0.00143721 gm2=0.106362 tau2=1.54649e-12 tau_coupling=1.59155e-12 input_g=-0.00662943 input_c=-3.28394e-14 reverse1_g=-1.1189e-05 reverse1_c=-4.15827e-16 bounce_g=0.129643 bounce_c=-4.87882e-14 cascode_g=-0.000169953 cascode_c=-2.57986e-15 base1_g=-0.0659864 base1_c=1.53016e-12 lg_base1_g=0.0508362 lg_base1_c=1.06173e-12 q4_g=-0.000720046 q4_c=2.67117e-14 base2_g=0.104736 base2_c=9.4179e-13 substrate2_g=-0.0192209 substrate2_c=1.61344e-13 reverse2_g=6.2804e-05 reverse2_c=-7.61018e-17 feedback1_g=5.10946e-05 feedback1_c=2.07574e-16 feedback2_g=-1.82136e-05 feedback2_c=2.83372e-17 vn1=5.30526e-19 vn2=3.35053e-19 imax1=0.0129569 imax2=0.00822982
+.model hg lna_model mode=0 rcoil=2.05251 lcoil=1.4e-10 mcoil=5.04e-11 rout=6.15752 lout=4.2e-10 ct=1.76687e-13 cout=7.31461e-14 rgg=0.055 cgg=4.0083e-12 rfeed=0.1 lfeed=2e-11 rstrap=0.1 lstrap=2e-11 rstrap2=0.1 lstrap2=2e-11 r1=33.6417 l1=3.31517e-10 c1=1.00974e-13 lg_r1=33.8258 lg_l1=3.14973e-10 lg_c1=9.14581e-14 gm1=0.100614 tau1=2.9202e-12 lg_tau1=2.33511e-12 lg_share=0.199926 bounce_s2=1.39144e-23 g1=0.00039467 cn1=1.67388e-13 g2=0.000384502 cn2=1.4044e-13 cp1=5.06505e-15 cp2=2.35429e-15 cc=5.77126e-14 rm=5.34829 lroute=1.41707e-11 ccoil=4.52322e-12 rtap=114.279 rbias=7.90308 cbias=6.16859e-13 lg_dg1=0.000211728 lg_dc1=-2.22122e-15 g5=0.00409809 cn5=1.23255e-14 cs5=2.23229e-14 cvout=1.1282e-12 rvout=27.5872 rsupply=0.0180978 csupply=4.56702e-12 r4=49.3912 l4=0 c4=7.21893e-14 gb4=0.00147295 gm2=0.106429 tau2=1.62118e-12 tau_coupling=1.59155e-12 input_g=-0.00719594 input_c=-3.15205e-14 reverse1_g=-1.5813e-05 reverse1_c=-4.23094e-16 bounce_g=0.126907 bounce_c=-4.82566e-14 cascode_g=-0.000142715 cascode_c=-2.82445e-15 base1_g=-0.0678726 base1_c=1.52006e-12 lg_base1_g=0.0560386 lg_base1_c=1.09611e-12 q4_g=-0.000749001 q4_c=2.66133e-14 base2_g=0.100887 base2_c=7.04075e-13 substrate2_g=-0.0233486 substrate2_c=2.70243e-13 reverse2_g=6.27038e-05 reverse2_c=-8.08169e-17 feedback1_g=4.87813e-05 feedback1_c=1.9978e-17 feedback2_g=-9.23357e-06 feedback2_c=5.35142e-17 vn1=5.26388e-19 vn2=3.36545e-19 imax1=0.0129448 imax2=0.00818609
+.model lg lna_model mode=1 rcoil=2.05251 lcoil=1.4e-10 mcoil=5.04e-11 rout=6.15752 lout=4.2e-10 ct=1.76687e-13 cout=7.31461e-14 rgg=0.055 cgg=4.0083e-12 rfeed=0.1 lfeed=2e-11 rstrap=0.1 lstrap=2e-11 rstrap2=0.1 lstrap2=2e-11 r1=33.6417 l1=3.31517e-10 c1=1.00974e-13 lg_r1=33.8258 lg_l1=3.14973e-10 lg_c1=9.14581e-14 gm1=0.100614 tau1=2.9202e-12 lg_tau1=2.33511e-12 lg_share=0.199926 bounce_s2=1.39144e-23 g1=0.00039467 cn1=1.67388e-13 g2=0.000384502 cn2=1.4044e-13 cp1=5.06505e-15 cp2=2.35429e-15 cc=5.77126e-14 rm=5.34829 lroute=1.41707e-11 ccoil=4.52322e-12 rtap=114.279 rbias=7.90308 cbias=6.16859e-13 lg_dg1=0.000211728 lg_dc1=-2.22122e-15 g5=0.00409809 cn5=1.23255e-14 cs5=2.23229e-14 cvout=1.1282e-12 rvout=27.5872 rsupply=0.0180978 csupply=4.56702e-12 r4=49.3912 l4=0 c4=7.21893e-14 gb4=0.00147295 gm2=0.106429 tau2=1.62118e-12 tau_coupling=1.59155e-12 input_g=-0.00719594 input_c=-3.15205e-14 reverse1_g=-1.5813e-05 reverse1_c=-4.23094e-16 bounce_g=0.126907 bounce_c=-4.82566e-14 cascode_g=-0.000142715 cascode_c=-2.82445e-15 base1_g=-0.0678726 base1_c=1.52006e-12 lg_base1_g=0.0560386 lg_base1_c=1.09611e-12 q4_g=-0.000749001 q4_c=2.66133e-14 base2_g=0.100887 base2_c=7.04075e-13 substrate2_g=-0.0233486 substrate2_c=2.70243e-13 reverse2_g=6.27038e-05 reverse2_c=-8.08169e-17 feedback1_g=4.87813e-05 feedback1_c=1.9978e-17 feedback2_g=-9.23357e-06 feedback2_c=5.35142e-17 vn1=5.26388e-19 vn2=3.36545e-19 imax1=0.0129448 imax2=0.00818609
 ```
 
 Parameters for the other corners are written by the same bench into `lna_model.cards` in its run folder.
@@ -190,7 +190,7 @@ The core is drawn by `layout/lna_core.py`. It holds both stages, the mode switch
 |---|---|
 | size | 244.6 x 218.5 um |
 | area (signoff, `lna_core.area_um2`) | 53451 um^2 |
-| extracted wiring capacitance (signoff, `lna_core.wiring_fF`) | 1003.2 fF |
+| extracted wiring capacitance (signoff, `lna_core.wiring_fF`) | 1035.1 fF |
 | DRC (kit deck) and LVS (Magic and netgen) | clean, in the same run |
 
 ![Drawn core](layout_core.png)

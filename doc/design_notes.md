@@ -130,12 +130,12 @@ Each entry is a failure met while building the first circuit, with its cause and
 ## Q1 above 1.5 V in standby with a strong tone
 - Seen: with both references at 0 A and a 0 dBm tone at rfin, Q1 reached 1.57 V at fast_hot and 1.56 V at fast_cold on the extracted core with Le1 at 28 pH and Cin at 420 fF (`signoff sim` of standby). Without the tone it sat at 1.39 V.
 - Cause: Q1 is off in standby, so its collector rises to about a Vbe below vb1, which sits on vcc. The tone drives Q1's base from -0.4 to +1.06 V, the current pulses of each peak ring Q1's emitter through Le1 down to -0.38 V, and the rectified supply current bounces vcc. On scratch runs of the extracted netlist, a two-diode clamp from c1 to vss held the quiet collector at 1.33 V but left the tone case at 1.57 V, a wider PMOS helper gave 1.56 V, 4 pF more supply decoupling 1.56 V, and a 15 kohm pull-down on line1 1.46 V, but the pull-down took the push's capacity and the pins rose above vcc in the function bench.
-- Fix: a shorter Le1 (24 pH) and a smaller Cin (340 fF) with Lb at 342 pH, which shortens the ring and detunes the input in standby. The worst is now 1.48 V at fast_hot, and the high-gain S11 and the noise figure at slow_hot stay met.
+- Fix: a shorter Le1 (24 pH) and a smaller Cin (340 fF) with Lb at 342 pH, which shortens the ring and detunes the input in standby. The worst became 1.48 V at fast_hot with the standby bench of that time, whose tone was on through the supply ramp (see "A 0 dBm burst arriving in standby"), and the high-gain S11 and the noise figure at slow_hot stay met.
 
 ## A 0 dBm burst arriving in standby
 - Seen: with the standby bench's tone arriving 10 ns after vcc had settled and rising over 2.5 ns, Q1 reached 1.513 V and Q4 1.509 V at fast_hot, 2.6 ns after the tone arrived, on the extracted core of commit 595f270 (`signoff sim` of standby at fast_hot and fast_cold; fast_cold gave 1.468 V). With the tone on through the supply ramp, as the bench had it, fast_hot gave 1.481 V.
 - Cause: in standby Q1 and Q4 only leak, so each collector sits a leakage Vbe under its cascode's base, near vcc (Q1 1.41 V and Q4 1.38 V before the burst at fast_hot), and each base sits at its line, about 0.49 V. The burst drives both stages into class C from there. Until the bases self-bias down over the first few ns, the current pulses ring each emitter to -0.33 V through its coil. Once settled, with 9 mA of rectified supply current, the followers hold c1 near 1.18 V and Q1 stays at 1.48 V, Q4 at 1.45 V.
-- Fix: three rppd in series, 100 kohm, hold c4 from vss2, so that Q5 carries 14 uA in standby and c4 sits 0.1 V lower, and Le1 goes from 24 to 20 pH, which shortens Q1's ring. Drawn and re-extracted, the worst is 1.485 V (Q1, fast_hot), the standby current 0.173 mA (`signoff sim` of standby at the five corners), and at slow_hot the high-gain S11 moved from -10.4 to -9.7 dB and the noise figure from 4.18 to 4.13 dB. The README names the CI run of every row.
+- Fix: three rppd in series, 100 kohm, hold c4 from vss2, so that Q5 carries 14 uA in standby and c4 sits 0.1 V lower, and Le1 goes from 24 to 20 pH, which shortens Q1's ring. Drawn and re-extracted, in the `.ci/run` of commit 61f7beb the worst is 1.485 V (Q1, fast_hot) and the standby current at most 0.173 mA. Against the run of commit 500e0c3 the worst high-gain S11 moved from -10.2 to -9.6 dB (fast_cold) and the worst noise figure from 4.18 to 4.13 dB (slow_hot).
 - Tried on scratch copies of the extracted netlist at fast_hot, each leaving the burst's peak over 1.5 V or costing the standby current: (1) the same holder on c1: quiet c1 fell from 1.41 to 1.32 V, but the peak stayed at 1.515 V, because in the tone's state the followers hold c1 anyway. (2) Both helper PMOS twice as wide, to hold the lines 50 mV lower: Q1 1.486 V, but Q4 1.563 V, because Q4 then leaks less and c4 rises. With holders on both collectors as well: 1.488 V, and 0.206 mA before the burst. (3) Q1's ballast 1 kohm instead of 2 kohm: 1.490 V for Q1, but Q4 unchanged. (4) Q1's ballast 5 kohm: 1.525 V. (5) 150 fF from c1 to vss: 1.502 V for Q1 and 1.516 V for Q4.
 
 ## The holder's route in a fault build, and the loop bench's operating point
