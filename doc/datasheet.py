@@ -19,6 +19,9 @@ OPPOINT = "build/sweeps/oppoint"
 CORE_REPORT = "build/signoff/lna_core/report.json"
 GDS = "build/gds/lna_core.gds"
 
+POWER_UP = "power-up in high gain, references after vcc, then mode changes"
+BURST = "0 dBm at 28 GHz into rfin in standby, then turn-on with the tone at -40 dBm"
+
 # parameter, conditions, bench, figure, unit, digits, source
 ELECTRICAL = (
     ("High-gain S21, lowest in band", "26.5 to 29.5 GHz", "sparam", "hg_s21_min_db", "dB", 1, "core"),
@@ -44,13 +47,12 @@ ELECTRICAL = (
     ("High-gain gain in transient", "-40 dBm at 28 GHz, after a mode change", "function", "hg_gain_db", "dB", 1, "core"),
     ("Supply power", "high gain, references included", "function", "power_mw", "mW", 1, "core"),
     ("Largest HBT Vce", "both compression sweeps", "p1db", "vce_max_v", "V", 2, "core"),
-    ("Largest HBT Vce", "supply ramp and mode changes", "function", "vce_max_v", "V", 2, "core"),
-    ("Largest sg13_lv terminal pair", "supply ramp and mode changes", "function", "mos_max_v", "V", 2, "core"),
+    ("Largest HBT Vce", POWER_UP, "function", "vce_max_v", "V", 2, "core"),
+    ("Largest sg13_lv terminal pair", POWER_UP, "function", "mos_max_v", "V", 2, "core"),
     ("Reference pin below vcc", "0.5 mA, the lower of the two pins", "function", "pin_headroom_v", "V", 2, "core"),
     ("Standby supply current", "both references at 0 A", "standby", "standby_ma", "mA", 3, "core"),
-    ("Largest HBT Vce in standby", "0 dBm at 28 GHz into rfin, then turn-on", "standby", "vce_max_v", "V", 2, "core"),
-    ("Largest sg13_lv terminal pair in standby", "0 dBm at 28 GHz into rfin, then turn-on", "standby", "mos_max_v",
-     "V", 2, "core"),
+    ("Largest HBT Vce in standby", BURST, "standby", "vce_max_v", "V", 2, "core"),
+    ("Largest sg13_lv terminal pair in standby", BURST, "standby", "mos_max_v", "V", 2, "core"),
     ("Turn-on time", "references stepped to 0.5 mA, gain within 1 dB", "standby", "turn_on_ns", "ns", 1, "core"),
     ("Bias loop phase margin", "both mirrors in place, both modes, 50 fF or 1 pF at the pins", "mirror",
      "phase_margin_deg", "deg", 1, "core"),

@@ -54,13 +54,13 @@ All LNA figures are from one run, the `.ci/run` of commit 61f7beb on a fresh clo
 | low-gain input 1 dB compression | at least -18 dBm | extracted core | -15.1 dBm | -15.8 dBm | slow_cold |
 | largest HBT Vce, both compression sweeps | at most 1.5 V | extracted core | 1.31 V | 1.41 V | fast_hot |
 | high-gain gain in transient | at least 11 dB | extracted core | 22.8 dB | 18.4 dB | slow_hot |
-| largest HBT Vce, supply ramp and mode changes | at most 1.5 V | extracted core | 1.28 V | 1.38 V | fast_hot |
+| largest HBT Vce, power-up in high gain with the references after vcc, then mode changes | at most 1.5 V | extracted core | 1.28 V | 1.38 V | fast_hot |
 | largest sg13_lv terminal pair, same (project row) | at most 1.2 V | extracted core | 0.94 V | 0.98 V | fast_hot |
 | reference pin below vcc (project row) | at least 0.25 V | extracted core | 0.91 V | 0.79 V | slow_cold |
 | supply power in high gain, references included | at most 26 mW | extracted core | 21.6 mW | | tt only |
 | standby supply current (project row) | at most 0.2 mA | extracted core | 0.140 mA | 0.173 mA | fast_hot |
-| largest HBT Vce in standby, 0 dBm burst (project row) | at most 1.5 V | extracted core | 1.31 V | 1.485 V | fast_hot |
-| largest sg13_lv terminal pair in standby (project row) | at most 1.2 V | extracted core | 0.96 V | 1.03 V | fast_hot |
+| largest HBT Vce, 0 dBm at 28 GHz into rfin in standby, then turn-on with the tone at -40 dBm (project row) | at most 1.5 V | extracted core | 1.31 V | 1.485 V | fast_hot |
+| largest sg13_lv terminal pair, same (project row) | at most 1.2 V | extracted core | 0.96 V | 1.03 V | fast_hot |
 | turn-on, high-gain gain within 1 dB (project row) | at most 50 ns | extracted core | 15 ns | 23.5 ns | slow_cold |
 | largest HBT Vce and sg13_lv pair, references from zero (project rows) | 1.5 V and 1.2 V | mirror schematic | 1.19 V and 0.92 V | 1.24 V and 1.00 V | fast_cold and fast_hot |
 | model S21 at 28 GHz against transistors, both modes | within 1 dB | model on extracted core | 0.20 dB | 0.21 dB | fast_cold |
@@ -86,12 +86,14 @@ Both plots are written by `doc/plot_results.py` from the run folder of that run.
 | vss | supply | the IP's ground: the substrate, stage 1, the interstage and the mirrors |
 | vss2 | supply | second ground, metal only with no substrate tie, for stage 2's and the supply's decoupling. Tied to vss at RF by Cgg inside the core; it needs a strap of its own to the plane |
 | vss_le1, vss_le2 | supply | grounded ends of Le1 and Le2 (in `circuits/lna.sp`), each on its own via stack to the plane |
-| iref1, iref2 | in | 0.5 mA each into the pin, which sits about 0.9 V below vcc, so a PMOS source on the IP's own supply can feed it. Both at 0 A is standby |
+| iref1, iref2 | in | 0.5 mA each into the pin, which sits about 0.9 V below vcc, so a PMOS source on the IP's own supply can feed it. Both at 0 A is standby. Both stay at 0 A while vcc rises over at least 20 ns, with low_gain at 0 V, and are applied once vcc has settled |
 | low_gain | in | static, 0 V high gain, 1.2 V low gain, draws about 10 uA at 1.2 V and tolerates vcc |
 
 Every RF figure includes `benches/mounting.sp`, our estimate of the carrier: 20 pH and 0.1 ohm on the vss strap, on the vss2 strap and on the vcc feed, and 5 pH on each emitter coil's via stack. The stability rows are met with twice these estimates as well. A mounting with more than twice the estimates is outside what was simulated. The lumped coils (Lb, Le1, L1 and L2, Le2, Lout) lie outside the drawn core, as `circuits/lna.sp` shows. Each is modelled with Q = 12 at 28 GHz.
 
-In standby (both references at 0 A) the IP draws at most 0.17 mA and stands a 0 dBm burst at rfin that arrives in standby. After both references step to 0.5 mA, the high-gain gain is within 1 dB of its final value in at most 23.5 ns.
+In standby (both references at 0 A) the IP draws at most 0.17 mA and stands a 0 dBm burst at rfin that arrives in standby. With the burst fallen to -40 dBm, both references step to 0.5 mA, and the high-gain gain is within 1 dB of its final value in at most 23.5 ns.
+
+The function bench powers up as the iref1, iref2 row asks, with vcc rising over 20 ns in high gain and the references from 20 to 40 ns, and the two power-up rows above hold for that sequence alone. References that rise together with a fast vcc ramp take Q3 over 1.5 V. A power-up in low gain puts more across mirror 1's push switch than the row gives for high gain, over the project's 1.2 V at slow_hot. With the IP on, the strongest input shown in either mode is -9 dBm at 28 GHz, the top of both compression sweeps. Turning on into a tone well above that, such as 0 dBm in high gain, takes an HBT over 1.5 V.
 
 ## Circuit
 
@@ -182,7 +184,7 @@ The mixer is a schematic with estimated wire loads. It is not drawn, so none of 
 | ifp, ifn | out | differential IF, 2 to 5 GHz, into 100 ohm differential, DC at about vcc - 0.4 V |
 | vcc, vss | supply | shared with the LNA, through the same mounting estimates |
 | vss_leg | supply | grounded end of Leg, on its own via stack (5 pH estimate) |
-| iref3 | in | 0.5 mA into the pin, about 0.9 V below vcc; 0 A is standby |
+| iref3 | in | 0.5 mA into the pin, about 0.9 V below vcc; 0 A is standby. Like the LNA's references, it stays at 0 A while vcc rises and is applied once vcc has settled |
 
 ### Results
 
@@ -200,7 +202,7 @@ All mixer and chain figures are from the `.ci/run` of commit 61f7beb named above
 | supply power, LO on, reference included | at most 20 mW | mixer schematic | 16.0 mW | | tt only |
 | reference pin below vcc | at least 0.25 V | mixer schematic | 0.90 V | 0.77 V | slow_hot |
 | standby current, LO on | at most 0.2 mA | mixer schematic | 0.138 mA | 0.184 mA | fast_hot |
-| largest HBT Vce, supply ramp and tones | at most 1.5 V | mixer schematic | 1.30 V | 1.35 V | fast_cold |
+| largest HBT Vce, supply ramp with iref3 after vcc, and tones | at most 1.5 V | mixer schematic | 1.30 V | 1.35 V | fast_cold |
 | largest sg13_lv terminal pair, same | at most 1.2 V | mixer schematic | 0.95 V | 1.02 V | fast_hot |
 | largest HBT Vce and sg13_lv pair in standby, LO on | 1.5 V and 1.2 V | mixer schematic | 1.16 V and 0.81 V | 1.25 V and 0.90 V | fast_cold and fast_hot |
 | largest HBT Vce and sg13_lv pair, LO -3 dBm and the strongest tone | 1.5 V and 1.2 V | mixer schematic | 1.22 V and 0.71 V | 1.33 V and 0.91 V | fast_cold and slow_hot |

@@ -40,6 +40,12 @@ The core's other ports (in, e1, n1, n2, ret, e4, c5, vout) connect the lumped co
 | reference currents in standby | | 0 | | mA |
 | low_gain, high gain | | 0 | | V |
 | low_gain, low gain | | 1.2 | | V |
+| vcc rise time, references at 0 A | 20 | | | ns |
+| input at rfin, 28 GHz, IP on in either mode | | | -9 | dBm |
+
+Both references stay at 0 A (standby) while vcc rises over at least 20 ns, with low_gain at 0 V, and are applied once vcc has settled. The function bench powers up this way, with vcc rising over 20 ns and the references from 20 to 40 ns. References that rise together with a fast vcc ramp take Q3 over 1.5 V. A power-up in low gain puts more across mirror 1's push switch than the electrical table gives for the power-up in high gain, over the project's 1.2 V at slow_hot.
+
+The strongest input shown with the IP on is -9 dBm at 28 GHz, the top of both compression sweeps. In standby the IP stands a 0 dBm tone, but turn-on was shown with the tone at -40 dBm. Turning on into a tone well above -9 dBm, such as 0 dBm in high gain, takes an HBT over 1.5 V.
 
 Only 0 V and 1.2 V on low_gain were simulated. The five corners are tt (1.8 V, 27 C), slow_cold and slow_hot (ss, wcs resistors, capacitors and HBTs, 1.71 V, -20 and 85 C) and fast_cold and fast_hot (ff, bcs, 1.89 V, -20 and 85 C).
 
@@ -72,12 +78,12 @@ All figures are from the `.ci/run` of commit 61f7beb on a fresh clone with an em
 | High-gain gain in transient | -40 dBm at 28 GHz, after a mode change | 18.4 | 22.8 | 26.7 | dB | extracted core |
 | Supply power | high gain, references included | 19.9 | 21.6 | 23.9 | mW | extracted core |
 | Largest HBT Vce | both compression sweeps | 1.25 | 1.31 | 1.41 | V | extracted core |
-| Largest HBT Vce | supply ramp and mode changes | 1.21 | 1.28 | 1.38 | V | extracted core |
-| Largest sg13_lv terminal pair | supply ramp and mode changes | 0.92 | 0.94 | 0.98 | V | extracted core |
+| Largest HBT Vce | power-up in high gain, references after vcc, then mode changes | 1.21 | 1.28 | 1.38 | V | extracted core |
+| Largest sg13_lv terminal pair | power-up in high gain, references after vcc, then mode changes | 0.92 | 0.94 | 0.98 | V | extracted core |
 | Reference pin below vcc | 0.5 mA, the lower of the two pins | 0.79 | 0.91 | 1.05 | V | extracted core |
 | Standby supply current | both references at 0 A | 0.117 | 0.140 | 0.173 | mA | extracted core |
-| Largest HBT Vce in standby | 0 dBm at 28 GHz into rfin, then turn-on | 1.24 | 1.31 | 1.49 | V | extracted core |
-| Largest sg13_lv terminal pair in standby | 0 dBm at 28 GHz into rfin, then turn-on | 0.92 | 0.96 | 1.03 | V | extracted core |
+| Largest HBT Vce in standby | 0 dBm at 28 GHz into rfin in standby, then turn-on with the tone at -40 dBm | 1.24 | 1.31 | 1.49 | V | extracted core |
+| Largest sg13_lv terminal pair in standby | 0 dBm at 28 GHz into rfin in standby, then turn-on with the tone at -40 dBm | 0.92 | 0.96 | 1.03 | V | extracted core |
 | Turn-on time | references stepped to 0.5 mA, gain within 1 dB | 13.5 | 15.0 | 23.5 | ns | extracted core |
 | Bias loop phase margin | both mirrors in place, both modes, 50 fF or 1 pF at the pins | 66.0 | 74.1 | 84.4 | deg | extracted core |
 | Model S21 less transistor S21, largest | 28 GHz, both modes | 0.12 | 0.20 | 0.21 | dB | model |

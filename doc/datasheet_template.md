@@ -38,6 +38,12 @@ The core's other ports (in, e1, n1, n2, ret, e4, c5, vout) connect the lumped co
 | reference currents in standby | | 0 | | mA |
 | low_gain, high gain | | 0 | | V |
 | low_gain, low gain | | 1.2 | | V |
+| vcc rise time, references at 0 A | 20 | | | ns |
+| input at rfin, 28 GHz, IP on in either mode | | | -9 | dBm |
+
+Both references stay at 0 A (standby) while vcc rises over at least 20 ns, with low_gain at 0 V, and are applied once vcc has settled. The function bench powers up this way, with vcc rising over 20 ns and the references from 20 to 40 ns. References that rise together with a fast vcc ramp take Q3 over 1.5 V. A power-up in low gain puts more across mirror 1's push switch than the electrical table gives for the power-up in high gain, over the project's 1.2 V at slow_hot.
+
+The strongest input shown with the IP on is -9 dBm at 28 GHz, the top of both compression sweeps. In standby the IP stands a 0 dBm tone, but turn-on was shown with the tone at -40 dBm. Turning on into a tone well above -9 dBm, such as 0 dBm in high gain, takes an HBT over 1.5 V.
 
 Only 0 V and 1.2 V on low_gain were simulated. The five corners are tt (1.8 V, 27 C), slow_cold and slow_hot (ss, wcs resistors, capacitors and HBTs, 1.71 V, -20 and 85 C) and fast_cold and fast_hot (ff, bcs, 1.89 V, -20 and 85 C).
 
