@@ -170,8 +170,8 @@ def write_deck(root, directory, header, netlist):
              "vmode mode_src 0 {mode}", "rmode mode_src low_gain 1k",
              "rsource rfin 0 50", "rload rfout 0 50",
              # 1 Tohm from every node to ground. Without it the operating point in high gain at
-             # slow_hot, with the holder of c4 in the core, failed to converge; at 1 kHz the
-             # loops' highest node impedance is some Mohm, so it moves no margin.
+             # slow_hot, with the holder of c4 in the core, failed to converge. At tt, slow_cold,
+             # fast_cold and fast_hot the margins read the same with and without it to 0.01 deg.
              ".option rshunt=1e12"]
     for mirror in MIRRORS:
         lines += reference_source(mirror)

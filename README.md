@@ -93,7 +93,7 @@ Every RF figure includes `benches/mounting.sp`, our estimate of the carrier: 20 
 
 In standby (both references at 0 A) the IP draws at most 0.17 mA and stands a 0 dBm burst at rfin that arrives in standby. With the burst fallen to -40 dBm, both references step to 0.5 mA, and the high-gain gain is within 1 dB of its final value in at most 23.5 ns.
 
-The function bench powers up as the iref1, iref2 row asks, with vcc rising over 20 ns in high gain and the references from 20 to 40 ns, and the two power-up rows above hold for that sequence alone. References that rise together with a fast vcc ramp take Q3 over 1.5 V. A power-up in low gain puts more across mirror 1's push switch than the row gives for high gain, over the project's 1.2 V at slow_hot. With the IP on, the strongest input shown in either mode is -9 dBm at 28 GHz, the top of both compression sweeps. Turning on into a tone well above that, such as 0 dBm in high gain, takes an HBT over 1.5 V.
+The function bench powers up as the iref1, iref2 row asks, with vcc rising over 20 ns in high gain and the references from 20 to 40 ns, and the two power-up rows above were shown for that sequence only. References that rise together with a fast vcc ramp take Q3 over 1.5 V. A power-up in low gain puts more across mirror 1's push switch than the row gives for high gain, over the project's 1.2 V at slow_hot. With the IP on, the strongest input shown in either mode is -9 dBm at 28 GHz, the top of both compression sweeps. Turning on into a tone well above that, such as 0 dBm in high gain, takes an HBT over 1.5 V.
 
 ## Circuit
 
